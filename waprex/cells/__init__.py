@@ -8,7 +8,7 @@ from ..cell import Drawing, draw_frame
 from ..devices import RowShape, SUPPLIES, contact_rows, contact_span, gate_half_reach, read_cdl
 from ..placer import Slot, place
 from ..router import (M1_MIN_LENGTH, M1_PAD_HALF, M1_WIDTH, M2_MIN_LENGTH, M2_WIDTH, Grid, Net,
-                      Router, RoutingError, widen_short)
+                      Router, RoutingError, _merge, widen_short)
 from ..tech import RULES, snap
 from ..template import load as load_template
 
@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 MAX_NMOS_W = 0.74
 SEEDS = (3, 1, 2, 4)
 ROUNDS = 150
-WIDEN_TRIES = 12
+WIDEN_TRIES = 2
 PIN_TRIES = 6
 
 
@@ -43,6 +43,7 @@ class Result:
     slots: list = field(default_factory=list)
     subckt: object = None
     seed: int = 0
+    covered_pins: list = field(default_factory=list)   # no landing clear of in-cell Metal2
 
 
 def frame(template):
@@ -185,26 +186,73 @@ def _landing_clear(router, column, track):
     return True
 
 
-def _pin_bar(router, net, merged):
-    """Two stacked tracks of the net's own Metal1 whose block landings are clear."""
-    ys = router.grid.ys
+def _pin_options(net, fr):
+    """Pin bars a net can take: (rank, column, first track, landing), best first.
+
+    A bar covers two tracks of one of the net's own columns. One of the two
+    landings is kept clear of in-cell Metal2, which costs the tracks on each
+    side of it, so landings on the outer tracks come first. On a diffusion
+    column the bar grows the contact stub, on a gate column it covers a gate
+    contact track."""
+    last = len(fr.tracks) - 1
     options = []
-    for column, items in merged.items():
-        for low, high, owner in items:
-            if owner != net:
-                continue
-            for t in range(len(ys) - 1):
-                bar = (ys[t] - M1_PAD_HALF, ys[t + 1] + M1_PAD_HALF)
-                covered = bar[0] >= low - 1e-9 and bar[1] <= high + 1e-9
-                grows = not covered and router._m1_free(column, bar, net) and \
-                    (low <= bar[1] and high >= bar[0] - RULES["M1.b"])
-                if (covered or grows) and _landing_clear(router, column, t) and \
-                        _landing_clear(router, column, t + 1):
-                    options.append((0 if covered else 1, column, t, bar))
-    if not options:
-        return None
+
+    def add(rank, column, t):
+        for landing in (t, t + 1):
+            cost = sum(1 for u in (landing - 1, landing, landing + 1) if 0 <= u <= last)
+            options.append((cost, rank, column, t, landing))
+
+    for column, low, high in net.stubs:
+        for t in range(last):
+            bar = (fr.tracks[t] - M1_PAD_HALF, fr.tracks[t + 1] + M1_PAD_HALF)
+            inside = bar[0] >= low - 1e-9 and bar[1] <= high + 1e-9
+            if bar[0] <= high + 1e-9 and bar[1] >= low - 1e-9:
+                add(0 if inside else 1, column, t)
+    for column in net.gates:
+        for t in range(last):
+            if t in fr.poly_tracks or t + 1 in fr.poly_tracks:
+                add(2, column, t)
     options.sort()
-    return options[0]
+    return [(rank, column, t, landing) for _, rank, column, t, landing in options]
+
+
+def _plan_pins(nets, fr, choice):
+    """Fixed Metal1 bars and reserved block landings for every pin net.
+
+    choice maps a net to the index of its option. A pin whose column or
+    landing another pin has taken moves to its next option."""
+    bars, reserved = {}, {}
+    last = len(fr.tracks) - 1
+    for name in sorted(n for n in nets if nets[n].pin):
+        options = _pin_options(nets[name], fr)
+        if not options:
+            raise GeneratorError(f"{name}: no column for a pin bar")
+        index = choice.get(name, 0)
+        for offset in range(len(options)):
+            _, column, t, landing = options[(index + offset) % len(options)]
+            if any(c == column for c, _, _ in bars.values()):
+                continue
+            keys = [(column, u) for u in (landing - 1, landing, landing + 1) if 0 <= u <= last]
+            for key in keys:
+                reserved[key] = name
+            bars[name] = (column, t, landing)
+            break
+        else:
+            raise GeneratorError(f"{name}: every pin bar clashes with another pin")
+    return bars, reserved
+
+
+def _apply_bars(nets, bars, fr):
+    for name, (column, t, _) in bars.items():
+        net = nets[name]
+        bar = (snap(fr.tracks[t] - M1_PAD_HALF), snap(fr.tracks[t + 1] + M1_PAD_HALF))
+        merged = False
+        for index, (c, low, high) in enumerate(net.stubs):
+            if c == column and bar[0] <= high + 1e-9 and bar[1] >= low - 1e-9:
+                net.stubs[index] = (c, min(low, bar[0]), max(high, bar[1]))
+                merged = True
+        if not merged:
+            net.stubs.append((column, bar[0], bar[1]))
 
 
 def _route(nets, xs, fr, reserved):
@@ -229,64 +277,77 @@ def _widen(slots, columns):
     return True
 
 
+def _bar(fr, t):
+    return (snap(fr.tracks[t] - M1_PAD_HALF), snap(fr.tracks[t + 1] + M1_PAD_HALF))
+
+
+def _find_bar(router, net, fr, taken):
+    """A pin bar on the routed cell, on own or free Metal1, with a landing
+    clear of in-cell Metal2 where one exists. Returns (column, track,
+    landing, clear)."""
+    fallback = None
+    routed = Net(net.name, stubs=[(c, low, high) for c, low, high in router.used[net.name]["m1"]])
+    for rank, column, t, landing in _pin_options(net, fr) + _pin_options(routed, fr):
+        if column in taken or not router._m1_free(column, _bar(fr, t), net.name):
+            continue
+        if _landing_clear(router, column, landing):
+            return column, t, landing, True
+        fallback = fallback or (column, t, landing, False)
+    return fallback
+
+
+def _route_with_pins(subckt, slots, fr, xs):
+    """Route, then place pin bars.
+
+    Reserving landings before routing left wa_cmp42_1 unroutable on every
+    seed, so a pin whose landings are all under in-cell Metal2 keeps its bar
+    and is reported in Result.covered_pins."""
+    nets, contacts = _nets_for(subckt, slots, fr, xs)
+    router = _route(nets, xs, fr, {})
+    taken, pins, covered = set(), {}, []
+    for name in sorted(n for n in nets if nets[n].pin):
+        found = _find_bar(router, nets[name], fr, taken)
+        if found is None:
+            raise RoutingError(f"{name}: no free Metal1 for a pin bar",
+                               [c for c, _, _ in nets[name].stubs] + nets[name].gates)
+        column, t, _, clear = found
+        taken.add(column)
+        pins[name] = (0, column, t, _bar(fr, t))
+        if not clear:
+            covered.append(name)
+    return router, contacts, pins, covered
+
+
 def generate(name, cdl=None, seeds=SEEDS):
     subckt = read_cdl(cdl or ROOT / "cells" / f"{name}.cdl", name)
     template = load_template(ROOT / "template" / "sg13g2_row.json")
     fr = frame(template)
     _check_sizes(subckt, fr)
     entry = catalog.cell(name)
+    missing = sorted(set(entry["pins"]) - set(subckt.ports))
+    if missing:
+        raise GeneratorError(f"{name}: catalogue pins {', '.join(missing)} are not CDL ports")
 
     problems = []
     for seed in seeds:
         slots = place(subckt.devices, seed=seed)
-        reserved = {}
-        widen = 0
-        while True:
+        for widen in range(WIDEN_TRIES + 1):
             columns = 2 * len(slots) + 1
             xs = [snap(fr.grid_pitch * (c + 1)) for c in range(columns)]
             width = snap(fr.grid_pitch * (columns + 1))
-            nets, contacts = _nets_for(subckt, slots, fr, xs)
             try:
-                router = _route(nets, xs, fr, reserved)
+                router, contacts, pins, covered = _route_with_pins(subckt, slots, fr, xs)
             except RoutingError as error:
-                widen += 1
-                if widen > WIDEN_TRIES or not _widen(slots, error.columns):
+                if not _widen(slots, error.columns):
                     problems.append(f"seed {seed}: {error}")
                     break
-                reserved = {}
                 continue
-
-            merged = router.merged_m1()
-            pins, missing = {}, []
-            for net in sorted(n for n in nets if nets[n].pin):
-                choice = _pin_bar(router, net, merged)
-                if choice is None:
-                    missing.append(net)
-                else:
-                    pins[net] = choice
-            if not missing:
-                drawing = _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry)
-                return Result(drawing, {n: pins[n][3] for n in pins}, _metal(drawing), slots, subckt, seed)
-            if len(reserved) >= PIN_TRIES * 4 or not _reserve(reserved, nets, missing, len(fr.tracks)):
-                problems.append(f"seed {seed}: no pin bar for {', '.join(missing)}")
-                break
+            drawing = _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry)
+            return Result(drawing, {n: pins[n][3] for n in pins}, _metal(drawing), slots, subckt, seed,
+                          covered)
+        else:
+            problems.append(f"seed {seed}: still unrouted after {WIDEN_TRIES} added slots")
     raise GeneratorError(f"{name}: no placement routed\n  " + "\n  ".join(problems))
-
-
-def _reserve(reserved, nets, missing, track_count):
-    """Keep in-cell Metal2 off two block landings of each pin that has none."""
-    grew = False
-    for net in missing:
-        for column in sorted(set(c for c, _, _ in nets[net].stubs) | set(nets[net].gates)):
-            tracks = [t for t in range(track_count - 1)
-                      if all((column, u) not in reserved for u in (t - 1, t, t + 1, t + 2))]
-            if tracks:
-                t = tracks[len(tracks) // 2]
-                for u in range(t - 1, t + 3):
-                    reserved[(column, u)] = net
-                grew = True
-                break
-    return grew
 
 
 def _metal(drawing):
@@ -344,7 +405,10 @@ def _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry):
 
     # metal
     rails = fr.template["rails"]
-    m1 = widen_short(router.merged_m1(), (fr.m1_low, fr.m1_high), M1_MIN_LENGTH, RULES["M1.b"])
+    m1 = router.m1
+    for net, (_, column, _, bar) in pins.items():
+        m1[column].append((bar[0], bar[1], net))
+    m1 = widen_short(_merge(m1, RULES["M1.b"]), (fr.m1_low, fr.m1_high), M1_MIN_LENGTH, RULES["M1.b"])
     for column, items in m1.items():
         for low, high, net in items:
             if net in SUPPLIES:
@@ -353,9 +417,6 @@ def _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry):
             else:
                 if low < fr.m1_low - 1e-9 or high > fr.m1_high + 1e-9:
                     raise GeneratorError(f"{name}: {net} Metal1 runs into a rail")
-            for pin_net, (_, pin_column, _, bar) in pins.items():
-                if pin_net == net and pin_column == column:
-                    low, high = min(low, bar[0]), max(high, bar[1])
             drawing.rect("Metal1", xs[column] - M1_WIDTH / 2, low, xs[column] + M1_WIDTH / 2, high, net=net)
     m2 = widen_short(router.merged_m2(), (xs[0] - 1.0, xs[-1] + 1.0), M2_MIN_LENGTH, RULES["M2.b"])
     for track, items in m2.items():
