@@ -1,0 +1,30 @@
+# waprex
+
+Pass-transistor cells for IHP SG13G2 and the 8x8 signed radix-4 Booth multiplier that measures them
+against the kit's own cells. The package draws every cell with gdstk from its own MOS primitives and
+in-cell router, and the views are generated beside the layout.
+
+## Set-up
+
+On a fresh machine, from the repository root:
+
+    pip install -e ".[test]"
+    make test
+
+`make` builds the row template and the drawn cells into `build/`.
+
+## Tools
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout with its Python module,
+and `signoff`, the sign-off command of the machine. `signoff run signoff/wa_sg13g2.toml` judges
+the library. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
+failed is listed in `signoff/pending`, which also lists what is not built yet under the key
+`unbuilt`.
+
+The specification names no Python layout package other than gdstk, and gdstk is taken from PyPI.
+
+## State
+
+The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place. Its layout is
+not drawn yet, because the router does not yet place every pin bar. `signoff/pending` gives the
+items and their reasons.
