@@ -1,0 +1,120 @@
+Design review
+=============
+
+The table holds one row for each finding of the plan's design review and each case of the second
+review that held for the plan. A row stays open until the part it names is built and its test runs
+in CI. The open rows are also in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 1
+     - A keeper fights an ideal source at ``vdd - 0.45``, so the static rows could never pass.
+     - high
+     - NFS inputs are driven from a full-swing step through one 0.74 um sg13_lv_nmos, and the
+       supply current is read 1 us after the edge.
+     - ``benches/cmp42_static.sp`` at schematic level, both corners. The rbuf benches and
+       keeper_cut come with wa_rbuf_2.
+     - open
+   * - 2
+     - An NFS output cannot reach its floor at the 50 % delay.
+     - high
+     - Inputs at ``vdd - 0.45``, outputs judged at ``vdd - 0.50`` after ``step_ns = 2``, with a
+       ``max_capacitance`` on each NFS output.
+     - ``[[cell]]`` levels in ``signoff/wa_sg13g2.toml``. The logic check, the load-limit bench
+       and nfs_chain come with the layout and Liberty.
+     - open
+   * - 3
+     - The flow deletes, swaps or resizes our cells and moves NFS carries.
+     - high
+     - dont_touch, own footprints, SKIP_PIN_SWAP, DONT_USE_CELLS and the CTS list.
+     - Flow configuration and NFS checker, not built yet.
+     - open
+   * - 4
+     - The analog block configuration is refused without a fast corner.
+     - high
+     - fast_1p32V_m40C is listed, and the block rows carry their corners.
+     - ``signoff/booth8.toml``, not built yet.
+     - open
+   * - 5
+     - One compression stage leaves three to five bits in some columns.
+     - medium
+     - A second stage takes first-stage C on P1 or P3 only.
+     - Block generator with its dot-diagram test, not built yet.
+     - open
+   * - 6
+     - The crowbar figure used a current that depends on time.
+     - medium
+     - Charge per cycle at the block's period, compared with a DC point at the reached level.
+     - Bench crowbar, not built yet.
+     - open
+   * - 7
+     - Slew at an NFS-accepting input was undefined under the kit's thresholds.
+     - low
+     - NFS cells go in ``wa_sg13g2_nfs`` with 10 % and 50 % slew thresholds.
+     - ``library`` key in ``cells/catalog.toml``. The characteriser is not built yet.
+     - open
+   * - 8
+     - CI cannot finish in 60 minutes on 2 cores.
+     - high
+     - Budget in core-seconds, with wall time and core-seconds printed for every stage.
+     - ``.ci/run`` prints the stage table. The 2-core case is a listed miss.
+     - open
+   * - 9
+     - Characterising every side state at every point does not fit.
+     - medium
+     - Rank side states at the table corners and centre, and sweep the winners at a 10 ps step.
+     - Characteriser, not built yet.
+     - open
+   * - 10
+     - The full library's abutment junctions exceed a normal run.
+     - low
+     - List the junctions left out and cover them in a release run.
+     - Abutment item count, once the second set is drawn.
+     - open
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Fix
+     - State
+   * - 1
+     - Operand drivers charge product nodes through pass devices, and that charge is not counted.
+     - Add the operand drivers' supply energy, less their unloaded energy, in both blocks.
+     - not built yet
+   * - 2
+     - Energy and delay can improve while the extracted block computes wrong products.
+     - Compare the 16 captured bits with A * B for every vector at both corners.
+     - not built yet
+   * - 3
+     - Chained pass devices drive more load than their Liberty arcs assume.
+     - To be weighed against the characterised arcs when the Liberty is built.
+     - not built yet
+   * - 4
+     - NFS outputs may sit below the level at which NFS inputs are tested.
+     - Inputs were simulated at ``vdd - 0.55`` on the schematic. The restorers switched at both
+       corners, with 17 mV to spare at the slow corner, and COUT settled about 3 ns late in
+       case 29 after charge sharing pulled p1b to 0.72 V.
+     - still open, listed
+   * - 5
+     - Block delay taken at a 100 ps step can be 10 % wrong.
+     - Rank vectors at 100 ps and time the slowest again at 10 ps.
+     - not built yet
+   * - 6
+     - Nothing checks routed NFS loads against ``max_capacitance``.
+     - Compare every NFS net's extracted load with its driver's limit after routing.
+     - not built yet
