@@ -17,7 +17,6 @@ MAX_NMOS_W = 0.74
 SEEDS = (3, 1, 2, 4)
 ROUNDS = 150
 WIDEN_TRIES = 2
-PIN_TRIES = 6
 
 
 class GeneratorError(RuntimeError):
@@ -214,45 +213,6 @@ def _pin_options(net, fr):
                 add(2, column, t)
     options.sort()
     return [(rank, column, t, landing) for _, rank, column, t, landing in options]
-
-
-def _plan_pins(nets, fr, choice):
-    """Fixed Metal1 bars and reserved block landings for every pin net.
-
-    choice maps a net to the index of its option. A pin whose column or
-    landing another pin has taken moves to its next option."""
-    bars, reserved = {}, {}
-    last = len(fr.tracks) - 1
-    for name in sorted(n for n in nets if nets[n].pin):
-        options = _pin_options(nets[name], fr)
-        if not options:
-            raise GeneratorError(f"{name}: no column for a pin bar")
-        index = choice.get(name, 0)
-        for offset in range(len(options)):
-            _, column, t, landing = options[(index + offset) % len(options)]
-            if any(c == column for c, _, _ in bars.values()):
-                continue
-            keys = [(column, u) for u in (landing - 1, landing, landing + 1) if 0 <= u <= last]
-            for key in keys:
-                reserved[key] = name
-            bars[name] = (column, t, landing)
-            break
-        else:
-            raise GeneratorError(f"{name}: every pin bar clashes with another pin")
-    return bars, reserved
-
-
-def _apply_bars(nets, bars, fr):
-    for name, (column, t, _) in bars.items():
-        net = nets[name]
-        bar = (snap(fr.tracks[t] - M1_PAD_HALF), snap(fr.tracks[t + 1] + M1_PAD_HALF))
-        merged = False
-        for index, (c, low, high) in enumerate(net.stubs):
-            if c == column and bar[0] <= high + 1e-9 and bar[1] >= low - 1e-9:
-                net.stubs[index] = (c, min(low, bar[0]), max(high, bar[1]))
-                merged = True
-        if not merged:
-            net.stubs.append((column, bar[0], bar[1]))
 
 
 def _route(nets, xs, fr, reserved):
