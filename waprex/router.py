@@ -336,13 +336,13 @@ class Router:
 
     def merged_m1(self):
         """Metal1 per column and net, with same-net gaps under the spacing filled."""
-        return _merge(self.m1, RULES["M1.b"])
+        return merge(self.m1, RULES["M1.b"])
 
     def merged_m2(self):
-        return _merge(self.m2, RULES["M2.b"])
+        return merge(self.m2, RULES["M2.b"])
 
 
-def _merge(shapes, spacing):
+def merge(shapes, spacing):
     merged = {}
     for key, items in shapes.items():
         by_net = {}

@@ -8,7 +8,7 @@ from ..cell import Drawing, draw_frame
 from ..devices import RowShape, SUPPLIES, contact_rows, contact_span, gate_half_reach, read_cdl
 from ..placer import Slot, place
 from ..router import (M1_MIN_LENGTH, M1_PAD_HALF, M1_WIDTH, M2_MIN_LENGTH, M2_WIDTH, Grid, Net,
-                      Router, RoutingError, _merge, widen_short)
+                      Router, RoutingError, merge, widen_short)
 from ..tech import RULES, snap
 from ..template import load as load_template
 
@@ -42,7 +42,6 @@ class Result:
     slots: list = field(default_factory=list)
     subckt: object = None
     seed: int = 0
-    covered_pins: list = field(default_factory=list)   # no landing clear of in-cell Metal2
 
 
 def frame(template):
@@ -186,33 +185,23 @@ def _landing_clear(router, column, track):
 
 
 def _pin_options(net, fr):
-    """Pin bars a net can take: (rank, column, first track, landing), best first.
+    """Pin bars a net can take: (rank, column, first track), best first.
 
-    A bar covers two tracks of one of the net's own columns. One of the two
-    landings is kept clear of in-cell Metal2, which costs the tracks on each
-    side of it, so landings on the outer tracks come first. On a diffusion
-    column the bar grows the contact stub, on a gate column it covers a gate
-    contact track."""
+    On a diffusion column the bar grows the contact stub, on a gate column
+    it covers a gate contact track."""
     last = len(fr.tracks) - 1
     options = []
-
-    def add(rank, column, t):
-        for landing in (t, t + 1):
-            cost = sum(1 for u in (landing - 1, landing, landing + 1) if 0 <= u <= last)
-            options.append((cost, rank, column, t, landing))
-
     for column, low, high in net.stubs:
         for t in range(last):
-            bar = (fr.tracks[t] - M1_PAD_HALF, fr.tracks[t + 1] + M1_PAD_HALF)
+            bar = _bar(fr, t)
             inside = bar[0] >= low - 1e-9 and bar[1] <= high + 1e-9
             if bar[0] <= high + 1e-9 and bar[1] >= low - 1e-9:
-                add(0 if inside else 1, column, t)
+                options.append((0 if inside else 1, column, t))
     for column in net.gates:
         for t in range(last):
             if t in fr.poly_tracks or t + 1 in fr.poly_tracks:
-                add(2, column, t)
-    options.sort()
-    return [(rank, column, t, landing) for _, rank, column, t, landing in options]
+                options.append((2, column, t))
+    return sorted(options)
 
 
 def _route(nets, xs, fr, reserved):
@@ -242,40 +231,29 @@ def _bar(fr, t):
 
 
 def _find_bar(router, net, fr, taken):
-    """A pin bar on the routed cell, on own or free Metal1, with a landing
-    clear of in-cell Metal2 where one exists. Returns (column, track,
-    landing, clear)."""
-    fallback = None
-    routed = Net(net.name, stubs=[(c, low, high) for c, low, high in router.used[net.name]["m1"]])
-    for rank, column, t, landing in _pin_options(net, fr) + _pin_options(routed, fr):
+    """A pin bar on own or free Metal1 whose two block landings are clear."""
+    routed = Net(net.name, stubs=list(router.used[net.name]["m1"]))
+    for _, column, t in _pin_options(net, fr) + _pin_options(routed, fr):
         if column in taken or not router._m1_free(column, _bar(fr, t), net.name):
             continue
-        if _landing_clear(router, column, landing):
-            return column, t, landing, True
-        fallback = fallback or (column, t, landing, False)
-    return fallback
+        if _landing_clear(router, column, t) and _landing_clear(router, column, t + 1):
+            return column, t
+    return None
 
 
 def _route_with_pins(subckt, slots, fr, xs):
-    """Route, then place pin bars.
-
-    Reserving landings before routing left wa_cmp42_1 unroutable on every
-    seed, so a pin whose landings are all under in-cell Metal2 keeps its bar
-    and is reported in Result.covered_pins."""
     nets, contacts = _nets_for(subckt, slots, fr, xs)
     router = _route(nets, xs, fr, {})
-    taken, pins, covered = set(), {}, []
+    taken, pins = set(), {}
     for name in sorted(n for n in nets if nets[n].pin):
         found = _find_bar(router, nets[name], fr, taken)
         if found is None:
-            raise RoutingError(f"{name}: no free Metal1 for a pin bar",
+            raise RoutingError(f"{name}: no pin bar with clear landings",
                                [c for c, _, _ in nets[name].stubs] + nets[name].gates)
-        column, t, _, clear = found
+        column, t = found
         taken.add(column)
-        pins[name] = (0, column, t, _bar(fr, t))
-        if not clear:
-            covered.append(name)
-    return router, contacts, pins, covered
+        pins[name] = (column, _bar(fr, t))
+    return router, contacts, pins
 
 
 def generate(name, cdl=None, seeds=SEEDS):
@@ -296,15 +274,14 @@ def generate(name, cdl=None, seeds=SEEDS):
             xs = [snap(fr.grid_pitch * (c + 1)) for c in range(columns)]
             width = snap(fr.grid_pitch * (columns + 1))
             try:
-                router, contacts, pins, covered = _route_with_pins(subckt, slots, fr, xs)
+                router, contacts, pins = _route_with_pins(subckt, slots, fr, xs)
             except RoutingError as error:
                 if not _widen(slots, error.columns):
                     problems.append(f"seed {seed}: {error}")
                     break
                 continue
             drawing = _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry)
-            return Result(drawing, {n: pins[n][3] for n in pins}, _metal(drawing), slots, subckt, seed,
-                          covered)
+            return Result(drawing, {n: pins[n][1] for n in pins}, _metal(drawing), slots, subckt, seed)
         else:
             problems.append(f"seed {seed}: still unrouted after {WIDEN_TRIES} added slots")
     raise GeneratorError(f"{name}: no placement routed\n  " + "\n  ".join(problems))
@@ -366,9 +343,9 @@ def _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry):
     # metal
     rails = fr.template["rails"]
     m1 = router.m1
-    for net, (_, column, _, bar) in pins.items():
+    for net, (column, bar) in pins.items():
         m1[column].append((bar[0], bar[1], net))
-    m1 = widen_short(_merge(m1, RULES["M1.b"]), (fr.m1_low, fr.m1_high), M1_MIN_LENGTH, RULES["M1.b"])
+    m1 = widen_short(merge(m1, RULES["M1.b"]), (fr.m1_low, fr.m1_high), M1_MIN_LENGTH, RULES["M1.b"])
     for column, items in m1.items():
         for low, high, net in items:
             if net in SUPPLIES:
@@ -392,7 +369,7 @@ def _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry):
     _check_via_neighbours(name, router, xs, fr.tracks)
 
     # pins and labels
-    for net, (_, column, _, bar) in pins.items():
+    for net, (column, bar) in pins.items():
         x = xs[column]
         drawing.rect("Metal1.pin", x - M1_WIDTH / 2, bar[0], x + M1_WIDTH / 2, bar[1])
         drawing.label("Metal1.text", net, x, (bar[0] + bar[1]) / 2)
