@@ -28,7 +28,7 @@ Plan review
    * - 2
      - An NFS output cannot reach its floor at the 50 % delay.
      - high
-     - Inputs at ``vdd - 0.45``, outputs judged at ``vdd - 0.50`` after ``step_ns = 2``, with a
+     - Inputs at ``vdd - 0.55``, outputs judged at ``vdd - 0.50`` after ``step_ns = 2``, with a
        ``max_capacitance`` on each NFS output.
      - ``[[cell]]`` levels in ``signoff/wa_sg13g2.toml``. The logic check, the load-limit bench
        and nfs_chain come with the layout and Liberty.
@@ -102,8 +102,10 @@ Second review
      - not built yet
    * - 3
      - Chained pass devices drive more load than their Liberty arcs assume.
-     - To be weighed against the characterised arcs when the Liberty is built.
-     - not built yet
+     - The pass devices of C (MNC0, MNC1) take their sources from the restored copies ``p3r`` and
+       ``cinr`` inside wa_cmp42_1, and those of COUT (MNCO0, MNCO1) from ``p1r`` and ``p2r``, so
+       each NFS output drives only its own net.
+     - already handled
    * - 4
      - NFS outputs may sit below the level at which NFS inputs are tested.
      - Inputs were simulated at ``vdd - 0.55`` on the schematic. The restorers switched at both

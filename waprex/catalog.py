@@ -37,3 +37,43 @@ def cell(name, path=PATH):
     if name not in data or name == "levels":
         raise CatalogError(f"{name} is not in the catalogue")
     return data[name]
+
+
+def names(path=PATH):
+    return [name for name in read(path) if name != "levels"]
+
+
+def expected_levels(entry, levels):
+    """signoff's levels for one cell: NFS inputs driven at the stated level, NFS outputs judged."""
+    expected = {}
+    for pin, info in entry["pins"].items():
+        if info["swing"] != "nfs":
+            continue
+        if info["direction"] == "input":
+            expected[pin] = [0, levels["nfs_input"]]
+        else:
+            expected[pin] = [levels["nfs_output_zero"], levels["nfs_output"]]
+    return expected
+
+
+def level_mismatches(config, data):
+    """Where a signoff configuration's [[cell]] levels differ from the catalogue's."""
+    levels = data["levels"]
+    cells = {cell["name"]: cell for cell in config.get("cell", [])}
+    listed = config.get("library", {}).get("cells", [])
+    problems = []
+    for name in listed:
+        if name not in data or name == "levels":
+            problems.append(f"{name}: not in the catalogue")
+            continue
+        entry = data[name]
+        expected = expected_levels(entry, levels)
+        given = cells.get(name, {}).get("levels", {})
+        if given != expected:
+            problems.append(f"{name}: levels {given} differ from the catalogue's {expected}")
+        has_nfs_output = any(info["swing"] == "nfs" and info["direction"] == "output"
+                             for info in entry["pins"].values())
+        step = cells.get(name, {}).get("step_ns")
+        if has_nfs_output and step != levels["nfs_step_ns"]:
+            problems.append(f"{name}: step_ns {step} differs from the catalogue's {levels['nfs_step_ns']}")
+    return problems
