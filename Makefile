@@ -1,5 +1,5 @@
 PYTHON ?= python3
-DRAWN ?=
+DRAWN ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8
 
 .PHONY: all template cells test clean
 
@@ -9,9 +9,9 @@ template:
 	$(PYTHON) -m waprex.template --out build/template/sg13g2_row.json
 	cmp build/template/sg13g2_row.json template/sg13g2_row.json
 
-# wa_cmp42_1 joins DRAWN once its generator places every pin bar (signoff/pending)
+# wa_cmp42_1 joins DRAWN when it is drawn again (signoff/pending)
 cells:
-	$(if $(DRAWN),$(PYTHON) -m waprex.cells $(DRAWN),@echo "no cell is drawn yet")
+	$(PYTHON) -m waprex.cells $(DRAWN)
 
 test:
 	$(PYTHON) -m pytest -q

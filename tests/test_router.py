@@ -1,46 +1,120 @@
 import pytest
 
-from waprex.router import Grid, Net, Router, RoutingError, widen_short
+from waprex.router import (WIRE, Layer, Router, RoutingError, Terminal, distance, fill_notches,
+                           merge_rects)
 from waprex.tech import RULES
 
 SPACE = RULES["M1.b"]
+STRAP = (0.42, 0.5, 0.58, 1.5)
 
 
-def router_with(stub_high):
-    grid = Grid([0.48, 0.96], [0.84, 1.26], (0, 1))
-    return Router(grid, [Net("a", stubs=[(0, 0.0, stub_high)]), Net("b")])
+def layer_with_strap():
+    layer = Layer(SPACE)
+    layer.add(STRAP, "a")
+    return layer
 
 
 def test_spacing_at_the_rule_is_free():
-    router = router_with(0.5)
-    assert router._m1_cost(0, (0.5 + SPACE, 1.0), "b") == 0
+    wire = (STRAP[2] + SPACE, 0.8, STRAP[2] + SPACE + WIRE, 1.2)
+    assert layer_with_strap().clear(wire, "b")
 
 
 def test_spacing_just_under_the_rule_is_blocked():
-    router = router_with(0.5)
-    assert router._m1_cost(0, (0.5 + SPACE - 0.005, 1.0), "b") is None
+    wire = (STRAP[2] + SPACE - 0.005, 0.8, STRAP[2] + SPACE - 0.005 + WIRE, 1.2)
+    assert not layer_with_strap().clear(wire, "b")
+
+
+def test_corner_spacing_is_euclidean():
+    # 0.13 in x and 0.13 in y is 0.184 apart, clear; 0.12 and 0.12 is 0.170, not
+    assert layer_with_strap().clear((STRAP[2] + 0.13, STRAP[3] + 0.13, 1.2, 2.0), "b")
+    assert not layer_with_strap().clear((STRAP[2] + 0.12, STRAP[3] + 0.12, 1.2, 2.0), "b")
 
 
 def test_own_net_never_blocks():
-    router = router_with(0.5)
-    assert router._m1_cost(0, (0.5, 1.0), "a") == 0
+    assert layer_with_strap().clear(STRAP, "a")
 
 
-def test_island_under_area_rule_is_stretched():
-    merged = {0: [(1.0, 1.2, "a")]}
-    out = widen_short(merged, (0.0, 3.0), 0.43, SPACE)
-    low, high, _ = out[0][0]
-    assert high - low >= 0.43 - 1e-9
+def test_wide_shape_keeps_its_extra_spacing():
+    layer = Layer(SPACE)
+    layer.add((0.0, -0.22, 3.0, 0.22), "VSS", RULES["M1.e"])
+    assert layer.clear((1.0, 0.22 + 0.22, 1.16, 1.0), "b")
+    assert not layer.clear((1.0, 0.22 + 0.215, 1.16, 1.0), "b")
 
 
-def test_island_with_no_room_fails():
-    merged = {0: [(1.0, 1.2, "a"), (0.7, 0.81, "b"), (1.39, 1.6, "c")]}
-    with pytest.raises(RoutingError):
-        widen_short(merged, (0.0, 3.0), 0.43, SPACE)
+def grid_router(layer):
+    xs = [round(0.2 + 0.04 * k, 3) for k in range(40)]
+    ys = [round(0.2 + 0.04 * k, 3) for k in range(60)]
+    return Router(xs, ys, layer, Layer(RULES["Gat.b"]), [], [])
+
+
+def test_strap_terminal_only_where_the_wire_lies_within_the_strap():
+    router = grid_router(Layer(SPACE))
+    terminal = router.strap_terminal("a", (0.52, 0.6, 0.68, 1.0))
+    assert {router.xs[i] for i, _ in terminal.nodes} == {0.6}
+
+
+def test_no_jog_shorter_than_a_wire_width():
+    router = grid_router(Layer(SPACE))
+    start = {(router.xs.index(0.6), router.ys.index(0.6))}
+    end = {(router.xs.index(0.64), router.ys.index(2.2))}
+    path = router._search(start, end, "a")
+    assert path is not None
+    bends = [k for k in range(1, len(path) - 1)
+             if (path[k][0] - path[k - 1][0], path[k][1] - path[k - 1][1]) !=
+             (path[k + 1][0] - path[k][0], path[k + 1][1] - path[k][1])]
+    for first, second in zip(bends, bends[1:]):
+        run = abs(router.xs[path[second][0]] - router.xs[path[first][0]]) + \
+            abs(router.ys[path[second][1]] - router.ys[path[first][1]])
+        assert run >= WIRE - 1e-9
 
 
 def test_net_without_access_fails():
-    grid = Grid([0.48], [0.84], (0,))
-    router = Router(grid, [Net("a", stubs=[(0, 0.0, 2.0)]), Net("b", gates=[0])])
+    router = grid_router(Layer(SPACE))
     with pytest.raises(RoutingError):
-        router.route_net(router.nets["b"])
+        router.route_net("b", [Terminal("strap", set()), Terminal("strap", {(0, 0)})])
+
+
+def test_blocked_net_has_no_path():
+    layer = Layer(SPACE)
+    layer.add((0.0, 1.0, 2.0, 1.2), "wall")
+    router = grid_router(layer)
+    below = Terminal("strap", {(5, 2)})
+    above = Terminal("strap", {(5, 50)})
+    with pytest.raises(RoutingError):
+        router.route_net("b", [below, above])
+
+
+def covered(rects, x, y):
+    return any(r[0] < x < r[2] and r[1] < y < r[3] for r in rects)
+
+
+def test_merge_keeps_the_union_without_overlaps():
+    rects = [(0.0, 0.0, 1.0, 0.16), (0.42, 0.0, 0.58, 1.0), (0.5, 0.9, 1.5, 1.06)]
+    merged = merge_rects(rects)
+    for i in range(160):
+        for j in range(110):
+            x, y = 0.005 + 0.01 * i, 0.005 + 0.01 * j
+            assert covered(rects, x, y) == covered(merged, x, y)
+    for a in merged:
+        for b in merged:
+            if a is not b:
+                overlap = min(a[2], b[2]) - max(a[0], b[0]), min(a[3], b[3]) - max(a[1], b[1])
+                assert min(overlap) <= 1e-9
+
+
+def test_notch_under_the_rule_is_closed():
+    rects = [(0.0, 0.0, 0.16, 1.0), (0.3, 0.0, 0.46, 1.0)]
+    filled = fill_notches(rects, SPACE)
+    assert len(filled) == 3
+
+
+def test_notch_is_left_where_another_net_is_near():
+    rects = [(0.0, 0.0, 0.16, 1.0), (0.3, 0.0, 0.46, 1.0)]
+    filled = fill_notches(rects, SPACE, others=[(0.16, 1.1, 0.3, 1.3)])
+    assert len(filled) == 2
+
+
+def test_distance_in_both_orders():
+    a, b = (0.0, 0.0, 0.16, 0.16), (0.5, 0.0, 0.66, 0.16)
+    assert distance(a, b) == pytest.approx(0.34)
+    assert distance(b, a) == pytest.approx(0.34)

@@ -43,7 +43,10 @@ def write_lef(result, entry, template, path=None):
     for device in result.subckt.devices:
         gate_area[device.gate] = gate_area.get(device.gate, 0.0) + device.w * device.l
 
-    for pin in list(pins) + list(SUPPLIES):
+    order = list(result.ports) or list(pins) + list(SUPPLIES)
+    for pin in order:
+        if pin not in pins and pin not in SUPPLIES:
+            raise LefError(f"{drawing.name}: port {pin} is neither a catalogue pin nor a supply")
         info = pins.get(pin, {})
         lines.append(f"  PIN {pin}")
         if pin in SUPPLIES:

@@ -142,3 +142,55 @@ def place(devices, seed=1, steps=20000):
         temperature = max(0.05, 4.0 * (1 - step / steps))
 
     return build_slots(units, best[1], best[2])
+
+
+def place_in_order(devices, order):
+    """Slots in a given order ("MN1 MP1" names one gate slot), each device turned to share
+    diffusion with its neighbours where it can."""
+    by_name = {device.name: device for device in devices}
+    units = []
+    used = set()
+    fixed = any("~" in entry for entry in order)
+    turned = set()
+    for entry in order:
+        names = []
+        for word in entry.split():
+            if word.startswith("~"):
+                word = word[1:]
+                turned.add(word)
+            names.append(word)
+        found = [by_name.get(name) for name in names]
+        if None in found:
+            raise PlacementError(f"order names an unknown device in '{entry}'")
+        nmos = [d for d in found if d.kind == "n"]
+        pmos = [d for d in found if d.kind == "p"]
+        if len(nmos) > 1 or len(pmos) > 1 or (nmos and pmos and nmos[0].gate != pmos[0].gate):
+            raise PlacementError(f"'{entry}' is not one NMOS and one PMOS on one gate")
+        used.update(names)
+        units.append(((nmos or pmos)[0].gate, nmos[0] if nmos else None, pmos[0] if pmos else None))
+    missing = sorted(set(by_name) - used)
+    if missing:
+        raise PlacementError(f"order leaves out {', '.join(missing)}")
+
+    if fixed:
+        flips = [[unit[1] is not None and unit[1].name in turned, unit[2] is not None and unit[2].name in turned]
+                 for unit in units]
+        return build_slots(units, list(range(len(units))), flips)
+
+    def states(unit):
+        return [(fn, fp) for fn in ((False, True) if unit[1] else (False,))
+                for fp in ((False, True) if unit[2] else (False,))]
+
+    def clash(left, left_state, right, right_state):
+        a = build_slots([left, right], [0, 1], [list(left_state), list(right_state)])
+        return len(a) - 2
+
+    best = {state: (0, [state]) for state in states(units[0])}
+    for previous, unit in zip(units, units[1:]):
+        following = {}
+        for state in states(unit):
+            following[state] = min((cost + clash(previous, last, unit, state), path + [state])
+                                   for last, (cost, path) in best.items())
+        best = following
+    _, path = min(best.values())
+    return build_slots(units, list(range(len(units))), [list(state) for state in path])

@@ -1,388 +1,368 @@
-"""Channel router for in-cell Metal1 and Metal2.
+"""In-cell router: Metal1 in both directions on a grid of column centres and fine rows.
 
-Metal1 runs vertically on the device columns and Metal2 horizontally on the
-tracks, which lie on the block's 0.42 um grid. Every shape is kept as an
-interval on its column or track, and a move is legal only when its interval
-keeps the rule spacing to every other net's intervals there, so no grid
-assumption stands in for a rule.
+Every shape is a rectangle owned by a net (Metal1) or by a gate group (GatPoly),
+and a move is legal only when its rectangle keeps the rule spacing to every shape
+of another owner, neighbouring columns and rows included.
 """
 
 import heapq
+import math
 from dataclasses import dataclass, field
 
 from .tech import RULES, snap
 
-M1_WIDTH = 0.21
-M2_WIDTH = 0.20
-VIA_HALF = RULES["V1.a"] / 2
-M1_PAD_HALF = VIA_HALF + RULES["V1.c1"]       # along the column
-M2_PAD_HALF = VIA_HALF + RULES["M2.c1"]       # along the track
-M1_MIN_LENGTH = RULES["M1.d"] / M1_WIDTH
-M2_MIN_LENGTH = RULES["M2.d"] / M2_WIDTH
-VIA_COST = 3.0
-M2_COST = 1.2
+WIRE = RULES["M1.a"]
+HALF = WIRE / 2
+BUCKET = 0.5
+BEND = 0.1
 
 
 class RoutingError(RuntimeError):
-    def __init__(self, text, columns=()):
+    def __init__(self, text, net=None):
         super().__init__(text)
-        self.columns = sorted(columns)
+        self.net = net
 
 
-@dataclass
-class Grid:
-    xs: list            # column centres
-    ys: list            # track centres
-    poly_tracks: tuple  # tracks where a gate may take its contact
+def distance(a, b):
+    dx = max(0.0, a[0] - b[2], b[0] - a[2])
+    dy = max(0.0, a[1] - b[3], b[1] - a[3])
+    return math.hypot(dx, dy)
 
 
-@dataclass
-class Net:
-    name: str
-    stubs: list = field(default_factory=list)     # (column, low, high) fixed Metal1
-    gates: list = field(default_factory=list)     # gate columns
-    pin: bool = False
+def touches(a, b):
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
 
 
-def _gap(a, b):
-    return max(a[0] - b[1], b[0] - a[1])
+class Layer:
+    """Rectangles of one layer with their owners, in buckets for quick look-up."""
 
+    def __init__(self, spacing):
+        self.spacing = spacing
+        self.items = []           # (rect, owner, extra spacing)
+        self.buckets = {}
 
-class Router:
-    """Negotiated-congestion router: nets may overlap while they bargain for
-    space, each round raising the price of contested nodes, until no two nets
-    break a spacing rule."""
+    def _keys(self, rect, margin):
+        for i in range(math.floor((rect[0] - margin) / BUCKET), math.floor((rect[2] + margin) / BUCKET) + 1):
+            for j in range(math.floor((rect[1] - margin) / BUCKET), math.floor((rect[3] + margin) / BUCKET) + 1):
+                yield i, j
 
-    def __init__(self, grid, nets, blocked_m2=None):
-        self.grid = grid
-        self.nets = {net.name: net for net in nets}
-        self.fixed_m1 = {c: [] for c in range(len(grid.xs))}
-        self.blocked_m2 = blocked_m2 or {}
-        for net in nets:
-            for column, low, high in net.stubs:
-                self.fixed_m1[column].append((low, high, net.name))
-        self.used = {}              # net -> {"m1": [(c, lo, hi)], "m2": [(t, lo, hi)], "vias": set(), "contacts": {}}
-        self.by_column = {c: [] for c in range(len(grid.xs))}    # routed Metal1: (lo, hi, net)
-        self.by_track = {t: [] for t in range(len(grid.ys))}     # routed Metal2: (lo, hi, net)
-        self.history = {}           # node -> cost
-        self.present = 1.0
+    def add(self, rect, owner, extra=0.0):
+        index = len(self.items)
+        self.items.append((rect, owner, extra))
+        for key in self._keys(rect, 0.0):
+            self.buckets.setdefault(key, []).append(index)
 
-    # occupancy views
+    def near(self, rect, margin):
+        seen = set()
+        for key in self._keys(rect, margin):
+            for index in self.buckets.get(key, ()):
+                if index not in seen:
+                    seen.add(index)
+                    yield self.items[index]
 
-    @property
-    def m1(self):
-        view = {c: list(items) for c, items in self.fixed_m1.items()}
-        for net, use in self.used.items():
-            for c, low, high in use["m1"]:
-                view[c].append((low, high, net))
-        return view
-
-    @property
-    def m2(self):
-        view = {t: [] for t in range(len(self.grid.ys))}
-        for net, use in self.used.items():
-            for t, low, high in use["m2"]:
-                view[t].append((low, high, net))
-        return view
-
-    @property
-    def vias(self):
-        return {node: net for net, use in self.used.items() for node in use["vias"]}
-
-    @property
-    def contacts(self):
-        return {c: t for use in self.used.values() for c, t in use["contacts"].items()}
-
-    def _m1_free(self, column, interval, net):
-        return self._m1_cost(column, interval, net) == 0
-
-    # costs
-
-    def _m1_cost(self, column, interval, net):
-        for low, high, other in self.fixed_m1[column]:
-            if other != net and _gap(interval, (low, high)) < RULES["M1.b"] - 1e-9:
-                return None
-        others = set()
-        for low, high, other in self.by_column[column]:
-            if other != net and _gap(interval, (low, high)) < RULES["M1.b"] - 1e-9:
-                others.add(other)
-        return len(others)
-
-    def _m2_cost(self, track, interval, net):
-        others = set()
-        for low, high, other in self.by_track[track]:
-            if other != net and _gap(interval, (low, high)) < RULES["M2.b"] - 1e-9:
-                others.add(other)
-        return len(others)
-
-    def _price(self, node, clashes):
-        return 1.0 + self.history.get(node, 0.0) + clashes * self.present
-
-    def _m1_pad(self, t):
-        y = self.grid.ys[t]
-        return (y - M1_PAD_HALF, y + M1_PAD_HALF)
-
-    def _m2_pad(self, c):
-        x = self.grid.xs[c]
-        return (x - M2_PAD_HALF, x + M2_PAD_HALF)
-
-    def _gate_free(self, column, t, net):
-        if t not in self.grid.poly_tracks:
-            return False
-        for other, use in self.used.items():
-            if other != net and column in use["contacts"]:
+    def clear(self, rect, owner, spacing=None):
+        need = self.spacing if spacing is None else spacing
+        for other, other_owner, extra in self.near(rect, max(need, 0.25)):
+            if other_owner == owner:
+                continue
+            if distance(rect, other) < max(need, extra) - 1e-9:
                 return False
         return True
 
+    def of(self, owner):
+        return [rect for rect, other, _ in self.items if other == owner]
+
+
+@dataclass
+class Terminal:
+    kind: str                    # "strap", "gate" or "pin"
+    nodes: set = field(default_factory=set)
+    group: object = None         # gate group for kind "gate"
+
+
+@dataclass
+class GateGroup:
+    """Neighbouring gates on one net, joined by a GatPoly bar at their contact."""
+    name: str
+    net: str
+    gates: list                  # (x, length, low, high) of each gate's own poly
+    candidates: list = field(default_factory=list)   # contact centres (x, y)
+    contact: tuple = None
+
+
+class Router:
+    def __init__(self, xs, ys, metal, poly, activ, contacts):
+        self.xs = xs
+        self.ys = ys
+        self.metal = metal        # Layer for Metal1
+        self.poly = poly          # Layer for GatPoly, owned by group
+        self.activ = activ        # list of Activ rects
+        self.contacts = contacts  # list of diffusion contact rects
+        self.wires = {}           # net -> [rect]
+        self.groups = {}
+
+    # geometry of moves
+
+    def node_rect(self, i, j):
+        x, y = self.xs[i], self.ys[j]
+        return (x - HALF, y - HALF, x + HALF, y + HALF)
+
+    def edge_rect(self, a, b):
+        ra, rb = self.node_rect(*a), self.node_rect(*b)
+        return (min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
+
+    def node_free(self, node, net):
+        return self.metal.clear(self.node_rect(*node), net)
+
+    def _neighbours(self, node, net):
+        i, j = node
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            u, v = i + di, j + dj
+            if 0 <= u < len(self.xs) and 0 <= v < len(self.ys):
+                if self.metal.clear(self.edge_rect(node, (u, v)), net):
+                    step = abs(self.xs[u] - self.xs[i]) + abs(self.ys[v] - self.ys[j])
+                    yield (u, v), step
+
+    # gate contacts
+
+    def pad_rects(self, x, y):
+        """Metal1 over a gate contact, with its end caps along y."""
+        half = RULES["Cnt.a"] / 2
+        return [(x - HALF, y - half - RULES["M1.c1"], x + HALF, y + half + RULES["M1.c1"])]
+
+    def poly_rects(self, group, x, y):
+        half_pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+        half_bar = RULES["Gat.a"] / 2
+        rects = [(x - half_pad, y - half_pad, x + half_pad, y + half_pad)]
+        left = min([g[0] - g[1] / 2 for g in group.gates] + [x])
+        right = max([g[0] + g[1] / 2 for g in group.gates] + [x])
+        rects.append((left, y - half_bar, right, y + half_bar))
+        for gx, length, low, high in group.gates:
+            if y - half_bar < low:
+                rects.append((gx - length / 2, y - half_bar, gx + length / 2, low))
+            if y + half_bar > high:
+                rects.append((gx - length / 2, high, gx + length / 2, y + half_bar))
+        return rects
+
+    def contact_legal(self, group, x, y, net):
+        half = RULES["Cnt.a"] / 2
+        cut = (x - half, y - half, x + half, y + half)
+        if any(distance(cut, a) < RULES["Cnt.e"] - 1e-9 for a in self.activ):
+            return False
+        if any(distance(cut, c) < RULES["Cnt.b"] - 1e-9 for c in self.contacts):
+            return False
+        for rect in self.poly_rects(group, x, y):
+            if any(distance(rect, a) < RULES["Gat.d"] - 1e-9 for a in self.activ):
+                return False
+            if not self.poly.clear(rect, group.name):
+                return False
+        return all(self.metal.clear(rect, net) for rect in self.pad_rects(x, y))
+
+    def commit_contact(self, group, x, y):
+        group.contact = (x, y)
+        for rect in self.poly_rects(group, x, y):
+            self.poly.add(rect, group.name)
+        for rect in self.pad_rects(x, y):
+            self.add_metal(group.net, rect)
+
+    def add_metal(self, net, rect, extra=0.0):
+        rect = tuple(snap(v) for v in rect)
+        self.metal.add(rect, net, extra)
+        self.wires.setdefault(net, []).append(rect)
+
     # terminals
 
-    def _terminals(self, net):
-        terminals = []
-        for column, low, high in net.stubs:
-            nodes = set()
-            for t in range(len(self.grid.ys)):
-                pad = self._m1_pad(t)
-                if _gap(pad, (low, high)) < RULES["M1.b"] and self._m1_cost(column, pad, net.name) is not None:
-                    nodes.add(("m1", column, t))
-            terminals.append(("stub", column, nodes))
-        for column in net.gates:
-            nodes = set()
-            for t in self.grid.poly_tracks:
-                if self._m1_cost(column, self._m1_pad(t), net.name) is not None:
-                    nodes.add(("m1", column, t))
-            terminals.append(("gate", column, nodes))
-        return terminals
+    def gate_terminal(self, group):
+        nodes = set()
+        index = {}
+        for x, y in group.candidates:
+            node = (self.xs.index(x), self.ys.index(y))
+            if self.contact_legal(group, x, y, group.net):
+                nodes.add(node)
+                index[node] = (x, y)
+        return Terminal("gate", nodes, (group, index))
+
+    def strap_terminal(self, net, rect):
+        nodes = set()
+        for i, x in enumerate(self.xs):
+            # the wire must lie within the shape's width, or it meets it with a jog under M1.a
+            if not rect[0] + HALF - 1e-9 <= x <= rect[2] - HALF + 1e-9:
+                continue
+            for j, y in enumerate(self.ys):
+                if rect[1] - HALF - 1e-9 <= y <= rect[3] + HALF + 1e-9 and self.node_free((i, j), net):
+                    nodes.add((i, j))
+        return Terminal("strap", nodes)
 
     # search
 
-    def _neighbours(self, node, net):
-        layer, c, t = node
-        if layer == "m1":
-            for step in (-1, 1):
-                u = t + step
-                if 0 <= u < len(self.grid.ys):
-                    span = (min(self.grid.ys[t], self.grid.ys[u]) - M1_PAD_HALF,
-                            max(self.grid.ys[t], self.grid.ys[u]) + M1_PAD_HALF)
-                    clashes = self._m1_cost(c, span, net)
-                    if clashes is not None:
-                        yield ("m1", c, u), self._price(("m1", c, u), clashes)
-            via = self._via_price(c, t, net)
-            if via is not None:
-                yield ("m2", c, t), via
-        else:
-            for step in (-1, 1):
-                d = c + step
-                if 0 <= d < len(self.grid.xs) and (d, t) not in self.blocked_m2:
-                    span = (min(self.grid.xs[c], self.grid.xs[d]) - M2_PAD_HALF,
-                            max(self.grid.xs[c], self.grid.xs[d]) + M2_PAD_HALF)
-                    clashes = self._m2_cost(t, span, net)
-                    yield ("m2", d, t), M2_COST * self._price(("m2", d, t), clashes)
-            via = self._via_price(c, t, net)
-            if via is not None:
-                yield ("m1", c, t), via
-
-    def _via_price(self, c, t, net):
-        if (c, t) in self.blocked_m2:
-            return None
-        m1 = self._m1_cost(c, self._m1_pad(t), net)
-        if m1 is None:
-            return None
-        m2 = self._m2_cost(t, self._m2_pad(c), net)
-        return VIA_COST * self._price(("via", c, t), m1 + m2)
-
     def _search(self, sources, targets, net):
-        if not targets:
-            return None
-        target_columns = sorted({node[1] for node in targets})
+        """A* over (node, direction, run since the last bend); a wire turns again only after a
+        straight run of one wire width, because a shorter jog is narrower than M1.a."""
+        target_x = sorted({self.xs[n[0]] for n in targets})
+        target_y = sorted({self.ys[n[1]] for n in targets})
 
         def estimate(node):
-            return min(abs(node[1] - c) for c in target_columns) * M2_COST
+            x, y = self.xs[node[0]], self.ys[node[1]]
+            dx = 0.0 if target_x[0] <= x <= target_x[-1] else min(abs(x - target_x[0]), abs(x - target_x[-1]))
+            dy = 0.0 if target_y[0] <= y <= target_y[-1] else min(abs(y - target_y[0]), abs(y - target_y[-1]))
+            return dx + dy
 
-        queue = [(estimate(node), 0.0, node) for node in sources]
+        moves = {}
+
+        def neighbours(node):
+            if node not in moves:
+                moves[node] = list(self._neighbours(node, net))
+            return moves[node]
+
+        queue = []
+        came = {}
+        spent = {}
+        for node in sources:
+            state = (node, None, WIRE)
+            came[state] = None
+            spent[state] = 0.0
+            queue.append((estimate(node), 0.0, state))
         heapq.heapify(queue)
-        came = {node: None for node in sources}
-        spent = {node: 0.0 for node in sources}
         while queue:
-            _, cost, node = heapq.heappop(queue)
-            if cost > spent.get(node, float("inf")):
+            _, cost, state = heapq.heappop(queue)
+            if cost > spent.get(state, math.inf) + 1e-12:
                 continue
+            node, heading, run = state
             if node in targets:
                 path = [node]
-                while came[path[-1]] is not None:
-                    path.append(came[path[-1]])
+                while came[state] is not None:
+                    state = came[state]
+                    path.append(state[0])
                 return path[::-1]
-            for following, step_cost in self._neighbours(node, net):
-                total = cost + step_cost
-                if total < spent.get(following, float("inf")):
-                    spent[following] = total
-                    came[following] = node
-                    heapq.heappush(queue, (total + estimate(following), total, following))
+            for following, step in neighbours(node):
+                direction = (following[0] - node[0], following[1] - node[1])
+                if heading is not None and direction == (-heading[0], -heading[1]):
+                    continue
+                turn = heading is not None and direction != heading
+                if turn and run < WIRE - 1e-9:
+                    continue
+                length = min(WIRE, step if turn or heading is None else run + step)
+                next_state = (following, direction, round(length, 4))
+                total = cost + step + (BEND if turn else 0.0)
+                if total < spent.get(next_state, math.inf) - 1e-12:
+                    spent[next_state] = total
+                    came[next_state] = state
+                    heapq.heappush(queue, (total + estimate(following), total, next_state))
         return None
 
-    # commit
-
-    def _commit(self, net, path, tree):
-        use = self.used[net]
-        for node in path:
-            tree.add(node)
-        for a, b in zip(path, path[1:]):
-            if a[0] != b[0]:
-                use["vias"].add((a[1], a[2]))
-                self._add_m1(net, a[1], *self._m1_pad(a[2]))
-                self._add_m2(net, a[2], *self._m2_pad(a[1]))
-            elif a[0] == "m1":
-                low, high = sorted((self.grid.ys[a[2]], self.grid.ys[b[2]]))
-                self._add_m1(net, a[1], low - M1_PAD_HALF, high + M1_PAD_HALF)
-            else:
-                low, high = sorted((self.grid.xs[a[1]], self.grid.xs[b[1]]))
-                self._add_m2(net, a[2], low - M2_PAD_HALF, high + M2_PAD_HALF)
-
-    def _rip(self, name):
-        for c in self.by_column:
-            self.by_column[c] = [item for item in self.by_column[c] if item[2] != name]
-        for t in self.by_track:
-            self.by_track[t] = [item for item in self.by_track[t] if item[2] != name]
-        self.used[name] = {"m1": [], "m2": [], "vias": set(), "contacts": {}}
-
-    def _add_m1(self, net, c, low, high):
-        self.used[net]["m1"].append((c, low, high))
-        self.by_column[c].append((low, high, net))
-
-    def _add_m2(self, net, t, low, high):
-        self.used[net]["m2"].append((t, low, high))
-        self.by_track[t].append((low, high, net))
-
-    def route_net(self, net):
-        self._rip(net.name)
-        terminals = self._terminals(net)
+    def route_net(self, net, terminals):
+        """Join the terminals of one net; gate contacts are fixed where the tree reaches them."""
         if not terminals:
             return
-        for kind, column, nodes in terminals:
-            if not nodes:
-                raise RoutingError(f"{net.name}: no free access at column {column}")
-        first = terminals[0]
-        tree = set(first[2]) if first[0] == "stub" else {min(first[2], key=lambda n: n[2])}
-        waiting = terminals[1:]
-        reached_gates = [first] if first[0] == "gate" else []
+        tree = None
+        waiting = []
+        for terminal in terminals:
+            if terminal.kind != "gate" and tree is None:
+                tree = set(terminal.nodes)
+                if not tree:
+                    raise RoutingError(f"{net}: a terminal has no free access", net)
+            else:
+                waiting.append(terminal)
+        if tree is None:
+            first = waiting.pop(0)
+            group, index = first.group
+            if not first.nodes:
+                raise RoutingError(f"{net}: gate {group.name} has no legal contact", net)
+            node = min(first.nodes, key=lambda n: (abs(self.ys[n[1]] - sum(self.ys) / len(self.ys)), n))
+            self.commit_contact(group, *index[node])
+            tree = {node}
+
         while waiting:
+            for terminal in waiting:
+                if terminal.kind == "gate":
+                    group, _ = terminal.group
+                    fresh = self.gate_terminal(group)
+                    terminal.nodes, terminal.group = fresh.nodes, fresh.group
             targets = set()
             for terminal in waiting:
-                targets |= terminal[2]
-            path = self._search(set(tree), targets, net.name)
+                targets |= terminal.nodes
+            if not targets:
+                raise RoutingError(f"{net}: {len(waiting)} terminals have no free access", net)
+            reached = targets & tree
+            path = [next(iter(reached))] if reached else self._search(tree, targets, net)
             if path is None:
-                raise RoutingError(f"{net.name}: no path to {len(waiting)} terminals")
-            self._commit(net.name, path, tree)
-            for terminal in [w for w in waiting if w[2] & set(path)]:
-                waiting.remove(terminal)
-                if terminal[0] == "stub":
-                    tree |= terminal[2]
-                else:
-                    reached_gates.append(terminal)
-        use = self.used[net.name]
-        for _, column, nodes in reached_gates:
-            for node in sorted(nodes & tree, key=lambda n: n[2]):
-                if self._gate_free(column, node[2], net.name):
-                    use["contacts"][column] = node[2]
-                    self._add_m1(net.name, column, *self._m1_pad(node[2]))
-                    break
+                raise RoutingError(f"{net}: no path to {len(waiting)} terminals", net)
+            for a, b in zip(path, path[1:]):
+                self.add_metal(net, self.edge_rect(a, b))
+            if len(path) == 1:
+                self.add_metal(net, self.node_rect(*path[0]))
+            tree.update(path)
+            end = path[-1]
+            done = [t for t in waiting if end in t.nodes]
+            terminal = done[0]
+            waiting.remove(terminal)
+            if terminal.kind == "gate":
+                group, index = terminal.group
+                self.commit_contact(group, *index[end])
             else:
-                raise RoutingError(f"{net.name}: no poly contact at column {column}")
-
-    def conflicts(self):
-        """Nets that break spacing with another net, and the nodes where they do."""
-        clashing = set()
-        nodes = set()
-        for index, spacing, spread in ((self.by_column, RULES["M1.b"], self._nodes_m1),
-                                       (self.by_track, RULES["M2.b"], self._nodes_m2)):
-            for key, items in index.items():
-                for i, (low, high, net) in enumerate(items):
-                    for low2, high2, other in items[i + 1:]:
-                        if other != net and _gap((low, high), (low2, high2)) < spacing - 1e-9:
-                            clashing.update((net, other))
-                            nodes.update(spread(key, min(low, low2), max(high, high2)))
-        owners = {}
-        for net, use in self.used.items():
-            for column in use["contacts"]:
-                if column in owners:
-                    clashing.update((net, owners[column]))
-                owners[column] = net
-        return clashing, nodes
-
-    def _nodes_m1(self, c, low, high):
-        return {("m1", c, t) for t, y in enumerate(self.grid.ys) if low - 0.3 <= y <= high + 0.3}
-
-    def _nodes_m2(self, t, low, high):
-        return {("m2", c, t) for c, x in enumerate(self.grid.xs) if low - 0.3 <= x <= high + 0.3}
-
-    def route(self, order, rounds=40):
-        for name in order:
-            self.route_net(self.nets[name])
-        for round_number in range(rounds):
-            clashing, nodes = self.conflicts()
-            if not clashing:
-                return
-            for node in nodes:
-                self.history[node] = self.history.get(node, 0.0) + 2.0
-            self.present = min(self.present * 1.4, 50.0)
-            for name in order:
-                if name in clashing:
-                    self.route_net(self.nets[name])
-        clashing, nodes = self.conflicts()
-        if clashing:
-            raise RoutingError(f"{sorted(clashing)[0]}: still clashes with " + ", ".join(sorted(clashing)[1:]),
-                               {node[1] for node in nodes})
-
-    # results
-
-    def merged_m1(self):
-        """Metal1 per column and net, with same-net gaps under the spacing filled."""
-        return merge(self.m1, RULES["M1.b"])
-
-    def merged_m2(self):
-        return merge(self.m2, RULES["M2.b"])
+                tree |= terminal.nodes
 
 
-def merge(shapes, spacing):
-    merged = {}
-    for key, items in shapes.items():
-        by_net = {}
-        for low, high, net in items:
-            by_net.setdefault(net, []).append((low, high))
-        for net, spans in by_net.items():
-            spans.sort()
-            result = [list(spans[0])]
-            for low, high in spans[1:]:
-                if low - result[-1][1] < spacing - 1e-9:
-                    result[-1][1] = max(result[-1][1], high)
-                else:
-                    result.append([low, high])
-            merged.setdefault(key, []).extend((snap(a), snap(b), net) for a, b in result)
-    return merged
+def merge_rects(rects):
+    """Rectangles that cover the union of the given ones, by horizontal slabs."""
+    ys = sorted({r[1] for r in rects} | {r[3] for r in rects})
+    slabs = []
+    for low, high in zip(ys, ys[1:]):
+        spans = sorted((r[0], r[2]) for r in rects if r[1] <= low + 1e-9 and r[3] >= high - 1e-9)
+        merged = []
+        for a, b in spans:
+            if merged and a <= merged[-1][1] + 1e-9:
+                merged[-1][1] = max(merged[-1][1], b)
+            else:
+                merged.append([a, b])
+        slabs.append((low, high, merged))
+    out = []
+    open_rects = {}
+    for low, high, spans in slabs:
+        current = {}
+        for a, b in spans:
+            key = (snap(a), snap(b))
+            if key in open_rects:
+                current[key] = (open_rects[key][0], high)
+            else:
+                current[key] = (low, high)
+        for key, (y0, y1) in open_rects.items():
+            if key not in current:
+                out.append((key[0], y0, key[1], y1))
+        open_rects = current
+    for key, (y0, y1) in open_rects.items():
+        out.append((key[0], y0, key[1], y1))
+    return sorted((snap(a), snap(b), snap(c), snap(d)) for a, b, c, d in out)
 
 
-def widen_short(merged, bounds, min_length, spacing):
-    """Stretch islands under the area rule, keeping spacing to other nets."""
-    out = {}
-    for key, items in merged.items():
-        fixed = []
-        for low, high, net in items:
-            if high - low >= min_length - 1e-9:
-                fixed.append((low, high, net))
-                continue
-            need = min_length - (high - low)
-            done = None
-            for share in (0.5, 0.0, 1.0):
-                a = snap(low - need * share - 0.0025)
-                b = snap(high + need * (1 - share) + 0.0025)
-                if a < bounds[0] or b > bounds[1]:
+def fill_notches(rects, spacing, others=()):
+    """Close same-net gaps and notches under the spacing rule, where no other shape objects."""
+    rects = merge_rects(rects)
+    done = set()
+    added = True
+    while added:
+        added = False
+        for i, a in enumerate(rects):
+            for k in range(i + 1, len(rects)):
+                b = rects[k]
+                if (a, b) in done or touches(a, b) or distance(a, b) >= spacing - 1e-9:
                     continue
-                clear = all(_gap((a, b), (lo, hi)) >= spacing - 1e-9
-                            for lo, hi, other in items if (lo, hi, other) != (low, high, net))
-                if clear:
-                    done = (a, b, net)
-                    break
-            if done is None:
-                raise RoutingError(f"{net}: island of {high - low:.3f} um cannot meet the area rule")
-            fixed.append(done)
-        out[key] = fixed
-    return out
+                done.add((a, b))
+                bridge = _bridge(a, b)
+                if bridge is None or any(distance(bridge, o) < spacing - 1e-9 for o in others):
+                    continue
+                rects.append(bridge)
+                added = True
+    return rects
+
+
+def _bridge(a, b):
+    """The rectangle between two close rectangles that overlap in x or in y."""
+    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+    y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+    if x1 > x0 + 1e-9:
+        return (x0, min(a[3], b[3]) if a[1] > b[3] or b[1] > a[3] else y0,
+                x1, max(a[1], b[1]))
+    if y1 > y0 + 1e-9:
+        return (min(a[2], b[2]), y0, max(a[0], b[0]), y1)
+    return None

@@ -52,6 +52,7 @@ RULES = {
     "M1.c": 0.0,     # enclosure of Cont
     "M1.c1": 0.05,   # end-cap enclosure of Cont
     "M1.d": 0.09,    # area
+    "M1.e": 0.22,    # space beside a line wider than 0.3 over a parallel run of 1.0
     # via 1
     "V1.a": 0.19,    # size
     "V1.b": 0.22,    # space
@@ -69,7 +70,14 @@ RULES = {
     "NW.d": 0.31,    # NWell space to N+ Activ
     "pSD.c": 0.18,   # pSD enclosure of P+ Activ in NWell
     "pSD.d": 0.18,   # pSD space to N+ Activ
+    "pSD.i": 0.30,   # pSD enclosure of a PFET gate
+    "pSD.j": 0.30,   # pSD space to an NFET gate
 }
+
+# block routing: a Via1 landing on a pin bar, and the spacing of a block Metal2 wire
+LANDING_HALF_X = RULES["V1.a"] / 2 + RULES["V1.c"]
+LANDING_HALF_Y = RULES["V1.a"] / 2 + RULES["V1.c1"]
+M2_TRACK_CLEARANCE = RULES["M2.a"] / 2 + RULES["M2.b"]
 
 # device models and their drawn limits
 NMOS = "sg13_lv_nmos"

@@ -96,11 +96,13 @@ def _open_block(stack, words, sites, macros, where):
     elif keyword == "MACRO" and parent is None:
         if name in macros:
             raise TemplateError(f"{where}: MACRO {name} is defined twice")
-        record = macros[name] = {"size": None, "site": None, "pins": {}}
+        record = macros[name] = {"size": None, "site": None, "pins": {}, "obs": []}
     elif keyword == "PIN" and parent == "MACRO":
         record = stack[-1][2]["pins"][name] = {"use": None, "rects": []}
     elif keyword == "PORT" and parent == "PIN":
         record = {"pin": stack[-1][2], "layer": None}
+    elif keyword == "OBS" and parent == "MACRO":
+        record = {"obs": stack[-1][2]["obs"], "layer": None}
 
     stack.append((keyword, name, record, where))
 
@@ -153,7 +155,7 @@ def _statement(stack, words, where):
     elif keyword == "PIN":
         if head == "USE" and len(words) == 2:
             record["use"] = words[1]
-    elif keyword == "PORT" and record is not None:
+    elif keyword in ("PORT", "OBS") and record is not None:
         if head == "LAYER":
             if len(words) < 2:
                 raise TemplateError(f"{where}: LAYER without a name")
@@ -164,8 +166,11 @@ def _statement(stack, words, where):
             if len(words) != 5:
                 raise TemplateError(f"{where}: garbled RECT statement {' '.join(words)!r}")
             x0, y0, x1, y1 = (_number(word, where) for word in words[1:])
-            record["pin"]["rects"].append(
-                (record["layer"], min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+            box = (record["layer"], min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+            if keyword == "PORT":
+                record["pin"]["rects"].append(box)
+            else:
+                record["obs"].append(box)
 
 
 def read_lef(path):

@@ -1,22 +1,44 @@
-"""Cell generator: CDL in, placed devices and routed Metal1 and Metal2 out."""
+"""Cell generator: CDL in, placed devices, routed Metal1 and pin bars out."""
 
+import itertools
+import math
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import catalog, tech
+
+from .. import catalog, landing, tech
 from ..cell import Drawing, draw_frame
-from ..devices import RowShape, SUPPLIES, contact_rows, contact_span, gate_half_reach, read_cdl
-from ..placer import Slot, place
-from ..router import (M1_MIN_LENGTH, M1_PAD_HALF, M1_WIDTH, M2_MIN_LENGTH, M2_WIDTH, Grid, Net,
-                      Router, RoutingError, merge, widen_short)
+from ..devices import SUPPLIES, contact_rows, read_cdl
+from ..placer import PlacementError, place, place_in_order
+from ..router import (HALF, GateGroup, Layer, Router, RoutingError, Terminal, distance, fill_notches,
+                      merge_rects, touches)
 from ..tech import RULES, snap
 from ..template import load as load_template
 
 ROOT = Path(__file__).resolve().parents[2]
-MAX_NMOS_W = 0.74
+MAX_W = {"n": 0.74, "p": 1.12}
+ROW_STEP = 0.04
+# a bar whose landing span starts on the 0.06 um offset step needs 0.99 um, one placed anywhere 1.05 um
+OFFSET_STEP = snap(tech.SITE_PITCH - tech.TRACK_PITCH)
+BAR_LENGTH = snap(2 * tech.LANDING_HALF_X + 2 * tech.TRACK_PITCH - OFFSET_STEP)
+BAR_LONGEST = snap(2 * tech.LANDING_HALF_X + 2 * tech.TRACK_PITCH)
+BAR_HEIGHT = snap(2 * tech.LANDING_HALF_Y)
+BAR_STEP = 0.015
+PIN_CHOICES = 6
+CROSSING_COST = 2.0
+UNJOINED_COST = 1.0
+SPREAD_X = 0.15
+SPREAD_Y = 0.3
+ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
+CROSSING_REACH = HALF + RULES["M1.b"]
+ATTEMPTS = 60
 SEEDS = (3, 1, 2, 4)
-ROUNDS = 150
-WIDEN_TRIES = 2
+
+CONTACT = RULES["Cnt.a"]
+CONTACT_REACH = CONTACT / 2 + RULES["Cnt.c"]
+EDGE = RULES["Act.b"] / 2 + CONTACT_REACH
+BREAK = 2 * CONTACT_REACH + RULES["Act.b"]
 
 
 class GeneratorError(RuntimeError):
@@ -24,64 +46,53 @@ class GeneratorError(RuntimeError):
 
 
 @dataclass
-class Frame:
-    template: dict
-    rows: RowShape
-    grid_pitch: float
-    tracks: list
-    poly_tracks: tuple
-    m1_low: float
-    m1_high: float
+class Rows:
+    n_bottom: float
+    p_top: float
+
+    def active(self, kind, width):
+        if kind == "n":
+            return self.n_bottom, snap(self.n_bottom + width)
+        return snap(self.p_top - width), self.p_top
 
 
 @dataclass
 class Result:
     drawing: Drawing
-    pins: dict = field(default_factory=dict)       # net -> pin rect
+    pins: dict = field(default_factory=dict)       # net -> pin bar
     metal: dict = field(default_factory=dict)      # (layer, net) -> [rect]
     slots: list = field(default_factory=list)
     subckt: object = None
     seed: int = 0
+    ports: list = field(default_factory=list)
 
 
-def frame(template):
-    """Row geometry from the kit template and the layout rules."""
-    rails = template["rails"]
-    half = rails["width"] / 2
-    m1_low = snap(rails["vss_y"] + half + RULES["M1.b"])
-    m1_high = snap(rails["vdd_y"] - half - RULES["M1.b"])
+def rows_from(template):
+    """Device rows from the kit template and the layout rules."""
     taps = template["taps"]
-
-    n_bottom = snap(max(m1_low + RULES["M1.c1"] - RULES["Cnt.c"],
-                        taps["vss"]["y1"] + RULES["Gat.d"] + RULES["Gat.c"],
-                        taps["vss"]["y1"] + RULES["Act.b"]))
-    n_top = snap(n_bottom + MAX_NMOS_W)
-    p_top = snap(min(m1_high - RULES["M1.c1"] + RULES["Cnt.c"],
+    psd = template["psd"]
+    n_bottom = snap(max(psd["tap"]["y1"] + RULES["pSD.j"], taps["vss"]["y1"] + RULES["Act.b"]))
+    p_top = snap(min(taps["vdd"]["y0"] - RULES["Act.b"],
                      taps["vdd"]["y0"] - RULES["Gat.d"] - RULES["Gat.c"],
-                     taps["vdd"]["y0"] - RULES["Act.b"]))
-
-    pitch = tech.TRACK_PITCH
-    tracks = []
-    k = 0
-    while k * pitch <= rails["vdd_y"]:
-        y = snap(k * pitch)
-        if y - M1_PAD_HALF >= m1_low - 1e-9 and y + M1_PAD_HALF <= m1_high + 1e-9:
-            tracks.append(y)
-        k += 1
-
-    contact_half = RULES["Cnt.a"] / 2
-    poly = [t for t, y in enumerate(tracks) if y - contact_half - RULES["Cnt.e"] >= n_top - 1e-9][:2]
-    if len(poly) < 2:
-        raise GeneratorError("no room for two gate contact tracks")
-    p_bottom = snap(tracks[poly[-1]] + contact_half + RULES["Cnt.e"])
-    if p_top - p_bottom < tech.MIN_W:
-        raise GeneratorError("no room for the PMOS row")
-    return Frame(template, RowShape(n_bottom, n_top, p_bottom, p_top),
-                 template["site"]["width"], tracks, tuple(poly), m1_low, m1_high)
+                     psd["pmos"]["y1"] - RULES["pSD.c"],
+                     psd["pmos"]["y1"] - RULES["pSD.i"]))
+    nwell = template["nwell"]["y0"]
+    if n_bottom + MAX_W["n"] > nwell - RULES["NW.d"] + 1e-9:
+        raise GeneratorError("the NMOS row reaches the NWell")
+    if p_top - MAX_W["p"] < nwell + RULES["NW.c"] - 1e-9:
+        raise GeneratorError("the PMOS row leaves the NWell")
+    return Rows(n_bottom, p_top)
 
 
-def _needs_contact(subckt, terminal_count, net):
-    return net in SUPPLIES or net in subckt.ports or terminal_count.get(net, 0) > 1
+# columns
+
+@dataclass
+class Column:
+    index: int
+    x: float = 0.0
+    nets: dict = field(default_factory=dict)        # row -> net
+    height: dict = field(default_factory=dict)      # row -> widest device
+    contacted: dict = field(default_factory=dict)   # row -> bool
 
 
 def _terminal_count(slots):
@@ -90,201 +101,566 @@ def _terminal_count(slots):
         if slot.gate is None:
             continue
         count[slot.gate] = count.get(slot.gate, 0) + 1
-        seen = set()
-        for row, placed in (("n", slot.n), ("p", slot.p)):
-            if placed:
-                for side, net in ((0, placed.left), (2, placed.right)):
-                    seen.add((row, 2 * index + side, net))
-        for key in seen:
-            count[key[2]] = count.get(key[2], 0) + 1
-    # a diffusion shared by two neighbours is one terminal
-    shared = {}
+    seen = set()
     for index, slot in enumerate(slots):
         for row, placed in (("n", slot.n), ("p", slot.p)):
             if placed:
-                shared.setdefault((row, 2 * index + 2, placed.right), 0)
-                shared[(row, 2 * index + 2, placed.right)] += 1
-                shared.setdefault((row, 2 * index, placed.left), 0)
-                shared[(row, 2 * index, placed.left)] += 1
-    for (row, column, net), users in shared.items():
-        if users > 1:
-            count[net] -= users - 1
+                for column, net in ((index, placed.left), (index + 1, placed.right)):
+                    if (row, column) not in seen:
+                        seen.add((row, column))
+                        count[net] = count.get(net, 0) + 1
     return count
 
 
-def _diffusions(slots):
-    """(row, column) -> (net, widest device width) over every diffusion column."""
-    found = {}
+def columns_of(slots, subckt):
+    columns = [Column(i) for i in range(len(slots) + 1)]
+    widths = {}
     for index, slot in enumerate(slots):
         for row, placed in (("n", slot.n), ("p", slot.p)):
             if not placed:
                 continue
-            for column, net in ((2 * index, placed.left), (2 * index + 2, placed.right)):
-                key = (row, column)
-                if key in found and found[key][0] != net:
-                    raise GeneratorError(f"diffusion clash at column {column}")
-                width = max(found.get(key, (net, 0))[1], placed.device.w)
-                found[key] = (net, width)
-    return found
-
-
-def _check_sizes(subckt, fr):
-    for device in subckt.devices:
-        limit = fr.rows.max_width(device.kind)
-        if device.w > limit + 1e-9:
-            raise GeneratorError(f"{device.name}: w={device.w} is over the row limit {limit}")
-        if gate_half_reach(device.l) > fr.grid_pitch + 1e-9:
-            raise GeneratorError(f"{device.name}: l={device.l} does not fit a gate slot")
-
-
-def _nets_for(subckt, slots, fr, xs):
+            for column, net in ((columns[index], placed.left), (columns[index + 1], placed.right)):
+                if column.nets.get(row, net) != net:
+                    raise GeneratorError(f"diffusion clash at column {column.index}")
+                column.nets[row] = net
+                column.height[row] = max(column.height.get(row, 0.0), placed.device.w)
+                widths.setdefault((row, column.index), set()).add(placed.device.w)
     count = _terminal_count(slots)
-    diffusions = _diffusions(slots)
-    nets = {}
-    contacts = {}
-    for (row, column), (net, width) in diffusions.items():
-        if not _needs_contact(subckt, count, net):
-            continue
-        low, high = contact_span(row, width, fr.rows)
-        rows = contact_rows(low, high)
-        if not rows:
-            raise GeneratorError(f"no contact fits at column {column}")
-        contacts[(row, column)] = (net, low, high, rows)
-        bottom = snap(rows[0] - RULES["M1.c1"])
-        top = snap(rows[-1] + RULES["Cnt.a"] + RULES["M1.c1"])
-        if net == "VSS":
-            bottom = 0.0
-        elif net == "VDD":
-            top = fr.template["rails"]["vdd_y"]
-        nets.setdefault(net, Net(net)).stubs.append((column, bottom, top))
+    for column in columns:
+        for row, net in column.nets.items():
+            shared = len(widths[(row, column.index)]) == 1 and 0 < column.index < len(slots) and \
+                _both_sides(slots, column.index, row)
+            column.contacted[row] = net in SUPPLIES or net in subckt.ports or count.get(net, 0) > 1 \
+                or not shared
+    return columns
+
+
+def _both_sides(slots, index, row):
+    left, right = slots[index - 1], slots[index]
+    return getattr(left, row) is not None and getattr(right, row) is not None
+
+
+def _contact_height(column, row):
+    return max(column.height[row], CONTACT + 2 * RULES["Cnt.c"])
+
+
+def _gate_reach(column, row, device, length):
+    """Least distance from a gate centre to the centre of its neighbour diffusion column."""
+    if column.contacted[row]:
+        reach = length / 2 + RULES["Cnt.f"] + CONTACT / 2
+        if _contact_height(column, row) > device.w + 1e-9:
+            reach = max(reach, length / 2 + RULES["Gat.d"] + CONTACT_REACH)
+        return reach
+    return length / 2 + RULES["Gat.b"] / 2
+
+
+def place_columns(slots, columns, site, sites=0):
+    """x of every diffusion and gate column; the cell is rounded up to whole sites and the
+    slack is shared among the gaps."""
+    gaps = []
+    gates = {}
     for index, slot in enumerate(slots):
-        if slot.gate is not None:
-            nets.setdefault(slot.gate, Net(slot.gate)).gates.append(2 * index + 1)
-    for net in nets.values():
-        net.pin = net.name in subckt.ports and net.name not in SUPPLIES
-    return nets, contacts
-
-
-def _landing_clear(router, column, track):
-    """A block via at (column, track) keeps Metal2 spacing to every in-cell Metal2."""
-    x = router.grid.xs[column]
-    pad_half_x = RULES["M2.a"] / 2
-    for step in (-1, 0, 1):
-        u = track + step
-        if not 0 <= u < len(router.grid.ys):
+        left, right = columns[index], columns[index + 1]
+        if slot.gate is None:
+            gaps.append(BREAK)
             continue
-        if step == 0:
-            reach = pad_half_x + RULES["M2.b"]
+        length = (slot.n or slot.p).device.l
+        reach_left = max(_gate_reach(left, row, placed.device, length)
+                         for row, placed in (("n", slot.n), ("p", slot.p)) if placed)
+        reach_right = max(_gate_reach(right, row, placed.device, length)
+                          for row, placed in (("n", slot.n), ("p", slot.p)) if placed)
+        gaps += [reach_left, reach_right]
+        gates[index] = length
+    span = 2 * EDGE + sum(gaps)
+    width = snap(max(math.ceil(span / site - 1e-6), sites) * site)
+    extra = (width - span) / (len(gaps) + 2)
+    x = EDGE + extra
+    gate_x = {}
+    position = 0
+    columns[0].x = snap(x)
+    for index, slot in enumerate(slots):
+        if slot.gate is None:
+            x += gaps[position] + extra
+            position += 1
         else:
-            dy = tech.TRACK_PITCH - M1_PAD_HALF - M2_WIDTH / 2
-            reach = pad_half_x + max(0.0, (RULES["M2.b"] ** 2 - dy ** 2)) ** 0.5
-        for low, high, _ in router.m2[u]:
-            if low < x + reach and high > x - reach:
-                return False
-    return True
+            x += gaps[position] + extra
+            gate_x[index] = snap(x)
+            x += gaps[position + 1] + extra
+            position += 2
+        columns[index + 1].x = snap(x)
+    return width, gate_x
 
 
-def _pin_options(net, fr):
-    """Pin bars a net can take: (rank, column, first track), best first.
+# the generator
 
-    On a diffusion column the bar grows the contact stub, on a gate column
-    it covers a gate contact track."""
-    last = len(fr.tracks) - 1
-    options = []
-    for column, low, high in net.stubs:
-        for t in range(last):
-            bar = _bar(fr, t)
-            inside = bar[0] >= low - 1e-9 and bar[1] <= high + 1e-9
-            if bar[0] <= high + 1e-9 and bar[1] >= low - 1e-9:
-                options.append((0 if inside else 1, column, t))
-    for column in net.gates:
-        for t in range(last):
-            if t in fr.poly_tracks or t + 1 in fr.poly_tracks:
-                options.append((2, column, t))
-    return sorted(options)
+def _hint(name):
+    try:
+        return catalog.cell(name).get("layout", {})
+    except catalog.CatalogError:
+        return {}
 
 
-def _route(nets, xs, fr, reserved):
-    grid = Grid(xs, fr.tracks, fr.poly_tracks)
-    order = sorted((n for n in nets.values() if n.name not in SUPPLIES),
-                   key=lambda n: (-(len(n.stubs) + len(n.gates)), n.name))
-    router = Router(grid, list(nets.values()), blocked_m2=dict(reserved))
-    router.route([n.name for n in order], rounds=ROUNDS)
-    return router
-
-
-def _widen(slots, columns):
-    """Add an empty gate slot at the break nearest the congested columns."""
-    if not columns:
-        return False
-    centre = sorted(columns)[len(columns) // 2] // 2
-    breaks = [index for index, slot in enumerate(slots) if slot.gate is None]
-    if not breaks:
-        return False
-    where = min(breaks, key=lambda index: (abs(index - centre), index))
-    slots.insert(where, Slot())
-    return True
-
-
-def _bar(fr, t):
-    return (snap(fr.tracks[t] - M1_PAD_HALF), snap(fr.tracks[t + 1] + M1_PAD_HALF))
-
-
-def _find_bar(router, net, fr, taken):
-    """A pin bar on own or free Metal1 whose two block landings are clear."""
-    routed = Net(net.name, stubs=list(router.used[net.name]["m1"]))
-    for _, column, t in _pin_options(net, fr) + _pin_options(routed, fr):
-        if column in taken or not router._m1_free(column, _bar(fr, t), net.name):
-            continue
-        if _landing_clear(router, column, t) and _landing_clear(router, column, t + 1):
-            return column, t
-    return None
-
-
-def _route_with_pins(subckt, slots, fr, xs):
-    nets, contacts = _nets_for(subckt, slots, fr, xs)
-    router = _route(nets, xs, fr, {})
-    taken, pins = set(), {}
-    for name in sorted(n for n in nets if nets[n].pin):
-        found = _find_bar(router, nets[name], fr, taken)
-        if found is None:
-            raise RoutingError(f"{name}: no pin bar with clear landings",
-                               [c for c, _, _ in nets[name].stubs] + nets[name].gates)
-        column, t = found
-        taken.add(column)
-        pins[name] = (column, _bar(fr, t))
-    return router, contacts, pins
-
-
-def generate(name, cdl=None, seeds=SEEDS):
+def generate(name, cdl=None, seeds=SEEDS, log=None):
     subckt = read_cdl(cdl or ROOT / "cells" / f"{name}.cdl", name)
     template = load_template(ROOT / "template" / "sg13g2_row.json")
-    fr = frame(template)
-    _check_sizes(subckt, fr)
     entry = catalog.cell(name)
     missing = sorted(set(entry["pins"]) - set(subckt.ports))
     if missing:
         raise GeneratorError(f"{name}: catalogue pins {', '.join(missing)} are not CDL ports")
+    for device in subckt.devices:
+        if device.w > MAX_W[device.kind] + 1e-9:
+            raise GeneratorError(f"{device.name}: w={device.w} is over the row limit {MAX_W[device.kind]}; "
+                                 "split it into fingers")
+    rows = rows_from(template)
+    hint = _hint(name)
+
+    placements = []
+    if "order" in hint:
+        try:
+            placements.append((0, place_in_order(subckt.devices, hint["order"])))
+        except PlacementError as error:
+            raise GeneratorError(f"{name}: {error}") from error
+    else:
+        placements += [(seed, place(subckt.devices, seed=seed)) for seed in seeds]
 
     problems = []
-    for seed in seeds:
-        slots = place(subckt.devices, seed=seed)
-        for widen in range(WIDEN_TRIES + 1):
-            columns = 2 * len(slots) + 1
-            xs = [snap(fr.grid_pitch * (c + 1)) for c in range(columns)]
-            width = snap(fr.grid_pitch * (columns + 1))
-            try:
-                router, contacts, pins = _route_with_pins(subckt, slots, fr, xs)
-            except RoutingError as error:
-                if not _widen(slots, error.columns):
-                    problems.append(f"seed {seed}: {error}")
-                    break
+    failed = None
+    for seed, slots in placements:
+        try:
+            return _draw_placement(name, subckt, entry, template, rows, slots, seed)
+        except RoutingError as error:
+            problems.append(f"seed {seed}: {error}")
+            failed = getattr(error, "context", None)
+    error = GeneratorError(f"{name}: no placement routed\n  " + "\n  ".join(problems))
+    error.context = failed
+    raise error
+
+
+def _draw_placement(name, subckt, entry, template, rows, slots, seed):
+    site = template["site"]["width"]
+    height = template["site"]["height"]
+    columns = columns_of(slots, subckt)
+    width, gate_x = place_columns(slots, columns, site, _hint(name).get("sites", 0))
+
+    # device shapes
+    activ, contacts, straps, poly = [], [], {}, []
+    rails = template["rails"]
+    for index, slot in enumerate(slots):
+        if slot.gate is None:
+            continue
+        left, right = columns[index], columns[index + 1]
+        for row, placed in (("n", slot.n), ("p", slot.p)):
+            if not placed:
                 continue
-            drawing = _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry)
-            return Result(drawing, {n: pins[n][1] for n in pins}, _metal(drawing), slots, subckt, seed)
+            y0, y1 = rows.active(row, placed.device.w)
+            x0 = left.x - (CONTACT_REACH if left.contacted[row] else 0.0)
+            x1 = right.x + (CONTACT_REACH if right.contacted[row] else 0.0)
+            activ.append((snap(x0), y0, snap(x1), y1))
+    for column in columns:
+        for row, net in column.nets.items():
+            if not column.contacted[row]:
+                continue
+            low, high = rows.active(row, _contact_height(column, row))
+            activ.append((snap(column.x - CONTACT_REACH), low, snap(column.x + CONTACT_REACH), high))
+            cuts = contact_rows(low, high)
+            if net in SUPPLIES:
+                keep = math.ceil(len(cuts) / 2)
+                cuts = cuts[:keep] if row == "n" else cuts[-keep:]
+            for y in cuts:
+                contacts.append((snap(column.x - CONTACT / 2), y, snap(column.x + CONTACT / 2), snap(y + CONTACT)))
+            bottom = snap(cuts[0] - RULES["M1.c1"])
+            top = snap(cuts[-1] + CONTACT + RULES["M1.c1"])
+            if net == "VSS":
+                bottom = rails["vss_y"]
+            elif net == "VDD":
+                top = rails["vdd_y"]
+            straps.setdefault(net, []).append((snap(column.x - HALF), bottom, snap(column.x + HALF), top))
+
+    # gate groups: neighbouring gate slots on one net share a GatPoly bar
+    groups = []
+    for index, slot in enumerate(slots):
+        if slot.gate is None:
+            continue
+        length = (slot.n or slot.p).device.l
+        low = rows.n_bottom - RULES["Gat.c"] if slot.n else rows.active("p", slot.p.device.w)[0] - RULES["Gat.c"]
+        high = rows.p_top + RULES["Gat.c"] if slot.p else rows.active("n", slot.n.device.w)[1] + RULES["Gat.c"]
+        gate = (gate_x[index], length, snap(low), snap(high))
+        poly.append((snap(gate[0] - length / 2), gate[2], snap(gate[0] + length / 2), gate[3]))
+        previous = groups[-1] if groups else None
+        if previous and previous.net == slot.gate and previous.last == index - 1:
+            previous.gates.append(gate)
+            previous.last = index
         else:
-            problems.append(f"seed {seed}: still unrouted after {WIDEN_TRIES} added slots")
-    raise GeneratorError(f"{name}: no placement routed\n  " + "\n  ".join(problems))
+            group = GateGroup(f"g{index}", slot.gate, [gate])
+            group.last = index
+            groups.append(group)
+
+    # routing grid
+    xs = sorted({c.x for c in columns} | set(gate_x.values()))
+    xs = sorted(set(xs) | {snap((a + b) / 2) for a, b in zip(xs, xs[1:])} |
+                {snap(k * ROW_STEP) for k in range(1, int(width / ROW_STEP))
+                 if RULES["M1.b"] / 2 + HALF <= k * ROW_STEP <= width - RULES["M1.b"] / 2 - HALF})
+    n_top = max((rows.active("n", d.w)[1] for d in subckt.devices if d.kind == "n"), default=rows.n_bottom)
+    anchor = n_top + RULES["Cnt.e"] + CONTACT / 2
+    low_y = rails["vss_y"] + rails["width"] / 2 - HALF + 0.02
+    high_y = rails["vdd_y"] - rails["width"] / 2 + HALF - 0.02
+    ys = [snap(anchor + k * ROW_STEP) for k in range(-int((anchor - low_y) / ROW_STEP), int((high_y - anchor) / ROW_STEP) + 1)]
+
+    for group in groups:
+        left = min(g[0] - g[1] / 2 for g in group.gates) - 0.15
+        right = max(g[0] + g[1] / 2 for g in group.gates) + 0.15
+        group.candidates = [(x, y) for x in xs if left <= x <= right for y in ys
+                            if rows.n_bottom < y < rows.p_top]
+
+    pins = [pin for pin in subckt.ports if pin in entry["pins"]]
+    context = dict(name=name, width=width, height=height, rails=rails, xs=xs, ys=ys, activ=activ,
+                   contacts=contacts, straps=straps, poly=poly, groups=groups, pins=pins, rows=rows)
+
+    # Metal1 alone first, then a Metal2 jumper on one crossing net at a time
+    problems = []
+    for jumpers in [()] + [(net,) for net in _crossing_nets(context)]:
+        _add_jumpers(context, jumpers)
+        try:
+            router, bars = _route(context)
+            break
+        except RoutingError as error:
+            problems.append(f"{'Metal2 on ' + jumpers[0] if jumpers else 'Metal1'}: {error}")
+            failed = error
+    else:
+        failed = RoutingError("; ".join(problems), failed.net)
+        failed.context = context
+        raise failed
+    drawing = _draw(context, router, bars, slots, columns)
+    metal = _metal(drawing)
+    return Result(drawing, bars, metal, slots, subckt, seed, list(subckt.ports))
+
+
+def _crossing_nets(context):
+    """Signal nets with a strap in each row at one column."""
+    middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
+    found = []
+    for net, rects in sorted(context["straps"].items()):
+        if net in SUPPLIES:
+            continue
+        below = {(r[0] + r[2]) / 2 for r in rects if r[3] < middle}
+        above = {(r[0] + r[2]) / 2 for r in rects if r[1] > middle}
+        if below & above:
+            found.append(net)
+    return found
+
+
+def _add_jumpers(context, nets):
+    """Join a net's two straps at its crossing column by a vertical Metal2 with a Via1 on each."""
+    middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
+    context["jumpers"] = {}
+    context["metal2"] = []
+    context["vias"] = []
+    context["pads"] = []
+    half_x, half_y = tech.LANDING_HALF_X, tech.LANDING_HALF_Y
+    cut = RULES["V1.a"] / 2
+    wire = RULES["M2.a"] / 2
+    for net in nets:
+        rects = context["straps"][net]
+        below = {snap((r[0] + r[2]) / 2): r for r in rects if r[3] < middle}
+        above = {snap((r[0] + r[2]) / 2): r for r in rects if r[1] > middle}
+        x = min(set(below) & set(above))
+        low = snap(below[x][3] - half_y)
+        high = snap(above[x][1] + half_y)
+        context["jumpers"][net] = (below[x], above[x])
+        for y in (low, high):
+            context["vias"].append((snap(x - cut), snap(y - cut), snap(x + cut), snap(y + cut)))
+            context["pads"].append(((snap(x - half_x), snap(y - half_y), snap(x + half_x), snap(y + half_y)), net))
+        context["metal2"].append(((snap(x - wire), snap(low - half_y), snap(x + wire), snap(high + half_y)), net))
+    context["spans"] = _bar_spans(context)
+
+
+def _fixed(context):
+    metal = Layer(RULES["M1.b"])
+    rails = context["rails"]
+    half = rails["width"] / 2
+    for net, y in (("VSS", rails["vss_y"]), ("VDD", rails["vdd_y"])):
+        metal.add((0.0, y - half, context["width"], y + half), net, RULES["M1.e"])
+    for net, rects in context["straps"].items():
+        for rect in rects:
+            metal.add(rect, net)
+    for rect, net in context["pads"]:
+        metal.add(rect, net)
+    poly = Layer(RULES["Gat.b"])
+    for group in context["groups"]:
+        for gx, length, low, high in group.gates:
+            poly.add((gx - length / 2, low, gx + length / 2, high), group.name)
+    return metal, poly
+
+
+def _new_router(context):
+    metal, poly = _fixed(context)
+    router = Router(context["xs"], context["ys"], metal, poly, context["activ"], context["contacts"])
+    for group in context["groups"]:
+        group.contact = None
+    return router
+
+
+def _bar_spans(context):
+    """(x0, x1) of every bar that keeps two landings at each offset and mirror state."""
+    width = context["width"]
+    margin = RULES["M1.b"] / 2
+    metal2 = [rect for rect, _ in context["metal2"]]
+    spans = []
+    steps = int((width - 2 * margin - BAR_LENGTH) / BAR_STEP + 1e-9)
+    for k in range(steps + 1):
+        x0 = snap(margin + k * BAR_STEP)
+        length = BAR_LENGTH
+        while length <= BAR_LONGEST + 1e-9 and x0 + length <= width - margin + 1e-9:
+            probe = [(x0, 0.0, snap(x0 + length), BAR_HEIGHT)]
+            if landing.fewest(probe, metal2, width)[0] >= landing.LEAST:
+                spans.append((x0, snap(x0 + length)))
+                break
+            length = snap(length + BAR_STEP)
+    return spans
+
+
+def _blocks_escape(context, net, bar):
+    """True where the bar leaves another net's strap no lane out of its row."""
+    for other, rects in context["straps"].items():
+        if other == net or other in SUPPLIES:
+            continue
+        for rect in rects:
+            if rect[0] >= bar[2] + RULES["M1.b"] or rect[2] <= bar[0] - RULES["M1.b"]:
+                continue
+            if bar[3] <= rect[1] + 1e-9 and rect[1] - bar[3] < ESCAPE - 1e-9:
+                return True
+            if bar[1] >= rect[3] - 1e-9 and bar[1] - rect[3] < ESCAPE - 1e-9:
+                return True
+    return False
+
+
+def _bar_options(context, router, net):
+    """Pin bars for a net, best first: (cost, bar, what it joins: "strap", (group, x, y) or None)."""
+    rails = context["rails"]
+    low = rails["vss_y"] + rails["width"] / 2 + RULES["M1.e"]
+    high = rails["vdd_y"] - rails["width"] / 2 - RULES["M1.e"]
+    targets = [x for g in context["groups"] if g.net == net for x, *_ in g.gates]
+    targets += [(r[0] + r[2]) / 2 for r in context["straps"].get(net, [])]
+    if not targets:
+        return []
+    centre_x = sum(targets) / len(targets)
+    crossings = _crossings(context, net)
+    middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
+    options = []
+    for x0, x1 in context["spans"]:
+        for y in context["ys"]:
+            bar = (x0, snap(y - BAR_HEIGHT / 2), x1, snap(y + BAR_HEIGHT / 2))
+            if bar[1] < low - 1e-9 or bar[3] > high + 1e-9:
+                continue
+            if not router.metal.clear(bar, net) or _blocks_escape(context, net, bar):
+                continue
+            joined = None
+            if any(touches(bar, r) for r in context["straps"].get(net, [])):
+                joined = "strap"
+            else:
+                for group in context["groups"]:
+                    if group.net != net or group.contact is not None:
+                        continue
+                    for x in router.xs:
+                        if x0 + HALF <= x <= x1 - HALF and (x, y) in group.candidates and \
+                                router.contact_legal(group, x, y, net):
+                            joined = (group, x, y)
+                            break
+                    if joined:
+                        break
+            blocked = sum(1 for x in crossings if x0 - CROSSING_REACH < x < x1 + CROSSING_REACH)
+            cost = abs((x0 + x1) / 2 - centre_x) + 0.5 * abs(y - middle) + CROSSING_COST * blocked
+            if joined is None:
+                cost += UNJOINED_COST
+            options.append((cost, bar, joined))
+    options.sort(key=lambda option: (option[0], option[1]))
+    return _spread(options)
+
+
+def _spread(options):
+    """Best first, then each option that differs from all before it by a step in x or y,
+    then the rest, so that the first few choices are not one bar nudged."""
+    chosen, rest = [], []
+    for option in options:
+        bar = option[1]
+        if all(abs(bar[0] - other[1][0]) >= SPREAD_X - 1e-9 or abs(bar[1] - other[1][1]) >= SPREAD_Y - 1e-9
+               for other in chosen):
+            chosen.append(option)
+        else:
+            rest.append(option)
+    return chosen + rest
+
+
+def _crossings(context, net):
+    """Columns where another net has a strap in both rows, so it must cross the channel near there."""
+    middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
+    found = []
+    for other, rects in context["straps"].items():
+        if other == net or other in SUPPLIES or other in context["jumpers"]:
+            continue
+        below = {(r[0] + r[2]) / 2 for r in rects if r[3] < middle}
+        above = {(r[0] + r[2]) / 2 for r in rects if r[1] > middle}
+        found += sorted(below & above)
+    return found
+
+
+def _terminals(context, router, net, bars):
+    terminals = []
+    if net in bars:
+        terminals.append(Terminal("pin", router.strap_terminal(net, bars[net]).nodes))
+    if net in SUPPLIES:
+        # the straps already meet the rail, so the rail and its straps are one terminal
+        if not any(g.net == net for g in context["groups"]):
+            return []
+        rails = context["rails"]
+        y = rails["vss_y"] if net == "VSS" else rails["vdd_y"]
+        half = rails["width"] / 2
+        nodes = router.strap_terminal(net, (0.0, y - half, context["width"], y + half)).nodes
+        for rect in context["straps"].get(net, []):
+            nodes |= router.strap_terminal(net, rect).nodes
+        terminals.append(Terminal("strap", nodes))
+    else:
+        joined = context["jumpers"].get(net, ())
+        if joined:
+            terminals.append(Terminal("strap", set().union(*(router.strap_terminal(net, r).nodes for r in joined))))
+        for rect in context["straps"].get(net, []):
+            if rect not in joined:
+                terminals.append(router.strap_terminal(net, rect))
+    for group in context["groups"]:
+        if group.net == net and group.contact is None:
+            terminals.append(router.gate_terminal(group))
+    return terminals
+
+
+def _route(context):
+    """Pin bars first, then every net; a net that fails is routed earlier next time."""
+    nets = sorted({g.net for g in context["groups"]} | set(context["straps"]) | set(context["pins"]))
+    order = sorted(nets, key=lambda n: (n in SUPPLIES, n))
+    pins = context["pins"]
+    problems = []
+    choices = []
+    probe = _new_router(context)
+    for pin in pins:
+        options = _bar_options(context, probe, pin)
+        if not options:
+            raise RoutingError(f"{pin}: no pin bar fits", pin)
+        choices.append(range(min(PIN_CHOICES, len(options))))
+    attempts = 0
+    for pick in sorted(itertools.product(*choices), key=lambda p: (sum(p), p)):
+        for _ in range(len(nets)):
+            attempts += 1
+            if attempts > ATTEMPTS:
+                raise RoutingError("; ".join(problems[-3:]) or "no attempt left")
+            router = _new_router(context)
+            bars = {}
+            try:
+                for pin, k in zip(pins, pick):
+                    options = _bar_options(context, router, pin)
+                    if k >= len(options):
+                        raise RoutingError(f"{pin}: pin bar choice {k} is gone", pin)
+                    _, bar, joined = options[k]
+                    bars[pin] = bar
+                    router.add_metal(pin, bar)
+                    if joined is not None and joined != "strap":
+                        group, x, y = joined
+                        router.commit_contact(group, x, y)
+                for net in order:
+                    router.route_net(net, _terminals(context, router, net, bars))
+                return router, bars
+            except RoutingError as error:
+                context["failed"] = (router, dict(bars))
+                problems.append(str(error))
+                if error.net in order and error.net not in pins:
+                    order.remove(error.net)
+                    order.insert(0, error.net)
+                else:
+                    break
+    raise RoutingError("; ".join(problems[-3:]) or "nothing to route")
+
+
+def _draw(context, router, bars, slots, columns):
+    name, width, height = context["name"], context["width"], context["height"]
+    drawing = Drawing(name, width, height)
+    template = load_template(ROOT / "template" / "sg13g2_row.json")
+    draw_frame(drawing, template)
+    for rect in context["activ"]:
+        drawing.rect("Activ", *rect)
+    for rect in context["poly"]:
+        drawing.rect("GatPoly", *rect)
+    for rect, _, _ in router.poly.items:
+        drawing.rect("GatPoly", *rect)
+    for rect in context["contacts"]:
+        drawing.rect("Cont", *rect)
+    for rect in context["vias"]:
+        drawing.rect("Via1", *rect)
+    for rect, net in context["metal2"]:
+        drawing.rect("Metal2", *rect, net=net)
+    half = CONTACT / 2
+    for group in context["groups"]:
+        if group.contact is None:
+            raise GeneratorError(f"{name}: gate {group.name} ({group.net}) has no contact")
+        x, y = group.contact
+        drawing.rect("Cont", x - half, y - half, x + half, y + half)
+
+    # metal, with same-net gaps closed and each net merged
+    by_net = {}
+    for rect, net, _ in router.metal.items:
+        by_net.setdefault(net, []).append(rect)
+    rails = context["rails"]
+    for net, rects in by_net.items():
+        others = [r for other, items in by_net.items() if other != net for r in items]
+        filled = fill_notches(rects, RULES["M1.b"], others)
+        for rect in merge_rects(filled):
+            if net not in SUPPLIES and (rect[0] < RULES["M1.b"] / 2 - 1e-9 or
+                                        rect[2] > width - RULES["M1.b"] / 2 + 1e-9):
+                raise GeneratorError(f"{name}: {net} Metal1 reaches the cell side")
+            drawing.rect("Metal1", *rect, net=net)
+    _check_metal(name, drawing)
+
+    for net, bar in bars.items():
+        drawing.rect("Metal1.pin", *bar)
+        drawing.label("Metal1.text", net, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    for net, y in (("VSS", rails["vss_y"]), ("VDD", rails["vdd_y"])):
+        rail_half = rails["width"] / 2
+        drawing.rect("Metal1.pin", 0, y - rail_half, width, y + rail_half)
+        drawing.label("Metal1.text", net, width / 2, y)
+    return drawing
+
+
+def _check_metal(name, drawing):
+    """Metal1 islands under the area rule, and spacing between nets, on the merged shapes."""
+    items = drawing.nets.get("Metal1", [])
+    by_net = {}
+    for rect, net in items:
+        by_net.setdefault(net, []).append(rect)
+    for net, rects in by_net.items():
+        for island in _islands(rects):
+            area = sum((r[2] - r[0]) * (r[3] - r[1]) for r in merge_rects(island))
+            if area < RULES["M1.d"] - 1e-9:
+                raise GeneratorError(f"{name}: {net} Metal1 island of {area:.3f} um2")
+    for (a, net_a), (b, net_b) in itertools.combinations(items, 2):
+        if net_a != net_b and distance(a, b) < RULES["M1.b"] - 1e-9:
+            raise GeneratorError(f"{name}: {net_a} and {net_b} Metal1 closer than M1.b at {a} {b}")
+
+
+def _islands(rects):
+    """Rectangles grouped by connection, where a shared edge of any length connects."""
+    groups = [[rect] for rect in rects]
+    joined = True
+    while joined:
+        joined = False
+        for i, j in itertools.combinations(range(len(groups)), 2):
+            if any(_shares_edge(a, b) for a in groups[i] for b in groups[j]):
+                groups[i] += groups.pop(j)
+                joined = True
+                break
+    return groups
+
+
+def _shares_edge(a, b):
+    overlap_x = min(a[2], b[2]) - max(a[0], b[0])
+    overlap_y = min(a[3], b[3]) - max(a[1], b[1])
+    return overlap_x >= -1e-9 and overlap_y >= -1e-9 and max(overlap_x, overlap_y) > 1e-9
 
 
 def _metal(drawing):
@@ -293,107 +669,3 @@ def _metal(drawing):
         for box, net in items:
             found.setdefault((layer, net), []).append(box)
     return found
-
-
-def _draw(name, width, fr, slots, contacts, router, pins, xs, subckt, entry):
-    drawing = Drawing(name, width, fr.template["site"]["height"])
-    draw_frame(drawing, fr.template)
-    rows = fr.rows
-    half_contact = RULES["Cnt.a"] / 2
-    reach = half_contact + RULES["Cnt.c"]
-
-    # active and gates
-    for index, slot in enumerate(slots):
-        if slot.gate is None:
-            continue
-        gate_x = xs[2 * index + 1]
-        low_y, high_y = None, None
-        length = None
-        for row, placed in (("n", slot.n), ("p", slot.p)):
-            if not placed:
-                continue
-            device = placed.device
-            y0, y1 = rows.active(row, device.w)
-            drawing.rect("Activ", xs[2 * index] - reach, y0, xs[2 * index + 2] + reach, y1)
-            low_y = y0 - RULES["Gat.c"] if low_y is None else min(low_y, y0 - RULES["Gat.c"])
-            high_y = y1 + RULES["Gat.c"] if high_y is None else max(high_y, y1 + RULES["Gat.c"])
-            if length is not None and length != device.l:
-                raise GeneratorError(f"{name}: gate slot {index} mixes lengths")
-            length = device.l
-        track = router.contacts.get(2 * index + 1)
-        if track is None:
-            raise GeneratorError(f"{name}: gate {slot.gate} has no contact")
-        contact_y = fr.tracks[track]
-        pad_half = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
-        low_y = min(low_y, contact_y - pad_half)
-        high_y = max(high_y, contact_y + pad_half)
-        drawing.rect("GatPoly", gate_x - length / 2, low_y, gate_x + length / 2, high_y)
-        pad_x = max(pad_half, length / 2)
-        drawing.rect("GatPoly", gate_x - pad_x, contact_y - pad_half, gate_x + pad_x, contact_y + pad_half)
-        drawing.rect("Cont", gate_x - half_contact, contact_y - half_contact,
-                     gate_x + half_contact, contact_y + half_contact)
-
-    # diffusion contacts
-    for (row, column), (net, low, high, ys) in contacts.items():
-        x = xs[column]
-        drawing.rect("Activ", x - reach, low, x + reach, high)
-        for y in ys:
-            drawing.rect("Cont", x - half_contact, y, x + half_contact, y + RULES["Cnt.a"])
-
-    # metal
-    rails = fr.template["rails"]
-    m1 = router.m1
-    for net, (column, bar) in pins.items():
-        m1[column].append((bar[0], bar[1], net))
-    m1 = widen_short(merge(m1, RULES["M1.b"]), (fr.m1_low, fr.m1_high), M1_MIN_LENGTH, RULES["M1.b"])
-    for column, items in m1.items():
-        for low, high, net in items:
-            if net in SUPPLIES:
-                low = max(low, rails["vss_y"]) if net == "VSS" else low
-                high = min(high, rails["vdd_y"]) if net == "VDD" else high
-            else:
-                if low < fr.m1_low - 1e-9 or high > fr.m1_high + 1e-9:
-                    raise GeneratorError(f"{name}: {net} Metal1 runs into a rail")
-            drawing.rect("Metal1", xs[column] - M1_WIDTH / 2, low, xs[column] + M1_WIDTH / 2, high, net=net)
-    m2 = widen_short(router.merged_m2(), (xs[0] - 1.0, xs[-1] + 1.0), M2_MIN_LENGTH, RULES["M2.b"])
-    for track, items in m2.items():
-        for low, high, net in items:
-            if low < RULES["M2.b"] / 2 or high > width - RULES["M2.b"] / 2:
-                raise GeneratorError(f"{name}: {net} Metal2 reaches the cell side")
-            y = fr.tracks[track]
-            drawing.rect("Metal2", low, y - M2_WIDTH / 2, high, y + M2_WIDTH / 2, net=net)
-    half_via = RULES["V1.a"] / 2
-    for (column, track), net in router.vias.items():
-        x, y = xs[column], fr.tracks[track]
-        drawing.rect("Via1", x - half_via, y - half_via, x + half_via, y + half_via)
-    _check_via_neighbours(name, router, xs, fr.tracks)
-
-    # pins and labels
-    for net, (column, bar) in pins.items():
-        x = xs[column]
-        drawing.rect("Metal1.pin", x - M1_WIDTH / 2, bar[0], x + M1_WIDTH / 2, bar[1])
-        drawing.label("Metal1.text", net, x, (bar[0] + bar[1]) / 2)
-    for net, y in (("VSS", rails["vss_y"]), ("VDD", rails["vdd_y"])):
-        half = rails["width"] / 2
-        drawing.rect("Metal1.pin", 0, y - half, width, y + half)
-        drawing.label("Metal1.text", net, width / 2, y)
-    return drawing
-
-
-def _check_via_neighbours(name, router, xs, ys):
-    size = RULES["V1.a"]
-    vias = list(router.vias)
-    for c, t in vias:
-        gaps = []
-        for d, u in vias:
-            if (d, u) == (c, t):
-                continue
-            dx = max(0.0, abs(xs[c] - xs[d]) - size)
-            dy = max(0.0, abs(ys[t] - ys[u]) - size)
-            gaps.append((dx * dx + dy * dy) ** 0.5)
-        near = [gap for gap in gaps if gap < V1_NEIGHBOUR_RANGE]
-        if len(near) >= 3 and min(near) < RULES["V1.b1"] - 1e-9:
-            raise GeneratorError(f"{name}: via at column {c} track {t} breaks V1.b1")
-
-
-V1_NEIGHBOUR_RANGE = 0.311

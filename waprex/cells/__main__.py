@@ -1,36 +1,58 @@
 import argparse
+import math
+import os
 import sys
+import time
 from pathlib import Path
 
 from .. import catalog
 from ..cell import write_gds
 from ..lef import write_lef
-from ..template import load as load_template
+from ..template import KIT_LEF, load as load_template, read_lef
 from . import ROOT, GeneratorError, generate
+
+
+def kit_sites(names, site):
+    """Width in sites of each kit cell, read from the kit's LEF."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GeneratorError("PDK_ROOT is not set, so the kit references can't be read")
+    macros = read_lef(Path(root) / KIT_LEF)["macros"]
+    found = {}
+    for name in names:
+        if name not in macros:
+            raise GeneratorError(f"kit cell {name} is not in the kit LEF")
+        found[name] = round(macros[name]["size"][0] / site)
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m waprex.cells",
                                      description="draw cells from their CDL and write GDS and LEF")
-    parser.add_argument("cells", nargs="*", help="cell names (default: every cell in the catalogue)")
+    parser.add_argument("cells", nargs="+", help="cell names")
     parser.add_argument("--out", type=Path, default=ROOT / "build")
     args = parser.parse_args(argv)
 
-    names = args.cells or catalog.names()
     template = load_template(ROOT / "template" / "sg13g2_row.json")
+    site = template["site"]["width"]
     (args.out / "gds").mkdir(parents=True, exist_ok=True)
     (args.out / "lef").mkdir(parents=True, exist_ok=True)
-    for name in names:
+    for name in args.cells:
+        start = time.monotonic()
         try:
+            entry = catalog.cell(name)
+            peers = kit_sites(entry.get("kit_peers", []), site)
             result = generate(name)
-        except GeneratorError as error:
+        except (GeneratorError, catalog.CatalogError) as error:
             print(error, file=sys.stderr)
             return 1
         write_gds(result.drawing, args.out / "gds" / f"{name}.gds")
-        write_lef(result, catalog.cell(name), template, args.out / "lef" / f"{name}.lef")
+        write_lef(result, entry, template, args.out / "lef" / f"{name}.lef")
         drawing = result.drawing
-        print(f"{name}: {drawing.width:.2f} x {drawing.height:.2f} um, "
-              f"{drawing.width * drawing.height:.2f} um2, seed {result.seed}")
+        sites = math.floor(drawing.width / site + 0.5)
+        kit = ", ".join(f"{peer} {count} sites" for peer, count in peers.items()) or "no kit reference"
+        print(f"{name}: {sites} sites, {drawing.width * drawing.height:.2f} um2, "
+              f"{len(result.subckt.devices)} transistors, {time.monotonic() - start:.1f} s; {kit}")
     return 0
 
 
