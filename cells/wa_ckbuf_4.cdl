@@ -5,9 +5,9 @@
 
 * input inverter, two fingers either side of ab
 MN1A ab A VSS VSS sg13_lv_nmos w=0.37u l=0.13u
-MP1A ab A VDD VDD sg13_lv_pmos w=0.56u l=0.13u
+MP1A ab A VDD VDD sg13_lv_pmos w=0.70u l=0.13u
 MN1B ab A VSS VSS sg13_lv_nmos w=0.37u l=0.13u
-MP1B ab A VDD VDD sg13_lv_pmos w=0.56u l=0.13u
+MP1B ab A VDD VDD sg13_lv_pmos w=0.70u l=0.13u
 
 * drive stage, four fingers
 MN2A X ab VSS VSS sg13_lv_nmos w=0.74u l=0.13u

@@ -22,8 +22,8 @@ Plan review
      - high
      - NFS inputs are driven from a full-swing step through one 0.74 um sg13_lv_nmos, and the
        supply current is read 1 us after the edge.
-     - ``benches/cmp42_static.sp`` at schematic level, both corners. The rbuf benches and
-       keeper_cut come with wa_rbuf_2.
+     - ``benches/rbuf2_static.sp`` on the extracted wa_rbuf_2 at both corners, and the fault
+       keeper_cut. ``benches/cmp42_static.sp`` waits for the extracted wa_cmp42_1.
      - open
    * - 2
      - An NFS output cannot reach its floor at the 50 % delay.
@@ -120,3 +120,44 @@ Second review
      - Nothing checks routed NFS loads against ``max_capacitance``.
      - Compare every NFS net's extracted load with its driver's limit after routing.
      - not built yet
+
+Review of the revised cell layout
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 11
+     - A routed block tests pin access only where its instances land, and the router falls back
+       to off-track access without an error.
+     - medium
+     - Every signal pin is checked on the LEF at all seven site offsets, unmirrored and mirrored,
+       for two whole Via1 landings clear of in-cell Metal2.
+     - ``tests/test_pins.py`` on every committed LEF, and the generator's choice of pin bars.
+       rowtest comes with the flow.
+     - test in CI, rowtest not built yet
+   * - 12
+     - A diffusion break was priced at 0.35 um instead of 0.51 um.
+     - low
+     - The break is priced at Act.b + 2 Cnt.c + Cnt.a = 0.51 um in the column grid.
+     - ``BREAK`` in ``waprex/cells``, and ``tests/test_cells.py`` checks the widths against a
+       hand sum.
+     - test in CI
+   * - 13
+     - The 47 um2 aim for wa_cmp42_1 is under the floor of its own netlist.
+     - low
+     - The limit stays under 94 um2, and about 40 sites is expected.
+     - Area of wa_cmp42_1, which is drawn again in a later issue.
+     - open
+   * - 14
+     - The 10 ps delay re-run was budgeted too low.
+     - low
+     - 2,500 core-seconds for the row and 21,900 in all.
+     - ``.ci/run`` stage table, once the block runs exist.
+     - open

@@ -13,7 +13,7 @@ MACRO wa_ckbuf_4
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2782 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.165 1.735 1.185 2.025 ;
@@ -42,7 +42,7 @@ MACRO wa_ckbuf_4
       LAYER Metal1 ;
         RECT 0 3.56 3.84 4 ;
         RECT 0 3.56 3.84 4 ;
-        RECT 0.19 2.89 0.35 3.56 ;
+        RECT 0.19 2.99 0.35 3.56 ;
         RECT 1.31 2.61 1.47 3.56 ;
         RECT 2.4 2.61 2.56 3.56 ;
         RECT 3.49 2.61 3.65 3.56 ;
@@ -67,7 +67,7 @@ MACRO wa_ckbuf_4
       RECT 0.735 0.535 0.895 1.36 ;
       RECT 0.735 1.36 1.6 1.52 ;
       RECT 0.735 2.24 1.56 2.4 ;
-      RECT 0.735 2.4 0.895 3.15 ;
+      RECT 0.735 2.4 0.895 3.25 ;
       RECT 1.4 1.52 1.6 1.57 ;
       RECT 1.4 1.57 1.56 2.24 ;
       RECT 1.44 1.31 1.6 1.36 ;

@@ -7,9 +7,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 
-from .. import catalog, landing, tech
+from .. import catalog, tech
 from ..cell import Drawing, draw_frame
 from ..devices import SUPPLIES, contact_rows, read_cdl
+from ..pins import LEAST, fewest
 from ..placer import PlacementError, place, place_in_order
 from ..router import (HALF, GateGroup, Layer, Router, RoutingError, Terminal, distance, fill_notches,
                       merge_rects, touches)
@@ -32,7 +33,8 @@ SPREAD_X = 0.15
 SPREAD_Y = 0.3
 ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
 CROSSING_REACH = HALF + RULES["M1.b"]
-ATTEMPTS = 60
+ATTEMPTS = 100
+ORDER_TRIES = 2
 SEEDS = (3, 1, 2, 4)
 
 CONTACT = RULES["Cnt.a"]
@@ -154,7 +156,7 @@ def _gate_reach(column, row, device, length):
     return length / 2 + RULES["Gat.b"] / 2
 
 
-def place_columns(slots, columns, site, sites=0):
+def place_columns(slots, columns, site, sites=0, wider=0):
     """x of every diffusion and gate column; the cell is rounded up to whole sites and the
     slack is shared among the gaps."""
     gaps = []
@@ -172,7 +174,7 @@ def place_columns(slots, columns, site, sites=0):
         gaps += [reach_left, reach_right]
         gates[index] = length
     span = 2 * EDGE + sum(gaps)
-    width = snap(max(math.ceil(span / site - 1e-6), sites) * site)
+    width = snap((max(math.ceil(span / site - 1e-6), sites) + wider) * site)
     extra = (width - span) / (len(gaps) + 2)
     x = EDGE + extra
     gate_x = {}
@@ -214,33 +216,35 @@ def generate(name, cdl=None, seeds=SEEDS, log=None):
     rows = rows_from(template)
     hint = _hint(name)
 
+    # the catalogue's order at the least width and one site wider, then the placer's own on each seed
     placements = []
     if "order" in hint:
-        try:
-            placements.append((0, place_in_order(subckt.devices, hint["order"])))
-        except PlacementError as error:
-            raise GeneratorError(f"{name}: {error}") from error
-    else:
-        placements += [(seed, place(subckt.devices, seed=seed)) for seed in seeds]
+        placements += [("the catalogue order", wider, lambda: place_in_order(subckt.devices, hint["order"]))
+                       for wider in (0, 1)]
+    placements += [(f"seed {seed}", 0, lambda seed=seed: place(subckt.devices, seed=seed)) for seed in seeds]
 
     problems = []
     failed = None
-    for seed, slots in placements:
+    for label, wider, make in placements:
         try:
-            return _draw_placement(name, subckt, entry, template, rows, slots, seed)
+            slots = make()
+        except PlacementError as error:
+            raise GeneratorError(f"{name}: {error}") from error
+        try:
+            return _draw_placement(name, subckt, entry, template, rows, slots, label, wider)
         except RoutingError as error:
-            problems.append(f"seed {seed}: {error}")
+            problems.append(f"{label}{', one site wider' if wider else ''}: {error}")
             failed = getattr(error, "context", None)
     error = GeneratorError(f"{name}: no placement routed\n  " + "\n  ".join(problems))
     error.context = failed
     raise error
 
 
-def _draw_placement(name, subckt, entry, template, rows, slots, seed):
+def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0):
     site = template["site"]["width"]
     height = template["site"]["height"]
     columns = columns_of(slots, subckt)
-    width, gate_x = place_columns(slots, columns, site, _hint(name).get("sites", 0))
+    width, gate_x = place_columns(slots, columns, site, _hint(name).get("sites", 0), wider)
 
     # device shapes
     activ, contacts, straps, poly = [], [], {}, []
@@ -412,7 +416,7 @@ def _bar_spans(context):
         length = BAR_LENGTH
         while length <= BAR_LONGEST + 1e-9 and x0 + length <= width - margin + 1e-9:
             probe = [(x0, 0.0, snap(x0 + length), BAR_HEIGHT)]
-            if landing.fewest(probe, metal2, width)[0] >= landing.LEAST:
+            if fewest(probe, metal2, width)[0] >= LEAST:
                 spans.append((x0, snap(x0 + length)))
                 break
             length = snap(length + BAR_STEP)
@@ -547,7 +551,7 @@ def _route(context):
         choices.append(range(min(PIN_CHOICES, len(options))))
     attempts = 0
     for pick in sorted(itertools.product(*choices), key=lambda p: (sum(p), p)):
-        for _ in range(len(nets)):
+        for _ in range(ORDER_TRIES):
             attempts += 1
             if attempts > ATTEMPTS:
                 raise RoutingError("; ".join(problems[-3:]) or "no attempt left")

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from waprex.landing import LandingError, OFFSETS, check_macro, fewest, landings, track_xs
+from waprex.pins import LandingError, OFFSETS, check_macro, fewest, landings, track_xs
 from waprex.template import TemplateError, read_lef
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -1,0 +1,128 @@
+Cell layout
+===========
+
+Every cell is drawn by ``python -m waprex.cells NAME`` from its hand-written CDL in ``cells/`` and
+its entry in ``cells/catalog.toml``. The generator writes ``build/gds/NAME.gds`` and
+``build/lef/NAME.lef``, and prints the width in sites, the area, the transistor count, its own run
+time and the width of each kit reference. The committed ``lef/NAME.lef`` files are copies of the
+built ones, which signoff's ``rebuilt`` check compares.
+
+Rows and columns
+----------------
+
+A cell is one PMOS row over one NMOS row inside the kit's frame of rails, wells and taps, which
+``waprex.template`` measures from the kit's own cells. The NMOS row starts at y = 0.48 um, 0.30 um
+(pSD.j) above the substrate tap's pSD. The PMOS row ends at y = 3.30 um, because pSD must enclose a
+PFET gate by 0.30 um (pSD.i) and the PMOS pSD ends at 3.60 um. Rows hold at most 0.74 um of NMOS and
+1.12 um of PMOS, so wider devices are listed in the CDL as repeated fingers.
+
+Columns alternate between diffusion and gate. The gaps come from the rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap
+     - Rule sum
+     - Value
+   * - gate between contacted diffusions
+     - Gat.a + 2 Cnt.f + Cnt.a
+     - 0.51 um
+   * - gate in a stack, shared diffusion without contact
+     - Gat.a + Gat.b
+     - 0.31 um
+   * - diffusion break, beyond a shared contact
+     - Act.b + 2 Cnt.c + Cnt.a
+     - 0.51 um
+   * - cell edge to the first diffusion centre
+     - Act.b / 2 + Cnt.a / 2 + Cnt.c
+     - 0.255 um
+
+Only the cell width is rounded up to whole 0.48 um sites, and the slack is shared among the gaps. A
+cell with four contacted gates in one unbroken row is therefore 0.51 + 8 x 0.255 = 2.55 um, or six
+sites. The device order comes from the catalogue's ``layout.order`` where a cell gives one, and
+from the placer otherwise. When a cell cannot be routed at its least width, the generator tries
+one site more, and then the placer's own orders.
+
+Routing
+-------
+
+Metal1 runs in both directions on a grid of the column centres, their midpoints and a 0.04 um
+step, with a 0.04 um step in y. Every move is checked against every shape of another net within the
+spacing rule, 0.18 um (M1.b), or 0.22 um (M1.e) beside the rails. A wire turns only after a
+straight run of one wire width, because a shorter jog is narrower than M1.a, and it meets a contact
+strap only on the strap's centre line for the same reason. Gates of neighbouring slots on one net
+share a GatPoly bar at their contact, which the router places where its wire reaches the gate.
+
+Where Metal1 cannot complete the cell, the generator joins the two straps of one net that crosses
+between the rows by a vertical Metal2 wire with a Via1 at each end, and routes again. The Metal2 is
+an obstruction in the LEF. Of the first three cells only wa_rbuf_2 needs it, on X, because A's
+keeper diffusion and A's gate sit at the two ends of the only unbroken device order.
+
+Pins
+----
+
+The block router reaches a pin by a Via1 from a Metal2 track. ORFS's ihp-sg13g2 platform places
+Metal2 tracks every 0.42 um in x, and cells sit on 0.48 um sites, so a cell meets the tracks at
+seven offsets 0.06 um apart, and at fourteen when detailed placement mirrors it.
+
+The project keeps the platform's tracks and draws pins that every placement can reach. Each signal
+pin holds a Metal1 bar at least 0.99 um long and 0.29 um high, so that at each of the fourteen
+states at least two Metal2 tracks cross it with a whole Via1 landing (0.21 by 0.29 um). A bar
+whose landing span starts on the 0.06 um step needs 0.99 um, and one placed anywhere needs
+1.05 um. Landings within 0.31 um of the edge of an in-cell Metal2 shape (0.41 um from the centre of
+a 0.20 um wire) do not count, since a block wire on that track would break M2.b. The other choice,
+a track file of the flow's own at the tech LEF's pitches, would make landings independent of
+placement, but it changes the flow that both blocks share and hides from signoff a pin that only
+some placements can reach. The bars cost some area inside the cell and reach the 1 um parallel run
+of M1.e beside the rails, which the router keeps.
+
+``waprex.pins`` counts the landings on a LEF, and ``tests/test_pins.py`` runs it on every committed
+LEF, with a bar 5 nm short of the limit among its cases. The generator uses the same count when it
+chooses a bar.
+
+Drawn cells
+-----------
+
+The widths below were printed by ``make cells`` on this machine, and the kit widths are read from
+the kit's LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area
+     - Transistors
+     - Kit reference
+     - Width limit
+   * - wa_rbuf_2
+     - 6
+     - 10.89 um2
+     - 7
+     - sg13g2_buf_2, 5 sites
+     - 6 sites
+   * - wa_ckbuf_4
+     - 8
+     - 14.52 um2
+     - 12
+     - sg13g2_buf_4, 8 sites
+     - 8 sites
+   * - wa_clbuf_8
+     - 12
+     - 21.77 um2
+     - 20
+     - sg13g2_buf_8, 13 sites
+     - 13 sites
+
+The first stage of wa_ckbuf_4 and wa_clbuf_8 is two fingers either side of the inner node ``ab``,
+so that the whole cell is one unbroken row with VDD and VSS at both ends. In wa_clbuf_8 those
+fingers are 0.55 um (NMOS) and 0.84 um (PMOS), because with full-height fingers no 0.99 um pin bar
+for A leaves ``ab`` a way out of its rows. The first stage of wa_ckbuf_4 has 0.37 um NMOS and
+0.70 um PMOS fingers, which set its rise and fall delays equal within 5 % (bench ``ckbuf4_skew``).
+
+wa_rbuf_2's keeper (W = 0.15 um) holds A at VDD once the input inverter has tripped on an NFS
+high. It is bounded from both sides by two benches on the extracted cell: ``rbuf2_static`` needs it
+(the supply current 1 us after A rises through one pass device is at most twice the leakage), and
+``rbuf2_pulldown`` needs it weak enough that two series 0.74 um pass devices pull A low and X
+falls within 1 ns, a tenth of the 10 ns cycle that the plan's energy sums use. The fault
+``keeper_cut`` ties the keeper's gate to VDD and must fail ``rbuf2_static``.

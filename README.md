@@ -25,6 +25,8 @@ The specification names no Python layout package other than gdstk, and gdstk is 
 
 ## State
 
-The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place. Its layout is
-not drawn yet, because the router does not yet place every pin bar. `signoff/pending` gives the
-items and their reasons.
+wa_rbuf_2, wa_ckbuf_4 and wa_clbuf_8 are drawn by the generator and pass signoff's drc, lvs, pex,
+abutment, lef, original and rebuilt checks. `doc/cells.rst` describes the generator, the pin bars and
+the drawn cells. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place,
+and its layout is drawn again with the new generator in a later issue. `signoff/pending` gives
+every open item and its reason.
