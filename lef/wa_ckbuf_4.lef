@@ -41,7 +41,6 @@ MACRO wa_ckbuf_4
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 3.84 4 ;
-        RECT 0 3.56 3.84 4 ;
         RECT 0.19 2.99 0.35 3.56 ;
         RECT 1.31 2.61 1.47 3.56 ;
         RECT 2.4 2.61 2.56 3.56 ;
@@ -54,7 +53,6 @@ MACRO wa_ckbuf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
         RECT 0 -0.22 3.84 0.22 ;
         RECT 0.19 0.22 0.35 0.795 ;
         RECT 1.31 0.22 1.47 0.81 ;

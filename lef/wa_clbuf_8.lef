@@ -48,7 +48,6 @@ MACRO wa_clbuf_8
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.76 4 ;
-        RECT 0 3.56 5.76 4 ;
         RECT 0.18 2.92 0.34 3.56 ;
         RECT 1.25 2.61 1.41 3.56 ;
         RECT 2.295 2.61 2.455 3.56 ;
@@ -63,7 +62,6 @@ MACRO wa_clbuf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.76 0.22 ;
         RECT 0 -0.22 5.76 0.22 ;
         RECT 0.18 0.22 0.34 0.885 ;
         RECT 1.25 0.22 1.41 0.81 ;

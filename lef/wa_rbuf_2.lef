@@ -46,7 +46,6 @@ MACRO wa_rbuf_2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.88 4 ;
-        RECT 0 3.56 2.88 4 ;
         RECT 0.815 2.61 0.975 3.56 ;
         RECT 1.935 2.61 2.095 3.56 ;
     END
@@ -57,7 +56,6 @@ MACRO wa_rbuf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.88 0.22 ;
         RECT 0 -0.22 2.88 0.22 ;
         RECT 0.815 0.22 0.975 0.81 ;
         RECT 1.935 0.22 2.095 0.81 ;

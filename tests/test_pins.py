@@ -55,12 +55,26 @@ def test_metal2_at_the_clearance_is_clear():
     assert track not in landings(pin, too_close, WIDTH, 0, False)
 
 
-def test_worst_state_in_both_orders():
-    # the same bar near each side: one side's worst state is mirrored, the other's is not
-    left = fewest(bar(0.15, 0.99), [], WIDTH)
-    right = fewest(bar(round(WIDTH - 0.15 - 0.99, 4), 0.99), [], WIDTH)
-    assert left[0] == right[0] == 1
-    assert left[2] != right[2] or left[1] != right[1]
+def counts(pin):
+    return {(offset, mirrored): len(landings(pin, [], WIDTH, offset, mirrored))
+            for mirrored in (False, True) for offset in range(OFFSETS)}
+
+
+@pytest.mark.parametrize("x0", [0.15, round(WIDTH - 0.15 - 0.99, 4)])
+def test_worst_state_in_both_orders(x0):
+    # near the left side the short state is unmirrored, near the right side it is mirrored
+    pin = bar(x0, 0.99)
+    every = counts(pin)
+    assert len(set(every.values())) > 1
+    count, offset, mirrored = fewest(pin, [], WIDTH)
+    assert count == min(every.values())
+    assert every[(offset, mirrored)] == count
+
+
+def test_short_states_differ_between_the_sides():
+    left = {state for state, count in counts(bar(0.15, 0.99)).items() if count < 2}
+    right = {state for state, count in counts(bar(round(WIDTH - 0.15 - 0.99, 4), 0.99)).items() if count < 2}
+    assert left and right and left != right
 
 
 def test_empty_pin_fails():

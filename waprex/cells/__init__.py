@@ -671,5 +671,7 @@ def _metal(drawing):
     found = {}
     for layer, items in drawing.nets.items():
         for box, net in items:
-            found.setdefault((layer, net), []).append(box)
+            boxes = found.setdefault((layer, net), [])
+            if box not in boxes:
+                boxes.append(box)
     return found
