@@ -1,9 +1,12 @@
 PYTHON ?= python3
-DRAWN ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8
+FS_CELLS ?= wa_ckbuf_4 wa_clbuf_8
+NFS_CELLS ?= wa_rbuf_2
+DRAWN ?= $(NFS_CELLS) $(FS_CELLS)
+TYPICAL = build/lib/typ_1p20V_25C
 
-.PHONY: all template cells test clean
+.PHONY: all template cells views test clean
 
-all: template cells
+all: template cells views
 
 template:
 	$(PYTHON) -m waprex.template --out build/template/sg13g2_row.json
@@ -12,6 +15,13 @@ template:
 # wa_cmp42_1 joins DRAWN when it is drawn again (signoff/pending)
 cells:
 	$(PYTHON) -m waprex.cells $(DRAWN)
+
+# Liberty at both corners from the extracted cells, then Verilog from the typical Liberty
+views:
+	signoff extract signoff/wa_sg13g2.toml $(DRAWN) --out build/extract
+	$(PYTHON) -m waprex.characterise $(DRAWN)
+	$(PYTHON) -m waprex.verilog --lib $(TYPICAL)/wa_sg13g2.lib --out build/verilog $(FS_CELLS)
+	$(PYTHON) -m waprex.verilog --lib $(TYPICAL)/wa_sg13g2_nfs.lib --out build/verilog $(NFS_CELLS)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -61,8 +61,9 @@ Plan review
      - Slew at an NFS-accepting input was undefined under the kit's thresholds.
      - low
      - NFS cells go in ``wa_sg13g2_nfs`` with 10 % and 50 % slew thresholds.
-     - ``library`` key in ``cells/catalog.toml``. The characteriser is not built yet.
-     - open
+     - ``lib/*/wa_sg13g2_nfs.lib`` from ``waprex.characterise``, judged by signoff's liberty and
+       arcs checks for wa_rbuf_2, and ``tests/test_views.py``.
+     - done for wa_rbuf_2
    * - 8
      - CI cannot finish in 60 minutes on 2 cores.
      - high
@@ -73,8 +74,9 @@ Plan review
      - Characterising every side state at every point does not fit.
      - medium
      - Rank side states at the table corners and centre, and sweep the winners at a 10 ps step.
-     - Characteriser, not built yet.
-     - open
+     - ``slowest_states`` in ``waprex.characterise`` with its cases in
+       ``tests/test_characterise.py``. The first cell with side states is wa_cmp42_1.
+     - open until wa_cmp42_1 is characterised
    * - 10
      - The full library's abutment junctions exceed a normal run.
      - low

@@ -1,0 +1,534 @@
+"""Timing, power and capacitance of a drawn cell from ngspice runs on its extracted netlist."""
+
+import itertools
+import os
+import shutil
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import parse_boolean_function, select_cell
+
+from . import catalog
+from .devices import SUPPLIES, read_cdl
+from .measure import MeasureError, crossing, integral, read_wrdata, transition, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "wa_sg13g2.limits.toml"
+KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+MAX_STEP = 10e-12
+START = 0.1e-9
+SETTLE = 0.005
+SETTLE_WINDOW = 0.5e-9
+RAIL_BAND = 0.1
+WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vin)"]
+
+# delay threshold and slew thresholds of each library, as fractions of VDD at an output and of the
+# input's own swing at an input driven below VDD
+THRESHOLDS = {"wa_sg13g2": (0.5, 0.2, 0.8), "wa_sg13g2_nfs": (0.5, 0.1, 0.5)}
+
+
+class CharacteriserError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+@dataclass
+class Arc:
+    pin: str                  # input
+    output: str
+    sense: str                # positive_unate, negative_unate or non_unate
+    sides: list               # side states that let the input through, as dicts
+    expression: object = None
+    tables: dict = field(default_factory=dict)   # (edge,) -> {figure: table}
+
+
+def corners(path=LIMITS):
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    found = []
+    for entry in data.get("corner", []):
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ")))
+    if not found:
+        raise CharacteriserError(f"{path}: no [[corner]]")
+    return found
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriserError("PDK_ROOT is not set")
+    return Path(root)
+
+
+# logic
+
+def function_of(entry, output):
+    try:
+        return parse_boolean_function(entry["function"][output])
+    except KeyError as error:
+        raise CharacteriserError(f"no function for output {output}") from error
+
+
+def evaluate(expression, state):
+    symbols = {str(symbol): symbol for symbol in expression.free_symbols}
+    missing = sorted(set(symbols) - set(state))
+    if missing:
+        raise CharacteriserError(f"the function names {', '.join(missing)}, which the state leaves out")
+    return bool(expression.subs({symbols[name]: bool(state[name]) for name in symbols}))
+
+
+def arcs_of(entry, inputs):
+    """Arcs from each input to each output that depends on it, with the side states that sensitise it."""
+    found = []
+    outputs = [pin for pin, info in entry["pins"].items() if info["direction"] == "output"]
+    for output in outputs:
+        expression = function_of(entry, output)
+        for pin in inputs:
+            others = [other for other in inputs if other != pin]
+            sides, senses = [], set()
+            for values in itertools.product((0, 1), repeat=len(others)):
+                state = dict(zip(others, values))
+                low = evaluate(expression, {**state, pin: 0})
+                high = evaluate(expression, {**state, pin: 1})
+                if low != high:
+                    sides.append(state)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if sides:
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                found.append(Arc(pin, output, sense, sides, expression))
+    return found
+
+
+def slowest_states(delays):
+    """Side states that are slowest at one ranking point at least: delays maps state -> [delay]."""
+    states = list(delays)
+    points = len(next(iter(delays.values())))
+    keep = []
+    for point in range(points):
+        worst = max(states, key=lambda state: (delays[state][point], -states.index(state)))
+        if worst not in keep:
+            keep.append(worst)
+    return keep
+
+
+def worst_table(tables):
+    """Greatest value at each point over several tables of one shape."""
+    rows = len(tables[0])
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][0]))] for i in range(rows)]
+
+
+# grids
+
+def kit_grid(peer, corner):
+    path = pdk_root() / KIT_LIB.format(corner=corner.name)
+    if not path.is_file():
+        raise CharacteriserError(f"{path}: no kit Liberty for corner {corner.name}")
+    library = parse_liberty(path.read_text())
+    cell = select_cell(library, peer)
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            table = timing.get_group("cell_rise")
+            slews = [float(v) for v in table.get_array("index_1").ravel()]
+            loads = [float(v) for v in table.get_array("index_2").ravel()]
+            return slews, loads, float(pin["max_capacitance"] or loads[-1])
+    raise CharacteriserError(f"{peer} has no cell_rise table at {corner.name}")
+
+
+def refine(values, intervals=2):
+    """The grid with a midpoint in each of its first intervals, where delay tables bend most."""
+    extra = [round((a + b) / 2, 6) for a, b in list(zip(values, values[1:]))[:intervals]]
+    return sorted(set(values) | set(extra))
+
+
+# decks
+
+def model_lines(corner):
+    models = pdk_root() / MODELS
+    return [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+            f".temp {corner.temp:g}",
+            f".param vdd={corner.vdd:g}"]
+
+
+def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, folder):
+    """One deck for one arc and edge, sweeping its points with alterparam and reset."""
+    high = levels.get(arc.pin, corner.vdd)
+    _, low_fraction, high_fraction = levels["thresholds"]
+    ramp_share = high_fraction - low_fraction
+    start, end = (0, high) if rising else (high, 0)
+    lines = [f"* {cell} {arc.pin} {'rise' if rising else 'fall'} to {arc.output} at {corner.name}"]
+    lines += model_lines(corner)
+    lines += [f".include {netlist}",
+              ".param slew=1n load=1f",
+              f".param ramp={{slew/{ramp_share:.6f}}}",
+              "Vdd vdd 0 {vdd}",
+              f"Vin in 0 pwl(0 {start:g} {START:g} {start:g} {{{START:g}+ramp}} {end:g})"]
+    nets = []
+    for port in ports:
+        if port == "VDD":
+            nets.append("vdd")
+        elif port == "VSS":
+            nets.append("0")
+        elif port == arc.pin:
+            nets.append("in")
+        elif port == arc.output:
+            nets.append("out")
+        elif port in side:
+            level = levels.get(port, corner.vdd) if side[port] else 0
+            lines.append(f"V{port.lower()} side_{port.lower()} 0 {level:g}")
+            nets.append(f"side_{port.lower()}")
+        else:
+            nets.append(f"open_{port.lower()}")
+    lines += [f"Xdut {' '.join(nets)} {cell}", "Cload out 0 {load}", ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    for index, (slew, load, stop) in enumerate(points):
+        lines += [f"alterparam slew={slew:.6g}", f"alterparam load={load:.6g}", "reset",
+                  f"tran 1p {stop:.6g} 0 {MAX_STEP:g}",
+                  f"wrdata {folder}/point{index}.txt {' '.join(WAVES)}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    source = pdk_root() / SPICEINIT
+    if not source.is_file():
+        raise CharacteriserError(f"{source}: no such file")
+    text = source.read_text()
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+def run_ngspice(deck, folder, label):
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=environment, timeout=1800)
+    except FileNotFoundError as error:
+        raise CharacteriserError(f"{label}: ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise CharacteriserError(f"{label}: ngspice ran past 30 minutes") from error
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    problems = [line for line in (done.stdout + done.stderr).splitlines()
+                if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit {done.returncode}"
+        raise CharacteriserError(f"{label}: ngspice failed: {detail}; see {folder}/ngspice.log")
+
+
+# one arc
+
+def stop_time(slew, load, ramp_share, nfs=False):
+    # a restoring input stage driven below VDD settles slowly, so it gets longer
+    return START + slew / ramp_share + (6e-9 if nfs else 2e-9) + 5e-9 * load / 1e-12
+
+
+def measure_point(path, corner, rising_in, rising_out, high_in, thresholds, load):
+    """Delay, output transition, internal energy and input charge over swing at one point."""
+    times, vin, vout, idd, iin = read_wrdata(path, WAVES)
+    vdd = corner.vdd
+    delay_fraction, low, high = thresholds
+    # an NFS-driven input can leave the output short of the rail, so settling is judged by its drift
+    final = vout[-1]
+    drift = abs(final - value_at(times, vout, times[-1] - SETTLE_WINDOW))
+    if abs(final - (vdd if rising_out else 0.0)) > RAIL_BAND * vdd or drift > SETTLE * vdd:
+        raise MeasureError(f"{path}: the output ends at {final:.3f} V, moving {drift * 1e3:.1f} mV in its "
+                           f"last {SETTLE_WINDOW * 1e9:g} ns, not settled")
+    t_in = crossing(times, vin, delay_fraction * high_in, rising_in)
+    t_out = crossing(times, vout, delay_fraction * vdd, rising_out, after=START)
+    slew = transition(times, vout, low * vdd, high * vdd, rising_out, after=START)
+
+    # supply energy less leakage, and less the load's charge where the supply gives it
+    energy = -vdd * integral(times, idd)
+    leak_start = -value_at(times, idd, START * 0.5) * vdd
+    leak_end = -idd[-1] * vdd
+    energy -= (leak_start + leak_end) / 2 * (times[-1] - times[0])
+    if rising_out:
+        energy -= load * vdd * vdd
+    charge = -integral(times, iin)
+    return t_out - t_in, slew, energy, abs(charge) / high_in
+
+
+@dataclass
+class Job:
+    cell: str
+    corner: Corner
+    arc: Arc
+    side: dict
+    rising: bool
+    points: list
+    label: str = ""
+
+
+def run_job(job, ports, netlist, levels, thresholds, folder):
+    prepare(folder)
+    deck = arc_deck(job.cell, ports, netlist, job.corner, job.arc, job.side, job.rising, job.points,
+                    levels, folder)
+    run_ngspice(deck, folder, job.label)
+    return read_points(job, levels, thresholds, folder)
+
+
+def read_points(job, levels, thresholds, folder):
+    high_in = levels.get(job.arc.pin, job.corner.vdd)
+    rising_out = job.rising if job.arc.sense != "negative_unate" else not job.rising
+    if job.arc.sense == "non_unate":
+        rising_out = evaluate(job.arc.expression, {**job.side, job.arc.pin: 1 if job.rising else 0})
+    results = []
+    for index in range(len(job.points)):
+        try:
+            results.append(measure_point(folder / f"point{index}.txt", job.corner, job.rising, rising_out,
+                                         high_in, thresholds, job.points[index][1]))
+        except MeasureError as error:
+            raise CharacteriserError(f"{job.label}, point {index}: {error}") from error
+    return rising_out, results
+
+
+# a cell at a corner
+
+@dataclass
+class CellTables:
+    name: str
+    corner: Corner
+    library: str
+    slews: list
+    loads: list
+    arcs: list
+    capacitance: dict          # pin -> (rise, fall) in F
+    leakage: list              # (state, W)
+    transients: int = 0
+    seconds: float = 0.0
+
+
+def input_levels(entry, corner, data=None):
+    """High level of each NFS-accepting input; full-swing inputs reach VDD."""
+    data = data or catalog.read()
+    levels = {}
+    for pin, info in entry["pins"].items():
+        if info["direction"] == "input" and info["swing"] == "nfs":
+            levels[pin] = eval_level(data["levels"]["nfs_input"], corner.vdd)
+    return levels
+
+
+def eval_level(text, vdd):
+    if isinstance(text, (int, float)):
+        return float(text)
+    words = text.replace(" ", "")
+    if not words.startswith("vdd"):
+        raise CharacteriserError(f"level {text!r} is not a number or vdd less a number")
+    rest = words[3:]
+    return vdd + float(rest) if rest else vdd
+
+
+def leakage_deck(cell, ports, netlist, corner, inputs, levels, states):
+    lines = [f"* {cell} leakage at {corner.name}"] + model_lines(corner)
+    lines += [f".include {netlist}", "Vdd vdd 0 {vdd}"]
+    lines += [f".param s_{pin.lower()}=0" for pin in inputs]
+    lines += [f"V{pin.lower()} n_{pin.lower()} 0 {{s_{pin.lower()}}}" for pin in inputs]
+    nets = ["vdd" if p == "VDD" else "0" if p == "VSS" else f"n_{p.lower()}" if p in inputs
+            else f"open_{p.lower()}" for p in ports]
+    lines += [f"Xdut {' '.join(nets)} {cell}", ".control"]
+    for index, state in enumerate(states):
+        for pin in inputs:
+            lines.append(f"alterparam s_{pin.lower()}={levels.get(pin, corner.vdd) * state[pin]:g}")
+        lines += ["reset", "op", "let leak = -i(vdd)", f'echo "leak {index} $&leak"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_leakage(folder, count, label):
+    found = {}
+    for line in (folder / "ngspice.log").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "leak":
+            try:
+                found[int(words[1])] = float(words[2])
+            except ValueError as error:
+                raise CharacteriserError(f"{label}: garbled leakage line {line!r}") from error
+    if sorted(found) != list(range(count)):
+        raise CharacteriserError(f"{label}: {count - len(found)} leakage states have no result")
+    return [found[index] for index in range(count)]
+
+
+def characterise(name, corner, netlist, work, workers=None, log=print):
+    started = time.monotonic()
+    data = catalog.read()
+    entry = data[name]
+    library = entry["library"]
+    thresholds = THRESHOLDS[library]
+    ports = read_cdl(ROOT / "cells" / f"{name}.cdl", name).ports
+    inputs = [p for p in ports if entry["pins"].get(p, {}).get("direction") == "input"]
+    levels = {"thresholds": thresholds, **input_levels(entry, corner, data)}
+    peers = entry.get("kit_peers", [])
+    if not peers:
+        raise CharacteriserError(f"{name}: no kit peer to take the index grid from")
+    slews, loads, _ = kit_grid(peers[0], corner)
+    slews, loads = refine(slews), refine(loads)
+    arcs = arcs_of(entry, inputs)
+    if not arcs:
+        raise CharacteriserError(f"{name}: no arc")
+    workers = workers or os.cpu_count() or 1
+
+    def points_for(arc, grid):
+        share = thresholds[2] - thresholds[1]
+        nfs = arc.pin in levels
+        return [(slew * 1e-9, load * 1e-12, stop_time(slew * 1e-9, load * 1e-12, share, nfs))
+                for slew, load in grid]
+
+    full = list(itertools.product(slews, loads))
+    ranking = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+               (slews[len(slews) // 2], loads[len(loads) // 2])]
+
+    jobs = []
+    for arc in arcs:
+        for rising in (True, False):
+            for side in arc.sides:
+                grid = full if len(arc.sides) == 1 else ranking
+                jobs.append((arc, rising, side, grid))
+    results = _run(name, corner, ports, netlist, levels, thresholds, work, jobs, points_for, workers, "rank")
+    transients = sum(len(grid) for _, _, _, grid in jobs)
+
+    # sweep the slowest side states of arcs that have several
+    sweeps = []
+    for arc in arcs:
+        if len(arc.sides) == 1:
+            continue
+        for rising in (True, False):
+            delays = {index: [point[0] for point in results[(id(arc), rising, index)][1]]
+                      for index in range(len(arc.sides))}
+            for index in slowest_states(delays):
+                sweeps.append((arc, rising, arc.sides[index], full))
+    if sweeps:
+        results.update(_run(name, corner, ports, netlist, levels, thresholds, work, sweeps, points_for,
+                            workers, "sweep"))
+        transients += sum(len(grid) for _, _, _, grid in sweeps)
+
+    # a keeper-restored input sits at VDD in use, so its capacitance and leakage are taken there
+    at_vdd = {"thresholds": thresholds}
+    centre_point = [(slews[len(slews) // 2], loads[len(loads) // 2])]
+    restored = [(arc, rising, arc.sides[0], centre_point) for arc in arcs if arc.pin in levels
+                for rising in (True, False)]
+    at_rail = _run(name, corner, ports, netlist, at_vdd, thresholds, work, restored, points_for, workers,
+                   "restored") if restored else {}
+    transients += len(restored)
+
+    capacitance = {}
+    centre = (len(slews) // 2) * len(loads) + len(loads) // 2
+    for arc in arcs:
+        for rising in (True, False):
+            swept = [value for key, value in results.items()
+                     if key[0] == id(arc) and key[1] == rising and len(value[1]) == len(full)]
+            rising_out = swept[0][0]
+            figures = {}
+            for column, figure in enumerate(("delay", "transition", "energy")):
+                tables = [[[point[column] for point in value[1][i * len(loads):(i + 1) * len(loads)]]
+                           for i in range(len(slews))] for value in swept]
+                figures[figure] = worst_table(tables)
+            arc.tables[("rise" if rising_out else "fall",)] = figures
+            if arc.pin in levels:
+                cap = at_rail[(id(arc), rising, 0)][1][0][3]
+            else:
+                cap = max(value[1][centre][3] for value in swept)
+            rise, fall = capacitance.get(arc.pin, (0.0, 0.0))
+            capacitance[arc.pin] = (max(rise, cap), fall) if rising else (rise, max(fall, cap))
+
+    # leakage in every input state
+    states = [dict(zip(inputs, values)) for values in itertools.product((0, 1), repeat=len(inputs))]
+    folder = work / name / corner.name / "leakage"
+    prepare(folder)
+    label = f"{name} leakage at {corner.name}"
+    run_ngspice(leakage_deck(name, ports, netlist, corner, inputs, at_vdd, states), folder, label)
+    currents = read_leakage(folder, len(states), label)
+    leakage = [(state, current * corner.vdd) for state, current in zip(states, currents)]
+
+    tables = CellTables(name, corner, library, slews, loads, arcs, capacitance, leakage, transients + len(states),
+                        time.monotonic() - started)
+    log(f"{name} at {corner.name}: {tables.transients} transients, {tables.seconds:.1f} s wall")
+    return tables
+
+
+def _run(name, corner, ports, netlist, levels, thresholds, work, jobs, points_for, workers, stage):
+    def one(index):
+        arc, rising, side, grid = jobs[index]
+        label = f"{name} {arc.pin} {'rise' if rising else 'fall'} to {arc.output} at {corner.name}"
+        if side:
+            label += " with " + " ".join(f"{pin}={value}" for pin, value in side.items())
+        job = Job(name, corner, arc, side, rising, points_for(arc, grid), label)
+        folder = work / name / corner.name / f"{stage}{index}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        return (id(arc), rising, arc.sides.index(side)), run_job(job, ports, netlist, levels, thresholds, folder)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(one, range(len(jobs))))
+
+
+# command line
+
+def main(argv=None):
+    import argparse
+    import resource
+    import sys
+
+    from . import libfile
+    from .template import read_lef
+
+    parser = argparse.ArgumentParser(prog="python3 -m waprex.characterise",
+                                     description="characterise drawn cells and write their Liberty")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
+    args = parser.parse_args(argv)
+
+    data = catalog.read()
+    total_transients, total_core = 0, 0.0
+    try:
+        for corner in corners():
+            libraries = {}
+            for name in args.cells:
+                if name not in data or name == "levels":
+                    raise CharacteriserError(f"{name} is not in the catalogue")
+                netlist = (args.extracted / f"{name}.spice").resolve()
+                if not netlist.is_file():
+                    raise CharacteriserError(f"{netlist}: no extracted netlist; run signoff extract first")
+                lef = read_lef(args.lef / f"{name}.lef")["macros"][name]
+                before = resource.getrusage(resource.RUSAGE_CHILDREN)
+                tables = characterise(name, corner, netlist, args.work.resolve(), log=lambda text: None)
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                core = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+                print(f"{name} at {corner.name}: {tables.transients} transients, {core:.1f} core-s, "
+                      f"{tables.seconds:.1f} s wall")
+                total_transients += tables.transients
+                total_core += core
+                area = lef["size"][0] * lef["size"][1]
+                libraries.setdefault(tables.library, []).append((tables, data[name], area))
+            for library, cells in sorted(libraries.items()):
+                path = libfile.write(args.out / corner.name / f"{library}.lib", library, corner, cells)
+                print(f"wrote {path}")
+    except (CharacteriserError, libfile.LibertyError) as error:
+        print(f"waprex.characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"library: {total_transients} transients, {total_core:.1f} core-s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

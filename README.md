@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
     pip install -e ".[test]"
     make test
 
-`make` builds the row template and the drawn cells into `build/`.
+`make` builds the row template, the drawn cells and their Liberty and Verilog views into `build/`.
 
 ## Tools
 
@@ -21,12 +21,16 @@ the library. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 failed is listed in `signoff/pending`, which also lists what is not built yet under the key
 `unbuilt`.
 
-The specification names no Python layout package other than gdstk, and gdstk is taken from PyPI.
+The specification names no Python layout package other than gdstk, and gdstk is taken from PyPI,
+as is liberty-parser, which reads and writes Liberty. The Verilog models need `iverilog -gspecify`
+(or another simulator that reads specify blocks) for their delays.
 
 ## State
 
 wa_rbuf_2, wa_ckbuf_4 and wa_clbuf_8 are drawn by the generator and pass signoff's drc, lvs, pex,
-abutment, lef, original and rebuilt checks. `doc/cells.rst` describes the generator, the pin bars and
-the drawn cells. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place,
+abutment, lef, original and rebuilt checks. Their Liberty (`lib/`) and Verilog models (`verilog/`)
+come from the project's characteriser and pass the logic, liberty and arcs checks, apart from two
+items of wa_rbuf_2 that are listed. `doc/cells.rst` describes the generator, the pin bars and the
+drawn cells, and `doc/characterisation.rst` the characteriser and its figures. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place,
 and its layout is drawn again with the new generator in a later issue. `signoff/pending` gives
 every open item and its reason.
