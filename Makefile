@@ -4,9 +4,11 @@ NFS_CELLS ?= wa_rbuf_2
 DRAWN ?= $(NFS_CELLS) $(FS_CELLS)
 TYPICAL = build/lib/typ_1p20V_25C
 
-.PHONY: all template cells views test clean
+KIT_REFERENCE = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
-all: template cells views
+.PHONY: all template cells views reference test clean
+
+all: template cells views reference
 
 template:
 	$(PYTHON) -m waprex.template --out build/template/sg13g2_row.json
@@ -22,6 +24,12 @@ views:
 	$(PYTHON) -m waprex.characterise $(DRAWN)
 	$(PYTHON) -m waprex.verilog --lib $(TYPICAL)/wa_sg13g2.lib --out build/verilog $(FS_CELLS)
 	$(PYTHON) -m waprex.verilog --lib $(TYPICAL)/wa_sg13g2_nfs.lib --out build/verilog $(NFS_CELLS)
+
+# the kit's buffers through the same characteriser, judged against the kit's tables
+reference:
+	signoff extract signoff/wa_sg13g2.toml $(KIT_REFERENCE) --out build/extract-kit --to build/extracted-kit
+	$(PYTHON) -m waprex.characterise --kit --extracted build/extracted-kit --out build/lib/reference \
+		--work build/characterise-kit $(KIT_REFERENCE)
 
 test:
 	$(PYTHON) -m pytest -q

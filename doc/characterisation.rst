@@ -33,8 +33,9 @@ swept.
    * - transition
      - output between the slew thresholds
    * - internal energy
-     - supply energy over the run, less the leakage before and after the edge, less C V\ :sup:`2`
-       of the load where the output rises
+     - supply energy from the start until the output has made 99 % of its swing (and the input
+       ramp has ended) plus 0.2 ns, less the static supply power before and after the edge over
+       that time, less the load's charge times VDD where the output rises
    * - pin capacitance
      - charge drawn from the input source over the swing, at the centre of the grid
    * - leakage
@@ -69,8 +70,9 @@ the state A = 1 are taken with A driven to VDD. Signoff holds A at ``vdd - 0.55`
 drives about 20 uA (typical) into the ideal source, so it disagrees on these two items, which are
 listed in ``signoff/pending``. For the same reason the internal energy of A's arcs, taken with an
 ideal source at ``vdd - 0.55``, is not the energy in use, where A is charged through a pass device
-and then by the keeper. It comes out negative at the centre of the table (about -18 fJ typical),
-because the keeper's current into the source at the end of the run is subtracted as leakage. The
+and then by the keeper. It comes out near zero or negative at the centre of the table (0.0 fJ typical,
+-8.2 fJ slow), because the keeper's current into the source at the end of the run is subtracted as
+leakage. The
 figure agrees with signoff's own simulation, but it must not be read as the cell's switching
 energy, and it is listed as a weakness.
 
@@ -108,7 +110,7 @@ rise plus fall internal energy.
      - 817 / 276 ps (344 / 317)
      - 201 / 176 ps (273 / 207)
      - 6.71 fF (2.62)
-     - -18.3 fJ (20.2)
+     - 0.0 fJ (20.2)
    * - typical
      - wa_ckbuf_4 (sg13g2_buf_4)
      - 259.2 fF
@@ -122,14 +124,14 @@ rise plus fall internal energy.
      - 377 / 357 ps (349 / 328)
      - 271 / 210 ps (273 / 211)
      - 5.04 fF (8.57)
-     - 62.6 fJ (77.2)
+     - 62.5 fJ (77.2)
    * - slow
      - wa_rbuf_2 (sg13g2_buf_2)
      - 129.6 fF
      - 1996 / 468 ps (508 / 477)
      - 653 / 283 ps (419 / 339)
      - 5.54 fF (2.45)
-     - -31.2 fJ (16.0)
+     - -8.2 fJ (16.0)
    * - slow
      - wa_ckbuf_4 (sg13g2_buf_4)
      - 259.2 fF
@@ -143,9 +145,66 @@ rise plus fall internal energy.
      - 541 / 518 ps (512 / 490)
      - 419 / 345 ps (420 / 344)
      - 4.86 fF (8.00)
-     - 49.4 fJ (60.9)
+     - 49.3 fJ (60.9)
 
 wa_rbuf_2's rise is slow against sg13g2_buf_2 because its input reaches only ``vdd - 0.55`` and its
 input inverter, with a weak PMOS to set a low trip point, switches late on a slow ramp.
 wa_clbuf_8 takes about 40 % less input capacitance than sg13g2_buf_8, whose first stage has three
 full fingers, and is about 8 % slower.
+
+Check against the kit
+---------------------
+
+``make reference`` runs the same characteriser on the kit's sg13g2_buf_2, sg13g2_buf_4 and
+sg13g2_buf_8, as extracted by ``signoff extract``, and ``signoff/kit_reference.toml`` judges those
+tables against the kit's own with signoff's reference check. This is the one comparison with tables
+that nobody here wrote, so it catches a wrong threshold, edge or load convention. In the run of
+2026-12-22 the median error of 972 delay and slew entries was 3.5 % at the typical corner and
+3.0 % at the slow corner (at most 10 % is allowed), with sg13g2_buf_4 furthest at 5.1 % and 4.1 %.
+
+The reference check does not compare energy, so the internal energy of the same run was read
+beside the kit's tables at three points of each table. Integrating the whole run instead of the
+switching window made the figure move by up to half its value with the run length, because the
+solver's current error accumulates over the quiet tail, so the window ends shortly after the
+output has switched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - 18.6 ps, 1 fF
+     - centre of the table
+     - largest slew and load
+   * - sg13g2_buf_2
+     - typical
+     - 0.98
+     - 1.02
+     - 1.04
+   * - sg13g2_buf_4
+     - typical
+     - 0.90
+     - 0.92
+     - 0.98
+   * - sg13g2_buf_8
+     - typical
+     - 0.89
+     - 0.93
+     - 0.99
+   * - sg13g2_buf_2
+     - slow
+     - 1.00
+     - 1.02
+     - 1.16
+   * - sg13g2_buf_4
+     - slow
+     - 0.89
+     - 0.90
+     - 1.05
+   * - sg13g2_buf_8
+     - slow
+     - 0.90
+     - 0.92
+     - 1.13
+
+The table gives the ratio of rise plus fall internal energy, ours over the kit's.

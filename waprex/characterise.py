@@ -14,7 +14,6 @@ from liberty.parser import parse_liberty
 from liberty.types import parse_boolean_function, select_cell
 
 from . import catalog
-from .devices import SUPPLIES, read_cdl
 from .measure import MeasureError, crossing, integral, read_wrdata, transition, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,11 +26,12 @@ START = 0.1e-9
 SETTLE = 0.005
 SETTLE_WINDOW = 0.5e-9
 RAIL_BAND = 0.1
+ENERGY_MARGIN = 0.2e-9
 WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vin)"]
 
 # delay threshold and slew thresholds of each library, as fractions of VDD at an output and of the
 # input's own swing at an input driven below VDD
-THRESHOLDS = {"wa_sg13g2": (0.5, 0.2, 0.8), "wa_sg13g2_nfs": (0.5, 0.1, 0.5)}
+THRESHOLDS = {"wa_sg13g2": (0.5, 0.2, 0.8), "wa_sg13g2_nfs": (0.5, 0.1, 0.5), "kit_reference": (0.5, 0.2, 0.8)}
 
 
 class CharacteriserError(RuntimeError):
@@ -237,7 +237,7 @@ def run_ngspice(deck, folder, label):
 
 def stop_time(slew, load, ramp_share, nfs=False):
     # a restoring input stage driven below VDD settles slowly, so it gets longer
-    return START + slew / ramp_share + (6e-9 if nfs else 2e-9) + 5e-9 * load / 1e-12
+    return START + slew / ramp_share + (6e-9 if nfs else 2e-9) + 10e-9 * load / 1e-12
 
 
 def measure_point(path, corner, rising_in, rising_out, high_in, thresholds, load):
@@ -255,13 +255,17 @@ def measure_point(path, corner, rising_in, rising_out, high_in, thresholds, load
     t_out = crossing(times, vout, delay_fraction * vdd, rising_out, after=START)
     slew = transition(times, vout, low * vdd, high * vdd, rising_out, after=START)
 
-    # supply energy less leakage, and less the load's charge where the supply gives it
-    energy = -vdd * integral(times, idd)
+    # supply energy from the edge until the output has made 99 % of its swing, because integrating the
+    # quiet tail only adds the solver's current error
+    near = crossing(times, vout, vout[0] + 0.99 * (final - vout[0]), rising_out, after=START)
+    ramp_end = crossing(times, vin, (0.99 if rising_in else 0.01) * high_in, rising_in)
+    end = min(max(near, ramp_end) + ENERGY_MARGIN, times[-1])
+    energy = -vdd * integral(times, idd, 0.0, end)
     leak_start = -value_at(times, idd, START * 0.5) * vdd
     leak_end = -idd[-1] * vdd
-    energy -= (leak_start + leak_end) / 2 * (times[-1] - times[0])
+    energy -= (leak_start + leak_end) / 2 * end
     if rising_out:
-        energy -= load * vdd * vdd
+        energy -= load * vdd * (value_at(times, vout, end) - vout[0])
     charge = -integral(times, iin)
     return t_out - t_in, slew, energy, abs(charge) / high_in
 
@@ -366,13 +370,31 @@ def read_leakage(folder, count, label):
     return [found[index] for index in range(count)]
 
 
-def characterise(name, corner, netlist, work, workers=None, log=print):
+def netlist_ports(netlist, name):
+    """Ports of the subcircuit as the extracted netlist gives them."""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacteriserError(f"{netlist}: no subcircuit {name}")
+
+
+# kit cells characterised as a check of the conventions, with their functions written out here
+KIT_REFERENCE = {name: {"library": "kit_reference", "footprint": "buf", "kit_peers": [name], "function": {"X": "A"},
+                        "pins": {"A": {"direction": "input", "swing": "fs"},
+                                 "X": {"direction": "output", "swing": "fs"}}}
+                 for name in ("sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8")}
+
+
+def characterise(name, corner, netlist, work, workers=None, log=print, entry=None):
     started = time.monotonic()
     data = catalog.read()
-    entry = data[name]
+    entry = entry or data[name]
     library = entry["library"]
+    if library not in THRESHOLDS:
+        raise CharacteriserError(f"{name}: no thresholds for library {library}")
     thresholds = THRESHOLDS[library]
-    ports = read_cdl(ROOT / "cells" / f"{name}.cdl", name).ports
+    ports = netlist_ports(netlist, name)
     inputs = [p for p in ports if entry["pins"].get(p, {}).get("direction") == "input"]
     levels = {"thresholds": thresholds, **input_levels(entry, corner, data)}
     peers = entry.get("kit_peers", [])
@@ -487,7 +509,7 @@ def main(argv=None):
     import sys
 
     from . import libfile
-    from .template import read_lef
+    from .template import KIT_LEF, read_lef
 
     parser = argparse.ArgumentParser(prog="python3 -m waprex.characterise",
                                      description="characterise drawn cells and write their Liberty")
@@ -496,9 +518,10 @@ def main(argv=None):
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
+    parser.add_argument("--kit", action="store_true", help="characterise kit cells as the reference check")
     args = parser.parse_args(argv)
 
-    data = catalog.read()
+    data = dict(KIT_REFERENCE) if args.kit else catalog.read()
     total_transients, total_core = 0, 0.0
     try:
         for corner in corners():
@@ -509,9 +532,11 @@ def main(argv=None):
                 netlist = (args.extracted / f"{name}.spice").resolve()
                 if not netlist.is_file():
                     raise CharacteriserError(f"{netlist}: no extracted netlist; run signoff extract first")
-                lef = read_lef(args.lef / f"{name}.lef")["macros"][name]
+                lef_path = pdk_root() / KIT_LEF if args.kit else args.lef / f"{name}.lef"
+                lef = read_lef(lef_path)["macros"][name]
                 before = resource.getrusage(resource.RUSAGE_CHILDREN)
-                tables = characterise(name, corner, netlist, args.work.resolve(), log=lambda text: None)
+                tables = characterise(name, corner, netlist, args.work.resolve(), log=lambda text: None,
+                                      entry=data[name])
                 after = resource.getrusage(resource.RUSAGE_CHILDREN)
                 core = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
                 print(f"{name} at {corner.name}: {tables.transients} transients, {core:.1f} core-s, "
