@@ -49,7 +49,7 @@ def test_integral_outside_the_waveform_fails():
         integral(times, idd, 0, 1e-9)
 
 
-@pytest.mark.parametrize("name", ["garbled_wave.txt", "short_row.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("name", ["garbled_wave.txt", "short_row.txt", "empty_wave.txt", "no_such_file.txt"])
 def test_bad_waveform_fails(name):
     with pytest.raises(MeasureError):
         read_wrdata(CASES / name, NAMES)
