@@ -6,9 +6,11 @@ TYPICAL = build/lib/typ_1p20V_25C
 
 KIT_REFERENCE = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
-.PHONY: all template cells views reference test clean
+FLOW_WORK = build/flow
 
-all: template cells views reference
+.PHONY: all template cells views reference rowtest test clean
+
+all: template cells views reference rowtest
 
 template:
 	$(PYTHON) -m waprex.template --out build/template/sg13g2_row.json
@@ -30,6 +32,16 @@ reference:
 	signoff extract signoff/wa_sg13g2.toml $(KIT_REFERENCE) --out build/extract-kit --to build/extracted-kit
 	$(PYTHON) -m waprex.characterise --kit --extracted build/extracted-kit --out build/lib/reference \
 		--work build/characterise-kit $(KIT_REFERENCE)
+
+# rowtest through the flow, after its Verilog is checked against its generator
+rowtest:
+	mkdir -p $(FLOW_WORK) build/rtl
+	$(PYTHON) -m waprex.rowtest $(DRAWN) --out build/rtl/rowtest.v
+	cmp build/rtl/rowtest.v rtl/rowtest.v
+	$(PYTHON) -m waprex.rowtest --count rtl/rowtest.v > $(FLOW_WORK)/rowtest.masters
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/rowtest/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK)
+	$(PYTHON) -m waprex.access $(FLOW_WORK)/results/ihp-sg13g2/rowtest/base/6_final.def \
+		--lef $(foreach cell,$(DRAWN),lef/$(cell).lef) --report build/rowtest_pin_access.txt
 
 test:
 	$(PYTHON) -m pytest -q

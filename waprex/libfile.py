@@ -64,10 +64,10 @@ def header(name, corner, library_name, max_transition):
 
 def templates(tables):
     groups = []
-    for kind, template in (("lu_table_template", f"delay_{tables.name}"),
-                           ("power_lut_template", f"energy_{tables.name}")):
+    for kind, template, slew in (("lu_table_template", f"delay_{tables.name}", "input_net_transition"),
+                                 ("power_lut_template", f"energy_{tables.name}", "input_transition_time")):
         table = Group(kind, args=[template])
-        table.attributes += [Attribute("variable_1", "input_net_transition"),
+        table.attributes += [Attribute("variable_1", slew),
                              Attribute("variable_2", "total_output_net_capacitance")]
         table.attributes.append(Attribute("index_1", [_quoted(", ".join(f"{v:g}" for v in tables.slews))]))
         table.attributes.append(Attribute("index_2", [_quoted(", ".join(f"{v:g}" for v in tables.loads))]))

@@ -51,8 +51,12 @@ def _covered(rects, x):
 
 def landings(pin, obstructions, width, offset, mirrored):
     """Tracks that cross the pin with a whole Via1 landing, clear of the cell's Metal2."""
+    return landings_on(pin, obstructions, track_xs(width, offset, mirrored))
+
+
+def landings_on(pin, obstructions, xs):
     found = []
-    for x in track_xs(width, offset, mirrored):
+    for x in xs:
         if any(o[0] - M2_TRACK_CLEARANCE + 1e-9 < x < o[2] + M2_TRACK_CLEARANCE - 1e-9 for o in obstructions):
             continue
         if _covered(pin, x) >= 2 * LANDING_HALF_Y - 1e-9:

@@ -1,0 +1,31 @@
+# settings that every block of ours uses on the ihp-sg13g2 platform
+export PLATFORM = ihp-sg13g2
+PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+WA_CELLS ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8
+export ADDITIONAL_LEFS = $(foreach cell,$(WA_CELLS),$(PROJECT)/lef/$(cell).lef)
+export ADDITIONAL_TYP_LIBS = $(PROJECT)/lib/typ_1p20V_25C/wa_sg13g2.lib $(PROJECT)/lib/typ_1p20V_25C/wa_sg13g2_nfs.lib
+export ADDITIONAL_SLOW_LIBS = $(PROJECT)/lib/slow_1p08V_125C/wa_sg13g2.lib $(PROJECT)/lib/slow_1p08V_125C/wa_sg13g2_nfs.lib
+export ADDITIONAL_GDS = $(foreach cell,$(WA_CELLS),$(PROJECT)/build/gds/$(cell).gds)
+
+# the resizer never inserts a restoring or control-line buffer, and clock buffers come only from CTS
+export DONT_USE_CELLS += wa_rbuf_* wa_clbuf_* wa_ckbuf_*
+export CTS_BUF_LIST = wa_ckbuf_4
+# the flow hands CTS_BUF_LIST to the clock tree stage only, so the guard gets its own copy
+export WA_CLOCK_BUFFERS = $(CTS_BUF_LIST)
+export SKIP_PIN_SWAP = 1
+
+# the platform's Metal2 tracks every 0.42 um are kept; every pin bar reaches two of them at any placement
+
+export POST_FLOORPLAN_TCL = $(PROJECT)/flow/scripts/after/floorplan.tcl
+export POST_PDN_TCL = $(PROJECT)/flow/scripts/after/pdn.tcl
+export POST_GLOBAL_PLACE_TCL = $(PROJECT)/flow/scripts/after/global_place.tcl
+export POST_RESIZE_TCL = $(PROJECT)/flow/scripts/after/resize.tcl
+export POST_DETAIL_PLACE_TCL = $(PROJECT)/flow/scripts/after/detail_place.tcl
+export POST_CTS_TCL = $(PROJECT)/flow/scripts/after/cts.tcl
+export POST_GLOBAL_ROUTE_TCL = $(PROJECT)/flow/scripts/after/global_route.tcl
+export POST_DETAIL_ROUTE_TCL = $(PROJECT)/flow/scripts/after/detail_route.tcl
+export POST_FILLCELL_TCL = $(PROJECT)/flow/scripts/after/fillcell.tcl
+
+# two flows share the cores
+export NUM_CORES ?= 2

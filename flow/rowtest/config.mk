@@ -1,0 +1,14 @@
+export DESIGN_NAME = rowtest
+export DESIGN_NICKNAME = rowtest
+include $(dir $(lastword $(MAKEFILE_LIST)))../common.mk
+
+export SYNTH_NETLIST_FILES = $(PROJECT)/rtl/rowtest.v
+export VERILOG_FILES = $(PROJECT)/rtl/rowtest.v
+export SDC_FILE = $(PROJECT)/flow/rowtest/constraint.sdc
+export WA_MASTERS = $(WORK_HOME)/rowtest.masters
+export ROWTEST_CELLS = $(WA_CELLS)
+export ROWTEST_FIXED = $(PROJECT)/flow/rowtest/fixed.tcl
+
+export DIE_AREA = 0 0 150 100
+export CORE_AREA = 20 20 130 80
+export PLACE_DENSITY = 0.45

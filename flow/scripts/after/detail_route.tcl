@@ -1,0 +1,2 @@
+source [file join [file dirname [info script]] .. wa_guard.tcl]
+wa_check detail_route

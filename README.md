@@ -11,12 +11,13 @@ On a fresh machine, from the repository root:
     pip install -e ".[test]"
     make test
 
-`make` builds the row template, the drawn cells and their Liberty and Verilog views into `build/`.
+`make` builds the row template, the drawn cells, their Liberty and Verilog views, the kit reference
+check and the routed `rowtest` block into `build/`.
 
 ## Tools
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, KLayout with its Python module,
-and `signoff`, the sign-off command of the machine. `signoff run signoff/wa_sg13g2.toml` judges
+OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the sign-off command of the machine. `signoff run signoff/wa_sg13g2.toml` judges
 the library. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that
 failed is listed in `signoff/pending`, which also lists what is not built yet under the key
 `unbuilt`.
@@ -31,6 +32,8 @@ wa_rbuf_2, wa_ckbuf_4 and wa_clbuf_8 are drawn by the generator and pass signoff
 abutment, lef, original and rebuilt checks. Their Liberty (`lib/`) and Verilog models (`verilog/`)
 come from the project's characteriser and pass the logic, liberty and arcs checks, apart from two
 items of wa_rbuf_2 that are listed. `doc/cells.rst` describes the generator, the pin bars and the
-drawn cells, and `doc/characterisation.rst` the characteriser and its figures. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place,
+drawn cells, and `doc/characterisation.rst` the characteriser and its figures. The three cells are
+placed and routed in the small block `rowtest` with the flow configuration in `flow/`, which
+`doc/rowtest.rst` describes, and signoff's DRC and LVS of the routed block pass. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place,
 and its layout is drawn again with the new generator in a later issue. `signoff/pending` gives
 every open item and its reason.
