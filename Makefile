@@ -1,7 +1,5 @@
 PYTHON ?= python3
-FS_CELLS ?= wa_ckbuf_4 wa_clbuf_8
-NFS_CELLS ?= wa_rbuf_2
-DRAWN ?= $(NFS_CELLS) $(FS_CELLS)
+DRAWN ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8
 TYPICAL = build/lib/typ_1p20V_25C
 
 KIT_REFERENCE = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
@@ -24,8 +22,8 @@ cells:
 views:
 	signoff extract signoff/wa_sg13g2.toml $(DRAWN) --out build/extract
 	$(PYTHON) -m waprex.characterise $(DRAWN)
-	$(PYTHON) -m waprex.verilog --lib $(TYPICAL)/wa_sg13g2.lib --out build/verilog $(FS_CELLS)
-	$(PYTHON) -m waprex.verilog --lib $(TYPICAL)/wa_sg13g2_nfs.lib --out build/verilog $(NFS_CELLS)
+	$(PYTHON) -m waprex.verilog --lib $(TYPICAL)/wa_sg13g2.lib --lib $(TYPICAL)/wa_sg13g2_nfs.lib \
+		--out build/verilog $(DRAWN)
 
 # the kit's buffers through the same characteriser, judged against the kit's tables
 reference:

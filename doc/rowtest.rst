@@ -29,8 +29,10 @@ Keeping our cells intact
    * - ``flow/scripts/after/*.tcl`` after each stage
      - the netlist's wa_* instances are compared, by name and master, with the list written from the
        Verilog that went in (``python3 -m waprex.rowtest --count``); any other wa_* instance must be a
-       clock buffer that CTS inserted from ``CTS_BUF_LIST``, fed from a port or another such buffer.
-       Any other change stops the build with the stage named.
+       clock buffer that CTS inserted from ``CTS_BUF_LIST``, fed from a port or another such buffer,
+       and every net in ``WA_NFS_NETS`` must still be there and dont_touch. Any other change stops the
+       build with the stage named. rowtest has no NFS net, so that part runs only in the unit tests
+       until booth8_wa.
 
 The supplies are joined before dont_touch is set, because ``global_connect`` leaves a dont_touch
 instance alone. A first run without that left VDD and VSS of every wa_* instance unconnected, and

@@ -89,6 +89,15 @@ def test_missing_liberty_fails(tmp_path):
     assert main(["--lib", str(tmp_path / "absent.lib"), "--out", str(tmp_path), "wa_rbuf_2"]) == 1
 
 
+def test_cell_in_none_or_two_of_the_libraries_fails(tmp_path):
+    absent = tmp_path / "other.lib"
+    absent.write_text(LIB.read_text().replace("wa_rbuf_2", "some_buffer"))
+    assert main(["--lib", str(absent), "--out", str(tmp_path), "wa_rbuf_2"]) == 1
+    assert main(["--lib", str(LIB), "--lib", str(LIB), "--out", str(tmp_path), "wa_rbuf_2"]) == 1
+    assert main(["--lib", str(absent), "--lib", str(LIB), "--out", str(tmp_path), "wa_rbuf_2"]) == 0
+    assert "from two_cells.lib" in (tmp_path / "wa_rbuf_2.v").read_text()
+
+
 def test_buffer_follows_after_its_delay(tmp_path, library):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     assert main(["--lib", str(LIB), "--out", str(tmp_path), "wa_rbuf_2"]) == 0

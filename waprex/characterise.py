@@ -1,5 +1,6 @@
 """Timing, power and capacitance of a drawn cell from ngspice runs on its extracted netlist."""
 
+import functools
 import itertools
 import os
 import shutil
@@ -136,12 +137,17 @@ def worst_table(tables):
 
 # grids
 
-def kit_grid(peer, corner):
-    path = pdk_root() / KIT_LIB.format(corner=corner.name)
+@functools.lru_cache(maxsize=None)
+def kit_library(corner_name):
+    """The kit's Liberty of a corner, read once, because it takes more than a second to parse."""
+    path = pdk_root() / KIT_LIB.format(corner=corner_name)
     if not path.is_file():
-        raise CharacteriserError(f"{path}: no kit Liberty for corner {corner.name}")
-    library = parse_liberty(path.read_text())
-    cell = select_cell(library, peer)
+        raise CharacteriserError(f"{path}: no kit Liberty for corner {corner_name}")
+    return parse_liberty(path.read_text())
+
+
+def kit_grid(peer, corner):
+    cell = select_cell(kit_library(corner.name), peer)
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             table = timing.get_group("cell_rise")

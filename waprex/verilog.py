@@ -197,16 +197,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=PROGRAM,
                                      description="write Verilog models with specify delays from a Liberty file")
     parser.add_argument("cells", nargs="+", help="cell names")
-    parser.add_argument("--lib", type=Path, required=True, help="Liberty file")
+    parser.add_argument("--lib", type=Path, action="append", required=True,
+                        help="Liberty file; give one for each library, and each cell is taken from the one that holds it")
     parser.add_argument("--out", type=Path, required=True, help="directory for the models")
     arguments = parser.parse_args(argv)
 
     try:
-        library = read_liberty(arguments.lib)
+        libraries = [(path, read_liberty(path)) for path in arguments.lib]
         arguments.out.mkdir(parents=True, exist_ok=True)
         for name in arguments.cells:
+            holders = [(path, library) for path, library in libraries if _named(library, "cell", name) is not None]
+            if len(holders) != 1:
+                raise VerilogError(f"{name}: in {len(holders)} of the Liberty files given, not in exactly one")
+            source, library = holders[0]
             path = arguments.out / f"{name}.v"
-            text = write_model(name, library, arguments.lib, path)
+            text = write_model(name, library, source, path)
             count = sum("=>" in line for line in text.splitlines())
             print(f"{name}: wrote {path}, {count} specify path{'' if count == 1 else 's'}")
     except (VerilogError, catalog.CatalogError, NetlistError, OSError) as error:

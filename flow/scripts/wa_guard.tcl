@@ -79,6 +79,16 @@ proc wa_compare {stage expected block} {
             lappend problems "[$inst getName] ($master) was added"
         }
     }
+    if {[info exists ::env(WA_NFS_NETS)]} {
+        foreach name $::env(WA_NFS_NETS) {
+            set net [$block findNet $name]
+            if {$net eq "NULL"} {
+                lappend problems "NFS net $name is gone"
+            } elseif {![$net isDoNotTouch]} {
+                lappend problems "NFS net $name lost dont_touch"
+            }
+        }
+    }
     if {[llength $problems] > 0} {
         error "wa_guard: after $stage: [join $problems {; }]"
     }

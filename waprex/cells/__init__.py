@@ -194,14 +194,7 @@ def place_columns(slots, columns, site, sites=0, wider=0):
 
 # the generator
 
-def _hint(name):
-    try:
-        return catalog.cell(name).get("layout", {})
-    except catalog.CatalogError:
-        return {}
-
-
-def generate(name, cdl=None, seeds=SEEDS, log=None):
+def generate(name, cdl=None, seeds=SEEDS):
     subckt = read_cdl(cdl or ROOT / "cells" / f"{name}.cdl", name)
     template = load_template(ROOT / "template" / "sg13g2_row.json")
     entry = catalog.cell(name)
@@ -213,7 +206,7 @@ def generate(name, cdl=None, seeds=SEEDS, log=None):
             raise GeneratorError(f"{device.name}: w={device.w} is over the row limit {MAX_W[device.kind]}; "
                                  "split it into fingers")
     rows = rows_from(template)
-    hint = _hint(name)
+    hint = entry.get("layout", {})
 
     # the catalogue's order at the least width and one site wider, then the placer's own on each seed
     placements = []
@@ -230,7 +223,7 @@ def generate(name, cdl=None, seeds=SEEDS, log=None):
         except PlacementError as error:
             raise GeneratorError(f"{name}: {error}") from error
         try:
-            return _draw_placement(name, subckt, entry, template, rows, slots, label, wider)
+            return _draw_placement(name, subckt, entry, template, rows, slots, label, wider, hint.get("sites", 0))
         except RoutingError as error:
             problems.append(f"{label}{', one site wider' if wider else ''}: {error}")
             failed = getattr(error, "context", None)
@@ -239,11 +232,11 @@ def generate(name, cdl=None, seeds=SEEDS, log=None):
     raise error
 
 
-def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0):
+def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, sites=0):
     site = template["site"]["width"]
     height = template["site"]["height"]
     columns = columns_of(slots, subckt)
-    width, gate_x = place_columns(slots, columns, site, _hint(name).get("sites", 0), wider)
+    width, gate_x = place_columns(slots, columns, site, sites, wider)
 
     # device shapes
     activ, contacts, straps, poly = [], [], {}, []
@@ -316,12 +309,12 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0):
                             if rows.n_bottom < y < rows.p_top]
 
     pins = [pin for pin in subckt.ports if pin in entry["pins"]]
-    context = dict(name=name, width=width, height=height, rails=rails, xs=xs, ys=ys, activ=activ,
+    context = dict(name=name, template=template, width=width, height=height, rails=rails, xs=xs, ys=ys, activ=activ,
                    contacts=contacts, straps=straps, poly=poly, groups=groups, pins=pins, rows=rows)
 
     # Metal1 alone first, then a Metal2 jumper on one crossing net at a time
     problems = []
-    for jumpers in [()] + [(net,) for net in _crossing_nets(context)]:
+    for jumpers in [()] + [(net,) for net in _crossing_columns(context)]:
         _add_jumpers(context, jumpers)
         try:
             router, bars = _route(context)
@@ -338,17 +331,17 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0):
     return Result(drawing, bars, metal, slots, subckt, seed, list(subckt.ports))
 
 
-def _crossing_nets(context):
-    """Signal nets with a strap in each row at one column."""
+def _crossing_columns(context):
+    """Columns, by signal net, where the net has a strap in each row and so crosses the channel."""
     middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
-    found = []
+    found = {}
     for net, rects in sorted(context["straps"].items()):
         if net in SUPPLIES:
             continue
-        below = {(r[0] + r[2]) / 2 for r in rects if r[3] < middle}
-        above = {(r[0] + r[2]) / 2 for r in rects if r[1] > middle}
+        below = {snap((r[0] + r[2]) / 2) for r in rects if r[3] < middle}
+        above = {snap((r[0] + r[2]) / 2) for r in rects if r[1] > middle}
         if below & above:
-            found.append(net)
+            found[net] = sorted(below & above)
     return found
 
 
@@ -495,16 +488,9 @@ def _spread(options):
 
 
 def _crossings(context, net):
-    """Columns where another net has a strap in both rows, so it must cross the channel near there."""
-    middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
-    found = []
-    for other, rects in context["straps"].items():
-        if other == net or other in SUPPLIES or other in context["jumpers"]:
-            continue
-        below = {(r[0] + r[2]) / 2 for r in rects if r[3] < middle}
-        above = {(r[0] + r[2]) / 2 for r in rects if r[1] > middle}
-        found += sorted(below & above)
-    return found
+    """Columns where another net crosses the channel without a jumper."""
+    return [x for other, columns in _crossing_columns(context).items()
+            if other != net and other not in context["jumpers"] for x in columns]
 
 
 def _terminals(context, router, net, bars):
@@ -584,8 +570,7 @@ def _route(context):
 def _draw(context, router, bars, slots, columns):
     name, width, height = context["name"], context["width"], context["height"]
     drawing = Drawing(name, width, height)
-    template = load_template(ROOT / "template" / "sg13g2_row.json")
-    draw_frame(drawing, template)
+    draw_frame(drawing, context["template"])
     for rect in context["activ"]:
         drawing.rect("Activ", *rect)
     for rect in context["poly"]:
