@@ -23,6 +23,15 @@ every point, the slowest side-input state that sensitises the arc. Side states a
 the four corners and the centre of the grid, and only those slowest at one of these points are
 swept.
 
+An output can be given its own ``max_capacitance`` in pF in the catalogue, as the NFS outputs of
+wa_cmp42_1 are, because they reach their high level too slowly under the kit's larger loads. The
+load index of every table that ends at such an output is then the grid's loads below that value,
+followed by the value itself. Where fewer than two grid loads lie below it, four evenly spaced
+loads run up to it from the smallest grid load, or from one seventh of the value if none is
+smaller. The side-state ranking and the pin capacitance use the grid of the arc's own output. The
+Liberty gives that value as the pin's ``max_capacitance`` and writes both indexes in every table,
+so outputs of one cell with different grids can share one template.
+
 .. list-table::
    :header-rows: 1
 

@@ -1,5 +1,6 @@
 """The cell catalogue: pins, swing classes, levels and footprints."""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -26,10 +27,23 @@ def read(path=PATH):
                 raise CatalogError(f"{name}.{pin}: direction must be one of {DIRECTIONS}")
             if info.get("swing") not in SWINGS:
                 raise CatalogError(f"{name}.{pin}: swing must be one of {SWINGS}")
+            max_capacitance(info, f"{name}.{pin}")
         for key in ("footprint", "library", "function"):
             if key not in entry:
                 raise CatalogError(f"{name}: no {key}")
     return data
+
+
+def max_capacitance(info, where):
+    """An output's own max_capacitance in pF, or None where the kit peer's grid applies."""
+    if "max_capacitance" not in info:
+        return None
+    value = info["max_capacitance"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+        raise CatalogError(f"{where}: max_capacitance must be a positive number of pF, not {value!r}")
+    if info.get("direction") != "output":
+        raise CatalogError(f"{where}: max_capacitance is only for outputs")
+    return float(value)
 
 
 def cell(name, path=PATH):

@@ -163,6 +163,37 @@ def refine(values, intervals=2):
     return sorted(set(values) | set(extra))
 
 
+def cut_loads(loads, limit):
+    """The loads of an output whose own max_capacitance is limit: the grid below it, then limit itself."""
+    below = [load for load in loads if load < limit]
+    if len(below) >= 2:
+        return below + [limit]
+
+    # too few loads below it, so four evenly spaced points run up to it from the smallest load or limit/7
+    start = below[0] if below else limit / 7
+    return [float(f"{start + (limit - start) * step / 3:.6g}") for step in range(3)] + [limit]
+
+
+def output_loads(name, entry, loads):
+    """Load index of each output: the cell's grid, cut where the catalogue gives a max_capacitance."""
+    found = {}
+    for pin, info in entry["pins"].items():
+        if info.get("direction") != "output":
+            continue
+        try:
+            limit = catalog.max_capacitance(info, f"{name}.{pin}")
+        except catalog.CatalogError as error:
+            raise CharacteriserError(str(error)) from error
+        found[pin] = list(loads) if limit is None else cut_loads(loads, limit)
+    return found
+
+
+def ranking_points(slews, loads):
+    """Corners and centre of a grid, where side states are ranked, with the centre last."""
+    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+            (slews[len(slews) // 2], loads[len(loads) // 2])]
+
+
 # decks
 
 def model_lines(corner):
@@ -324,6 +355,10 @@ class CellTables:
     leakage: list              # (state, W)
     transients: int = 0
     seconds: float = 0.0
+    output_loads: dict = field(default_factory=dict)   # output -> its own load index, else loads
+
+    def loads_of(self, output):
+        return self.output_loads.get(output, self.loads)
 
 
 def input_levels(entry, corner, data=None):
@@ -408,6 +443,7 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
         raise CharacteriserError(f"{name}: no kit peer to take the index grid from")
     slews, loads, _ = kit_grid(peers[0], corner)
     slews, loads = refine(slews), refine(loads)
+    grids = output_loads(name, entry, loads)
     arcs = arcs_of(entry, inputs)
     if not arcs:
         raise CharacteriserError(f"{name}: no arc")
@@ -419,15 +455,14 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
         return [(slew * 1e-9, load * 1e-12, stop_time(slew * 1e-9, load * 1e-12, share, nfs))
                 for slew, load in grid]
 
-    full = list(itertools.product(slews, loads))
-    ranking = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
-               (slews[len(slews) // 2], loads[len(loads) // 2])]
+    full = {output: list(itertools.product(slews, grid)) for output, grid in grids.items()}
+    ranking = {output: ranking_points(slews, grid) for output, grid in grids.items()}
 
     jobs = []
     for arc in arcs:
         for rising in (True, False):
             for side in arc.sides:
-                grid = full if len(arc.sides) == 1 else ranking
+                grid = full[arc.output] if len(arc.sides) == 1 else ranking[arc.output]
                 jobs.append((arc, rising, side, grid))
     results = _run(name, corner, ports, netlist, levels, thresholds, work, jobs, points_for, workers, "rank")
     transients = sum(len(grid) for _, _, _, grid in jobs)
@@ -441,7 +476,7 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
             delays = {index: [point[0] for point in results[(id(arc), rising, index)][1]]
                       for index in range(len(arc.sides))}
             for index in slowest_states(delays):
-                sweeps.append((arc, rising, arc.sides[index], full))
+                sweeps.append((arc, rising, arc.sides[index], full[arc.output]))
     if sweeps:
         results.update(_run(name, corner, ports, netlist, levels, thresholds, work, sweeps, points_for,
                             workers, "sweep"))
@@ -449,23 +484,23 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
 
     # a keeper-restored input sits at VDD in use, so its capacitance and leakage are taken there
     at_vdd = {"thresholds": thresholds}
-    centre_point = [(slews[len(slews) // 2], loads[len(loads) // 2])]
-    restored = [(arc, rising, arc.sides[0], centre_point) for arc in arcs if arc.pin in levels
+    restored = [(arc, rising, arc.sides[0], ranking[arc.output][-1:]) for arc in arcs if arc.pin in levels
                 for rising in (True, False)]
     at_rail = _run(name, corner, ports, netlist, at_vdd, thresholds, work, restored, points_for, workers,
                    "restored") if restored else {}
     transients += len(restored)
 
     capacitance = {}
-    centre = (len(slews) // 2) * len(loads) + len(loads) // 2
     for arc in arcs:
+        width = len(grids[arc.output])
+        centre = (len(slews) // 2) * width + width // 2
         for rising in (True, False):
             swept = [value for key, value in results.items()
-                     if key[0] == id(arc) and key[1] == rising and len(value[1]) == len(full)]
+                     if key[0] == id(arc) and key[1] == rising and len(value[1]) == len(full[arc.output])]
             rising_out = swept[0][0]
             figures = {}
             for column, figure in enumerate(("delay", "transition", "energy")):
-                tables = [[[point[column] for point in value[1][i * len(loads):(i + 1) * len(loads)]]
+                tables = [[[point[column] for point in value[1][i * width:(i + 1) * width]]
                            for i in range(len(slews))] for value in swept]
                 figures[figure] = worst_table(tables)
             arc.tables[("rise" if rising_out else "fall",)] = figures
@@ -486,7 +521,7 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
     leakage = [(state, current * corner.vdd) for state, current in zip(states, currents)]
 
     tables = CellTables(name, corner, library, slews, loads, arcs, capacitance, leakage, transients + len(states),
-                        time.monotonic() - started)
+                        time.monotonic() - started, grids)
     log(f"{name} at {corner.name}: {tables.transients} transients, {tables.seconds:.1f} s wall")
     return tables
 

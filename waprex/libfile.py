@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
+from .catalog import CatalogError, max_capacitance
 from .characterise import THRESHOLDS, CharacteriserError, kit_library
 
 GENERATOR = "python3 -m waprex.characterise"
@@ -75,7 +76,7 @@ def templates(tables):
 
 
 def cell_group(tables, entry, area):
-    slews, loads = tables.slews, tables.loads
+    slews = tables.slews
     cell = Group("cell", args=[tables.name])
     cell.attributes += [Attribute("area", round(area, 4)), Attribute("cell_footprint", _quoted(entry["footprint"]))]
     mean = sum(power for _, power in tables.leakage) / len(tables.leakage)
@@ -99,6 +100,15 @@ def cell_group(tables, entry, area):
                                  Attribute("fall_capacitance", round(fall * 1e12, 6)),
                                  Attribute("max_transition", slews[-1])]
         else:
+            # tables carry their own index, so an output with its own max_capacitance can end them there
+            loads = tables.loads_of(pin)
+            try:
+                limit = max_capacitance(info, f"{tables.name}.{pin}")
+            except CatalogError as error:
+                raise LibertyError(str(error)) from error
+            if limit is not None and loads[-1] != limit:
+                raise LibertyError(f"{tables.name}: output {pin} has max_capacitance {limit:g} pF in the "
+                                   f"catalogue but tables up to {loads[-1]:g} pF")
             group.attributes += [Attribute("function", _quoted(entry["function"][pin])),
                                  Attribute("max_capacitance", loads[-1])]
             arcs = [arc for arc in tables.arcs if arc.output == pin]

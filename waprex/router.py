@@ -13,14 +13,25 @@ from .tech import RULES, snap
 
 WIRE = RULES["M1.a"]
 HALF = WIRE / 2
+WIRE2 = RULES["M2.a"]
+HALF2 = WIRE2 / 2
 BUCKET = 0.5
 BEND = 0.1
+# Metal2 costs more than Metal1 and a via more than a short detour, so Metal2 serves only where Metal1 can't
+METAL2_COST = 1.5
+VIA_COST = 1.0
 
 
 class RoutingError(RuntimeError):
     def __init__(self, text, net=None):
         super().__init__(text)
         self.net = net
+
+
+def _key(state):
+    """Heap order of a search state; a fresh start on a layer has no heading."""
+    node, heading, run = state
+    return node, heading or (0, 0), run
 
 
 def distance(a, b):
@@ -88,24 +99,28 @@ class GateGroup:
     gates: list                  # (x, length, low, high) of each gate's own poly
     candidates: list = field(default_factory=list)   # contact centres (x, y)
     contact: tuple = None
+    fixed: dict = field(default_factory=dict)        # (x, y) -> legal against Activ and Cont
 
 
 class Router:
-    def __init__(self, xs, ys, metal, poly, activ, contacts):
+    def __init__(self, xs, ys, metal, poly, activ, contacts, metal2=None, vias=None):
         self.xs = xs
         self.ys = ys
         self.metal = metal        # Layer for Metal1
         self.poly = poly          # Layer for GatPoly, owned by group
         self.activ = activ        # list of Activ rects
         self.contacts = contacts  # list of diffusion contact rects
+        self.metal2 = metal2      # Layer for Metal2, or None for Metal1 alone
+        self.vias = vias          # Layer for Via1 cuts, each its own owner
         self.wires = {}           # net -> [rect]
         self.groups = {}
 
-    # geometry of moves
+    # geometry of moves; a node (i, j) is on Metal1 and (i, j, 1) on Metal2
 
-    def node_rect(self, i, j):
+    def node_rect(self, i, j, layer=0):
         x, y = self.xs[i], self.ys[j]
-        return (x - HALF, y - HALF, x + HALF, y + HALF)
+        half = HALF2 if layer else HALF
+        return (x - half, y - half, x + half, y + half)
 
     def edge_rect(self, a, b):
         ra, rb = self.node_rect(*a), self.node_rect(*b)
@@ -114,14 +129,32 @@ class Router:
     def node_free(self, node, net):
         return self.metal.clear(self.node_rect(*node), net)
 
+    def via_rects(self, i, j):
+        """Via1 cut, its Metal1 pad with end caps along y and its Metal2 pad with end caps along x."""
+        x, y = self.xs[i], self.ys[j]
+        cut = RULES["V1.a"] / 2
+        m1 = (cut + RULES["V1.c"], cut + RULES["V1.c1"])
+        m2 = (cut + RULES["M2.c1"], max(cut + RULES["M2.c"], HALF2))
+        return ((x - cut, y - cut, x + cut, y + cut), (x - m1[0], y - m1[1], x + m1[0], y + m1[1]),
+                (x - m2[0], y - m2[1], x + m2[0], y + m2[1]))
+
+    def via_free(self, i, j, net):
+        cut, pad1, pad2 = self.via_rects(i, j)
+        return self.vias.clear(cut, None) and self.metal.clear(pad1, net) and self.metal2.clear(pad2, net)
+
     def _neighbours(self, node, net):
-        i, j = node
+        i, j = node[:2]
+        layer = node[2] if len(node) > 2 else 0
+        shapes = self.metal2 if layer else self.metal
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             u, v = i + di, j + dj
             if 0 <= u < len(self.xs) and 0 <= v < len(self.ys):
-                if self.metal.clear(self.edge_rect(node, (u, v)), net):
+                following = (u, v, 1) if layer else (u, v)
+                if shapes.clear(self.edge_rect(node, following), net):
                     step = abs(self.xs[u] - self.xs[i]) + abs(self.ys[v] - self.ys[j])
-                    yield (u, v), step
+                    yield following, step * (METAL2_COST if layer else 1.0)
+        if self.metal2 is not None and self.via_free(i, j, net):
+            yield ((i, j) if layer else (i, j, 1)), VIA_COST
 
     # gate contacts
 
@@ -145,18 +178,25 @@ class Router:
         return rects
 
     def contact_legal(self, group, x, y, net):
+        if (x, y) not in group.fixed:
+            group.fixed[(x, y)] = self._clear_of_devices(group, x, y)
+        if not group.fixed[(x, y)]:
+            return False
+        for rect in self.poly_rects(group, x, y):
+            if not self.poly.clear(rect, group.name):
+                return False
+        return all(self.metal.clear(rect, net) for rect in self.pad_rects(x, y))
+
+    def _clear_of_devices(self, group, x, y):
+        """Contact and its poly against Activ and diffusion contacts, which never move."""
         half = RULES["Cnt.a"] / 2
         cut = (x - half, y - half, x + half, y + half)
         if any(distance(cut, a) < RULES["Cnt.e"] - 1e-9 for a in self.activ):
             return False
         if any(distance(cut, c) < RULES["Cnt.b"] - 1e-9 for c in self.contacts):
             return False
-        for rect in self.poly_rects(group, x, y):
-            if any(distance(rect, a) < RULES["Gat.d"] - 1e-9 for a in self.activ):
-                return False
-            if not self.poly.clear(rect, group.name):
-                return False
-        return all(self.metal.clear(rect, net) for rect in self.pad_rects(x, y))
+        return not any(distance(rect, a) < RULES["Gat.d"] - 1e-9
+                       for rect in self.poly_rects(group, x, y) for a in self.activ)
 
     def commit_contact(self, group, x, y):
         group.contact = (x, y)
@@ -169,6 +209,15 @@ class Router:
         rect = tuple(snap(v) for v in rect)
         self.metal.add(rect, net, extra)
         self.wires.setdefault(net, []).append(rect)
+
+    def add_metal2(self, net, rect):
+        self.metal2.add(tuple(snap(v) for v in rect), net)
+
+    def add_via(self, net, i, j):
+        cut, pad1, pad2 = self.via_rects(i, j)
+        self.vias.add(tuple(snap(v) for v in cut), (net, len(self.vias.items)))
+        self.add_metal(net, pad1)
+        self.add_metal2(net, pad2)
 
     # terminals
 
@@ -221,10 +270,10 @@ class Router:
             state = (node, None, WIRE)
             came[state] = None
             spent[state] = 0.0
-            queue.append((estimate(node), 0.0, state))
+            queue.append((estimate(node), 0.0, _key(state), state))
         heapq.heapify(queue)
         while queue:
-            _, cost, state = heapq.heappop(queue)
+            _, cost, _, state = heapq.heappop(queue)
             if cost > spent.get(state, math.inf) + 1e-12:
                 continue
             node, heading, run = state
@@ -234,20 +283,29 @@ class Router:
                     state = came[state]
                     path.append(state[0])
                 return path[::-1]
+            width = WIRE2 if len(node) > 2 else WIRE
             for following, step in neighbours(node):
+                if len(following) != len(node):
+                    next_state = (following, None, WIRE2 if len(following) > 2 else WIRE)
+                    total = cost + step
+                    if total < spent.get(next_state, math.inf) - 1e-12:
+                        spent[next_state] = total
+                        came[next_state] = state
+                        heapq.heappush(queue, (total + estimate(following), total, _key(next_state), next_state))
+                    continue
                 direction = (following[0] - node[0], following[1] - node[1])
                 if heading is not None and direction == (-heading[0], -heading[1]):
                     continue
                 turn = heading is not None and direction != heading
-                if turn and run < WIRE - 1e-9:
+                if turn and run < width - 1e-9:
                     continue
-                length = min(WIRE, step if turn or heading is None else run + step)
+                length = min(width, step if turn or heading is None else run + step)
                 next_state = (following, direction, round(length, 4))
                 total = cost + step + (BEND if turn else 0.0)
                 if total < spent.get(next_state, math.inf) - 1e-12:
                     spent[next_state] = total
                     came[next_state] = state
-                    heapq.heappush(queue, (total + estimate(following), total, next_state))
+                    heapq.heappush(queue, (total + estimate(following), total, _key(next_state), next_state))
         return None
 
     def route_net(self, net, terminals):
@@ -288,7 +346,12 @@ class Router:
             if path is None:
                 raise RoutingError(f"{net}: no path to {len(waiting)} terminals", net)
             for a, b in zip(path, path[1:]):
-                self.add_metal(net, self.edge_rect(a, b))
+                if len(a) != len(b):
+                    self.add_via(net, *a[:2])
+                elif len(a) > 2:
+                    self.add_metal2(net, self.edge_rect(a, b))
+                else:
+                    self.add_metal(net, self.edge_rect(a, b))
             if len(path) == 1:
                 self.add_metal(net, self.node_rect(*path[0]))
             tree.update(path)

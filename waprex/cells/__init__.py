@@ -30,8 +30,10 @@ CROSSING_COST = 2.0
 UNJOINED_COST = 1.0
 SPREAD_X = 0.15
 SPREAD_Y = 0.3
+BAR_REACH = 2.5
 ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
 CROSSING_REACH = HALF + RULES["M1.b"]
+METAL2_REACH = tech.M2_TRACK_CLEARANCE - tech.LANDING_HALF_X + RULES["V1.a"] / 2 + RULES["M2.c1"]
 ATTEMPTS = 100
 ORDER_TRIES = 2
 SEEDS = (3, 1, 2, 4)
@@ -223,7 +225,8 @@ def generate(name, cdl=None, seeds=SEEDS):
         except PlacementError as error:
             raise GeneratorError(f"{name}: {error}") from error
         try:
-            return _draw_placement(name, subckt, entry, template, rows, slots, label, wider, hint.get("sites", 0))
+            return _draw_placement(name, subckt, entry, template, rows, slots, label, wider, hint.get("sites", 0),
+                                   hint.get("metal2", False))
         except RoutingError as error:
             problems.append(f"{label}{', one site wider' if wider else ''}: {error}")
             failed = getattr(error, "context", None)
@@ -232,7 +235,7 @@ def generate(name, cdl=None, seeds=SEEDS):
     raise error
 
 
-def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, sites=0):
+def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, sites=0, metal2=False):
     site = template["site"]["width"]
     height = template["site"]["height"]
     columns = columns_of(slots, subckt)
@@ -312,15 +315,19 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
     context = dict(name=name, template=template, width=width, height=height, rails=rails, xs=xs, ys=ys, activ=activ,
                    contacts=contacts, straps=straps, poly=poly, groups=groups, pins=pins, rows=rows)
 
-    # Metal1 alone first, then a Metal2 jumper on one crossing net at a time
+    # Metal1 alone first, then a Metal2 jumper on one crossing net at a time; a cell whose
+    # catalogue entry asks for Metal2 routes on both layers at once
     problems = []
-    for jumpers in [()] + [(net,) for net in _crossing_columns(context)]:
+    trials = [("Metal1 and Metal2", ())] if metal2 else \
+        [("Metal1", ())] + [(f"Metal2 on {net}", (net,)) for net in _crossing_columns(context)]
+    for label, jumpers in trials:
         _add_jumpers(context, jumpers)
+        context["metal2_routing"] = metal2
         try:
             router, bars = _route(context)
             break
         except RoutingError as error:
-            problems.append(f"{'Metal2 on ' + jumpers[0] if jumpers else 'Metal1'}: {error}")
+            problems.append(f"{label}: {error}")
             failed = error
     else:
         failed = RoutingError("; ".join(problems), failed.net)
@@ -390,10 +397,36 @@ def _fixed(context):
 
 def _new_router(context):
     metal, poly = _fixed(context)
-    router = Router(context["xs"], context["ys"], metal, poly, context["activ"], context["contacts"])
+    metal2 = vias = None
+    if context.get("metal2_routing"):
+        metal2 = Layer(RULES["M2.b"])
+        vias = Layer(RULES["V1.b"])
+        for index, (rect, net) in enumerate(context["metal2"]):
+            metal2.add(rect, net)
+        for index, rect in enumerate(context["vias"]):
+            vias.add(rect, ("jumper", index))
+        # half the spacing from each side, for the neighbour's Metal2
+        margin = RULES["M2.b"] / 2
+        _keep_out(metal2, -1.0, margin, context["height"])
+        _keep_out(metal2, context["width"] - margin, context["width"] + 1.0, context["height"])
+    router = Router(context["xs"], context["ys"], metal, poly, context["activ"], context["contacts"], metal2, vias)
     for group in context["groups"]:
         group.contact = None
     return router
+
+
+def _keep_out(layer, x0, x1, height):
+    """No Metal2 may overlap x0 to x1 at any height; the rect is drawn in by the spacing that
+    Layer.clear keeps, so that touching its edge stays legal."""
+    space = layer.spacing
+    layer.add((x0 + space, -1.0 + space, x1 - space, height + 1.0 - space), "keep-out")
+
+
+def _keep_landings_free(router, bar, height):
+    """Keep in-cell Metal2 off every block track that can land on the bar."""
+    low = bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
+    high = bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    _keep_out(router.metal2, low, high, height)
 
 
 def _bar_spans(context):
@@ -441,39 +474,48 @@ def _bar_options(context, router, net):
         return []
     centre_x = sum(targets) / len(targets)
     crossings = _crossings(context, net)
+    # every channel crossing, the net's own too, must stay open to a Metal2 hop
+    walls = [x for columns in _crossing_columns(context).values() for x in columns] \
+        if context.get("metal2_routing") else []
     middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
     options = []
     for x0, x1 in context["spans"]:
+        if abs((x0 + x1) / 2 - centre_x) > BAR_REACH:
+            continue
         for y in context["ys"]:
             bar = (x0, snap(y - BAR_HEIGHT / 2), x1, snap(y + BAR_HEIGHT / 2))
             if bar[1] < low - 1e-9 or bar[3] > high + 1e-9:
                 continue
             if not router.metal.clear(bar, net) or _blocks_escape(context, net, bar):
                 continue
-            joined = None
-            if any(touches(bar, r) for r in context["straps"].get(net, [])):
-                joined = "strap"
-            else:
-                for group in context["groups"]:
-                    if group.net != net or group.contact is not None:
-                        continue
-                    for x in router.xs:
-                        if x0 + HALF <= x <= x1 - HALF and (x, y) in group.candidates and \
-                                router.contact_legal(group, x, y, net):
-                            joined = (group, x, y)
-                            break
-                    if joined:
-                        break
+            joined = _joined(context, router, net, bar, y)
             blocked = sum(1 for x in crossings if x0 - CROSSING_REACH < x < x1 + CROSSING_REACH)
+            if any(x0 - METAL2_REACH < x < x1 + METAL2_REACH for x in walls):
+                # Metal2 may not cross a pin's landings either, so the crossing would wall the cell in two
+                continue
             cost = abs((x0 + x1) / 2 - centre_x) + 0.5 * abs(y - middle) + CROSSING_COST * blocked
             if joined is None:
                 cost += UNJOINED_COST
             options.append((cost, bar, joined))
     options.sort(key=lambda option: (option[0], option[1]))
-    return _spread(options)
+    return options
 
 
-def _spread(options):
+def _joined(context, router, net, bar, y):
+    """What a bar joins: "strap", the first gate contact of its net that it can hold, or None."""
+    if any(touches(bar, r) for r in context["straps"].get(net, [])):
+        return "strap"
+    for group in context["groups"]:
+        if group.net != net or group.contact is not None:
+            continue
+        for x in router.xs:
+            if bar[0] + HALF <= x <= bar[2] - HALF and (x, y) in group.candidates and \
+                    router.contact_legal(group, x, y, net):
+                return (group, x, y)
+    return None
+
+
+def _spread(options, limit=None):
     """Best first, then each option that differs from all before it by a step in x or y,
     then the rest, so that the first few choices are not one bar nudged."""
     chosen, rest = [], []
@@ -482,9 +524,31 @@ def _spread(options):
         if all(abs(bar[0] - other[1][0]) >= SPREAD_X - 1e-9 or abs(bar[1] - other[1][1]) >= SPREAD_Y - 1e-9
                for other in chosen):
             chosen.append(option)
+            if len(chosen) == limit:
+                return chosen
         else:
             rest.append(option)
     return chosen + rest
+
+
+def _still_free(context, router, net, options, k):
+    """The k-th bar of a pin, ranked again after the bars and contacts placed so far."""
+    live = []
+    for cost, bar, joined in options:
+        if not router.metal.clear(bar, net):
+            continue
+        if joined not in (None, "strap"):
+            group, x, y = joined
+            if group.contact is not None or not router.contact_legal(group, x, y, net):
+                joined = _joined(context, router, net, bar, y)
+                if joined is None:
+                    cost += UNJOINED_COST
+        live.append((cost, bar, joined))
+    live.sort(key=lambda option: (option[0], option[1]))
+    live = _spread(live, k + 1)
+    if k >= len(live):
+        raise RoutingError(f"{net}: pin bar choice {k} is gone", net)
+    return live[k]
 
 
 def _crossings(context, net):
@@ -529,11 +593,12 @@ def _route(context):
     problems = []
     choices = []
     probe = _new_router(context)
+    ranked = {}
     for pin in pins:
-        options = _bar_options(context, probe, pin)
-        if not options:
+        ranked[pin] = _bar_options(context, probe, pin)
+        if not ranked[pin]:
             raise RoutingError(f"{pin}: no pin bar fits", pin)
-        choices.append(range(min(PIN_CHOICES, len(options))))
+        choices.append(range(min(PIN_CHOICES, len(_spread(ranked[pin], PIN_CHOICES)))))
     attempts = 0
     for pick in sorted(itertools.product(*choices), key=lambda p: (sum(p), p)):
         for _ in range(ORDER_TRIES):
@@ -544,27 +609,63 @@ def _route(context):
             bars = {}
             try:
                 for pin, k in zip(pins, pick):
-                    options = _bar_options(context, router, pin)
-                    if k >= len(options):
-                        raise RoutingError(f"{pin}: pin bar choice {k} is gone", pin)
-                    _, bar, joined = options[k]
+                    _, bar, joined = _still_free(context, router, pin, ranked[pin], k)
                     bars[pin] = bar
                     router.add_metal(pin, bar)
+                    if router.metal2 is not None:
+                        _keep_landings_free(router, bar, context["height"])
                     if joined is not None and joined != "strap":
                         group, x, y = joined
                         router.commit_contact(group, x, y)
                 for net in order:
                     router.route_net(net, _terminals(context, router, net, bars))
+                if router.metal2 is not None:
+                    _grow_small_metal2(router)
                 return router, bars
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
                 problems.append(str(error))
-                if error.net in order and error.net not in pins:
-                    order.remove(error.net)
-                    order.insert(0, error.net)
-                else:
+                if error.net not in order or error.net == order[0]:
+                    break
+                order.remove(error.net)
+                order.insert(0, error.net)
+                if error.net in pins:
                     break
     raise RoutingError("; ".join(problems[-3:]) or "nothing to route")
+
+
+def _grow_small_metal2(router):
+    """Lengthen each Metal2 island under the area rule along its long side, where it stays clear."""
+    by_net = {}
+    for rect, net, _ in router.metal2.items:
+        if net != "keep-out":
+            by_net.setdefault(net, []).append(rect)
+    for net, rects in by_net.items():
+        for island in _islands(rects):
+            merged = merge_rects(island)
+            area = sum((r[2] - r[0]) * (r[3] - r[1]) for r in merged)
+            if area >= RULES["M2.d"] - 1e-9:
+                continue
+            box = (min(r[0] for r in merged), min(r[1] for r in merged),
+                   max(r[2] for r in merged), max(r[3] for r in merged))
+            grown = None
+            for extra in (0.0, 0.02, 0.05, 0.1, 0.2):
+                wide = box[2] - box[0] >= box[3] - box[1]
+                across = box[3] - box[1] if wide else box[2] - box[0]
+                need = max(0.0, (RULES["M2.d"] - area) / across) + extra
+                need = snap(math.ceil(need / 0.01 - 1e-9) * 0.01)
+                for share in (0.5, 0.0, 1.0):
+                    low, high = snap(need * share), snap(need * (1 - share))
+                    candidate = (box[0] - low, box[1], box[2] + high, box[3]) if wide else \
+                        (box[0], box[1] - low, box[2], box[3] + high)
+                    if router.metal2.clear(candidate, net):
+                        grown = candidate
+                        break
+                if grown:
+                    break
+            if grown is None:
+                raise RoutingError(f"{net}: a Metal2 island of {area:.3f} um2 can't grow to the area rule", net)
+            router.add_metal2(net, grown)
 
 
 def _draw(context, router, bars, slots, columns):
@@ -583,6 +684,18 @@ def _draw(context, router, bars, slots, columns):
         drawing.rect("Via1", *rect)
     for rect, net in context["metal2"]:
         drawing.rect("Metal2", *rect, net=net)
+    if router.metal2 is not None:
+        for rect, owner, _ in router.vias.items:
+            if owner[0] != "jumper":
+                drawing.rect("Via1", *rect)
+        routed = {}
+        for rect, net, _ in router.metal2.items:
+            if net != "keep-out" and (rect, net) not in context["metal2"]:
+                routed.setdefault(net, []).append(rect)
+        for net, rects in routed.items():
+            others = [r for other, items in routed.items() if other != net for r in items]
+            for rect in merge_rects(fill_notches(rects, RULES["M2.b"], others)):
+                drawing.rect("Metal2", *rect, net=net)
     half = CONTACT / 2
     for group in context["groups"]:
         if group.contact is None:
