@@ -118,3 +118,44 @@ def test_distance_in_both_orders():
     a, b = (0.0, 0.0, 0.16, 0.16), (0.5, 0.0, 0.66, 0.16)
     assert distance(a, b) == pytest.approx(0.34)
     assert distance(b, a) == pytest.approx(0.34)
+
+
+def two_layer_router(metal, metal2=None):
+    router = grid_router(metal)
+    router.metal2 = metal2 or Layer(RULES["M2.b"])
+    router.vias = Layer(RULES["V1.b"])
+    return router
+
+
+def test_wall_on_metal1_is_passed_on_metal2():
+    layer = Layer(SPACE)
+    layer.add((0.0, 1.0, 2.0, 1.2), "wall")
+    router = two_layer_router(layer)
+    router.route_net("b", [Terminal("strap", {(5, 2)}), Terminal("strap", {(5, 50)})])
+    assert len(router.vias.items) == 2
+    assert all(net == "b" for _, net, _ in router.metal2.items)
+    cuts = [rect for rect, _, _ in router.vias.items]
+    assert distance(*cuts) >= RULES["V1.b"] - 1e-9
+
+
+def test_via_pads_enclose_the_cut():
+    router = two_layer_router(Layer(SPACE))
+    cut, pad1, pad2 = router.via_rects(10, 10)
+    assert pad1[0] <= cut[0] - RULES["V1.c"] + 1e-9 and pad1[1] <= cut[1] - RULES["V1.c1"] + 1e-9
+    assert pad2[0] <= cut[0] - RULES["M2.c1"] + 1e-9 and pad2[1] <= cut[1] - RULES["M2.c"] + 1e-9
+    assert pad2[3] - pad2[1] >= RULES["M2.a"] - 1e-9
+
+
+def test_walls_on_both_layers_cut_the_net():
+    layer = Layer(SPACE)
+    layer.add((0.0, 1.0, 2.0, 1.2), "wall")
+    metal2 = Layer(RULES["M2.b"])
+    metal2.add((0.0, 1.0, 2.0, 1.2), "keep-out")
+    router = two_layer_router(layer, metal2)
+    with pytest.raises(RoutingError):
+        router.route_net("b", [Terminal("strap", {(5, 2)}), Terminal("strap", {(5, 50)})])
+
+
+def test_metal1_alone_without_metal2_layer():
+    router = grid_router(Layer(SPACE))
+    assert all(len(node) == 2 for node, _ in router._neighbours((5, 5), "a"))

@@ -20,6 +20,7 @@ BEND = 0.1
 # Metal2 costs more than Metal1 and a via more than a short detour, so Metal2 serves only where Metal1 can't
 METAL2_COST = 1.5
 VIA_COST = 1.0
+WINDOW = 1.0
 
 
 class RoutingError(RuntimeError):
@@ -257,10 +258,16 @@ class Router:
             return dx + dy
 
         moves = {}
+        low, high = -math.inf, math.inf
+        if self.metal2 is not None:
+            # two layers make a failed search costly, so it stays near the pieces it joins
+            ends = [self.xs[n[0]] for n in sources] + target_x
+            low, high = min(ends) - WINDOW, max(ends) + WINDOW
 
         def neighbours(node):
             if node not in moves:
-                moves[node] = list(self._neighbours(node, net))
+                moves[node] = [(following, step) for following, step in self._neighbours(node, net)
+                               if low <= self.xs[following[0]] <= high]
             return moves[node]
 
         queue = []

@@ -31,6 +31,7 @@ UNJOINED_COST = 1.0
 SPREAD_X = 0.15
 SPREAD_Y = 0.3
 BAR_REACH = 2.5
+BLAME_REACH = 0.5
 ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
 CROSSING_REACH = HALF + RULES["M1.b"]
 METAL2_REACH = tech.M2_TRACK_CLEARANCE - tech.LANDING_HALF_X + RULES["V1.a"] / 2 + RULES["M2.c1"]
@@ -448,6 +449,19 @@ def _bar_spans(context):
     return spans
 
 
+def _walls(context):
+    """Channel crossings that another net has to pass; those nets can pass only on Metal2,
+    so no pin's landings may cover them."""
+    spans = _net_spans(context)
+    found = []
+    for net, columns in _crossing_columns(context).items():
+        for x in columns:
+            if any(other != net and other not in SUPPLIES and min(xs) < x - 1e-9 and max(xs) > x + 1e-9
+                   for other, xs in spans.items()):
+                found.append(x)
+    return found
+
+
 def _blocks_escape(context, net, bar):
     """True where the bar leaves another net's strap no lane out of its row."""
     for other, rects in context["straps"].items():
@@ -474,9 +488,7 @@ def _bar_options(context, router, net):
         return []
     centre_x = sum(targets) / len(targets)
     crossings = _crossings(context, net)
-    # every channel crossing, the net's own too, must stay open to a Metal2 hop
-    walls = [x for columns in _crossing_columns(context).values() for x in columns] \
-        if context.get("metal2_routing") else []
+    walls = _walls(context) if context.get("metal2_routing") else []
     middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
     options = []
     for x0, x1 in context["spans"]:
@@ -599,8 +611,11 @@ def _route(context):
         if not ranked[pin]:
             raise RoutingError(f"{pin}: no pin bar fits", pin)
         choices.append(range(min(PIN_CHOICES, len(_spread(ranked[pin], PIN_CHOICES)))))
+    picks = _Picks(choices, guided=context.get("metal2_routing", False))
+    spans = _net_spans(context)
     attempts = 0
-    for pick in sorted(itertools.product(*choices), key=lambda p: (sum(p), p)):
+    for pick in picks:
+        bars = {}
         for _ in range(ORDER_TRIES):
             attempts += 1
             if attempts > ATTEMPTS:
@@ -625,6 +640,7 @@ def _route(context):
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
                 problems.append(str(error))
+                picks.blame(pick, _blamed(pins, bars, spans, error.net))
                 if error.net not in order or error.net == order[0]:
                     break
                 order.remove(error.net)
@@ -632,6 +648,65 @@ def _route(context):
                 if error.net in pins:
                     break
     raise RoutingError("; ".join(problems[-3:]) or "nothing to route")
+
+
+class _Picks:
+    """Pin bar choices to try: every combination by rising sum, or, when guided, first the
+    combinations that move the bars standing in the way of a net that failed."""
+
+    def __init__(self, choices, guided):
+        self.order = sorted(itertools.product(*choices), key=lambda p: (sum(p), p))
+        self.sizes = [len(c) for c in choices]
+        self.guided = guided
+        self.front = []
+        self.tried = set()
+
+    def __iter__(self):
+        rest = iter(self.order)
+        while True:
+            if self.front:
+                pick = self.front.pop(0)
+            else:
+                pick = next(rest, None)
+                if pick is None:
+                    return
+            if pick not in self.tried:
+                self.tried.add(pick)
+                yield pick
+
+    def blame(self, pick, indices):
+        if not self.guided:
+            return
+        for index in reversed(indices):
+            if pick[index] + 1 < self.sizes[index]:
+                moved = pick[:index] + (pick[index] + 1,) + pick[index + 1:]
+                if moved not in self.tried:
+                    self.front.insert(0, moved)
+
+
+def _net_spans(context):
+    """x of every gate and strap of each net."""
+    spans = {}
+    for group in context["groups"]:
+        for x, *_ in group.gates:
+            spans.setdefault(group.net, []).append(x)
+    for net, rects in context["straps"].items():
+        spans.setdefault(net, []).extend((r[0] + r[2]) / 2 for r in rects)
+    return spans
+
+
+def _blamed(pins, bars, spans, net):
+    """Pins, nearest first, whose bars lie over the stretch that a failed net has to cross."""
+    xs = spans.get(net, [])
+    if net in bars:
+        xs = xs + [bars[net][0], bars[net][2]]
+    if not xs:
+        return []
+    low, high = min(xs) - BLAME_REACH, max(xs) + BLAME_REACH
+    centre = (low + high) / 2
+    found = [(abs((bars[pin][0] + bars[pin][2]) / 2 - centre), index) for index, pin in enumerate(pins)
+             if pin in bars and bars[pin][2] > low and bars[pin][0] < high]
+    return [index for _, index in sorted(found)]
 
 
 def _grow_small_metal2(router):

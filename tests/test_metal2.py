@@ -1,0 +1,110 @@
+import pytest
+
+from waprex import tech
+from waprex.cells import _blamed, _grow_small_metal2, _keep_landings_free, _Picks, _walls
+from waprex.pins import fewest
+from waprex.router import GateGroup, Layer, Router, RoutingError
+from waprex.tech import RULES
+
+
+def router_with_metal2():
+    xs = [round(0.2 + 0.04 * k, 3) for k in range(60)]
+    ys = [round(0.2 + 0.04 * k, 3) for k in range(60)]
+    return Router(xs, ys, Layer(RULES["M1.b"]), Layer(RULES["Gat.b"]), [], [],
+                  Layer(RULES["M2.b"]), Layer(RULES["V1.b"]))
+
+
+def test_unguided_picks_keep_the_sum_order():
+    picks = _Picks([range(2), range(2)], guided=False)
+    seen = []
+    for pick in picks:
+        seen.append(pick)
+        picks.blame(pick, [1])
+    assert seen == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_guided_picks_move_the_blamed_pin_first():
+    picks = _Picks([range(3), range(3)], guided=True)
+    seen = []
+    for pick in picks:
+        seen.append(pick)
+        if len(seen) == 1:
+            picks.blame(pick, [1, 0])
+        if len(seen) == 3:
+            break
+    assert seen == [(0, 0), (0, 1), (1, 0)]
+
+
+def test_guided_picks_stop_at_the_last_choice():
+    picks = _Picks([range(1)], guided=True)
+    seen = []
+    for pick in picks:
+        seen.append(pick)
+        picks.blame(pick, [0])
+    assert seen == [(0,)]
+
+
+def test_blame_goes_nearest_first_in_both_orders():
+    spans = {"n": [1.0, 3.0]}
+    near, far = (1.8, 1.0, 2.8, 1.3), (0.2, 1.0, 1.2, 1.3)
+    assert _blamed(["A", "B"], {"A": near, "B": far}, spans, "n") == [0, 1]
+    assert _blamed(["A", "B"], {"A": far, "B": near}, spans, "n") == [1, 0]
+
+
+def test_bar_outside_the_reach_is_not_blamed():
+    spans = {"n": [1.0, 3.0]}
+    assert _blamed(["A"], {"A": (3.51, 1.0, 4.5, 1.3)}, spans, "n") == []
+    assert _blamed(["A"], {"A": (3.49, 1.0, 4.5, 1.3)}, spans, "n") == [0]
+
+
+def test_net_without_terminals_blames_nothing():
+    assert _blamed(["A"], {"A": (0.0, 1.0, 1.0, 1.3)}, {}, "n") == []
+
+
+def context_with(straps, gates):
+    groups = [GateGroup(f"g{k}", net, [(x, 0.13, 0.3, 3.5)]) for k, (net, x) in enumerate(gates)]
+    return {"rows": type("Rows", (), {"n_bottom": 0.48, "p_top": 3.3})(), "straps": straps,
+            "groups": groups}
+
+
+def test_crossing_that_another_net_passes_is_a_wall():
+    straps = {"a": [(0.92, 0.5, 1.08, 1.1), (0.92, 2.6, 1.08, 3.2)]}
+    passing = context_with(straps, [("b", 0.5), ("b", 1.5)])
+    assert _walls(passing) == [1.0]
+    beside = context_with(straps, [("b", 1.5), ("b", 2.5)])
+    assert _walls(beside) == []
+
+
+def test_small_metal2_island_grows_to_the_area_rule():
+    router = router_with_metal2()
+    router.add_metal2("a", (1.0, 1.0, 1.29, 1.2))
+    _grow_small_metal2(router)
+    rects = [rect for rect, net, _ in router.metal2.items if net == "a"]
+    width = max(r[2] for r in rects) - min(r[0] for r in rects)
+    assert width * 0.2 >= RULES["M2.d"] - 1e-9
+
+
+def test_hemmed_metal2_island_fails():
+    router = router_with_metal2()
+    router.add_metal2("a", (1.0, 1.0, 1.29, 1.2))
+    router.metal2.add((0.5, 0.5, 0.79, 1.7), "b")
+    router.metal2.add((1.5, 0.5, 1.79, 1.7), "c")
+    router.metal2.add((0.79, 1.41, 1.5, 1.7), "d")
+    router.metal2.add((0.79, 0.5, 1.5, 0.79), "e")
+    with pytest.raises(RoutingError):
+        _grow_small_metal2(router)
+
+
+def test_keep_out_leaves_every_landing_of_the_bar():
+    router = router_with_metal2()
+    bar = (0.3, 1.0, 1.29, 1.29)
+    _keep_landings_free(router, bar, 3.78)
+    width = 2.4
+    left = (0.0, 2.5, bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE, 2.7)
+    right = (bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE, 2.5, width, 2.7)
+    free = fewest([bar], [], width)[0]
+    for rect in (left, right):
+        assert router.metal2.clear(rect, "a")
+        assert fewest([bar], [rect], width)[0] == free
+    over = (left[0], 2.5, left[2] + 0.01, 2.7)
+    assert not router.metal2.clear(over, "a")
