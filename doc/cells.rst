@@ -58,6 +58,26 @@ between the rows by a vertical Metal2 wire with a Via1 at each end, and routes a
 an obstruction in the LEF. Of the first three cells only wa_rbuf_2 needs it, on X, because A's
 keeper diffusion and A's gate sit at the two ends of the only unbroken device order.
 
+A cell whose catalogue entry sets ``layout.metal2`` is routed on Metal1 and Metal2 together from
+the start. The search then moves on either layer and changes layer through a Via1 with a 0.21 by
+0.29 um Metal1 pad and a 0.29 by 0.20 um Metal2 pad, and a Metal2 step costs 1.5 times a Metal1
+step and a via 1 um, so Metal1 is used where it serves. Metal2 keeps M2.b to other nets and to
+half of M2.b from the cell sides, and stays off every block track that can land on a pin bar, so
+each pin bar makes a column of the cell's full height that no in-cell Metal2 may enter. Metal2
+islands under the area rule (M2.d) are lengthened along their long side. Two consequences follow
+for the pin bars of such a cell:
+
+* a net that connects the two device rows in one column is a wall across the channel on Metal1,
+  which other nets can pass only on Metal2, so no pin bar is placed within 0.35 um of such a
+  column where another net has to pass it;
+* when a net fails, the bars that lie over its stretch are moved to their next choice first,
+  nearest first, before the remaining combinations are tried.
+
+The mode was first tried on wa_rbuf_2, the smallest cell that needs Metal2: routed on both layers
+it takes seven sites (one more than its Metal1 drawing with a jumper) and passed signoff's drc, lvs
+and lef checks in a trial run with that drawing put in place of the committed one.
+``tests/test_metal2.py`` draws it so and checks its pin landings on every run.
+
 Pins
 ----
 
@@ -126,3 +146,35 @@ high. It is bounded from both sides by two benches on the extracted cell: ``rbuf
 ``rbuf2_pulldown`` needs it weak enough that two series 0.74 um pass devices pull A low and X
 falls within 1 ns, a tenth of the 10 ns cycle that the plan's energy sums use. The fault
 ``keeper_cut`` ties the keeper's gate to VDD and must fail ``rbuf2_static``.
+
+
+wa_cmp42_1
+----------
+
+The compressor follows the CDL in ``cells/wa_cmp42_1.cdl``. P1, P3 and CIN each enter a restorer
+(a skewed inverter with a 0.15 by 0.46 um keeper, then a second inverter for the restored copy),
+P0 and P2 have their own inverters, and three transmission-gate XORs and the sum stage give S. C
+and COUT each leave through one pair of 0.74 um NMOS pass devices fed from restored copies.
+
+Signoff drives P1, P3 and CIN at vdd - 0.55 from an ideal source, against which the keepers can
+do nothing. At the slow corner a restorer input of 0.53 V lets the inverter sink only a few
+microamps, so the XOR and sum pass devices take the restored copies on their gates and pass the
+full-swing signals (P0, its inverse, p2r, p2b, x2, cinr and their inverses) through their
+channels. With the restorer PMOS at 0.15 um, the NMOS of the second inverters at 0.30 um and
+10 fF on C and COUT, the slowest single-input step leaves C 4.5 mV and COUT 17.6 mV above
+vdd - 0.50 after 2 ns at the slow corner, and C misses by 0.3 mV at 11 fF (``signoff sim ...
+cmp42_level --schematic``, schematic netlist). The same schematic gives 0 wrong cases in
+cmp42_sum and static ratios of 1.14 (typical) and 1.005 (slow) in cmp42_static at both corners.
+Driven from the other side, P0 now reaches the sources of the first XOR, so its pin capacitance
+depends on the state of P1.
+
+The cell is not drawn yet. For the present netlist the placer gives 41 to 43 slots with 13 to 15
+breaks, 48 to 50 sites (87 to 91 um2, under the 94 um2 limit), on seeds 1 to 6. Turning the XOR
+wiring round cost diffusion sharing, since the netlist before it placed in 43 or 44 sites with 8 or
+9 breaks. The two-layer router has so far joined at most 17 of the 24 signal nets, in runs of 120
+to 150 attempts on each seed. Each net that joins the two rows in one column (10 to 13 of them) walls
+the channel on Metal1, and each of the eight pin bars closes a column of about 1.4 um to Metal2,
+so the two kinds of wall leave little room. With the Metal2 keep-out switched off for a diagnostic
+run, seed 1 still stopped after 20 nets, which places the limit in the router's one-net-at-a-time
+search as much as in the pin rule. A router that rips up and re-routes the nets that block a failed
+one, or GatPoly as a third routing layer in the channel as the kit's cells use it, is the next step.

@@ -13,7 +13,10 @@ Runs
 Each arc and input edge is one ngspice deck that sweeps the whole table with ``alterparam`` and
 ``reset``, because loading the PSP models costs more than a small transient. A deck runs in a
 folder of its own with the kit's ``.spiceinit`` and ``set num_threads=1``, and the decks of a cell
-run in a pool of ``nproc`` workers. The time step is limited to 10 ps. Waveforms are written with
+run in a pool of ``nproc`` workers. The time step is limited to 10 ps. Each point runs 2 ns past
+the end of the input ramp plus 10 ns per pF of load, or twice the kit reference cell's growth in
+output transition per pF where that is larger, so that weak outputs settle within the run (the
+growth of sg13g2_xor2_1 gives 16 ns per pF typical and 25 ns per pF slow). Waveforms are written with
 ``wrdata`` and measured in ``waprex.measure``, so that a missing, empty or garbled file stops the run
 with the cell, arc, corner and point named.
 
@@ -21,7 +24,9 @@ The index grid is that of the kit reference cell at the same corner, with a midp
 first two intervals of each index, where delay and transition bend most. Each table holds, at
 every point, the slowest side-input state that sensitises the arc. Side states are first ranked at
 the four corners and the centre of the grid, and only those slowest at one of these points are
-swept.
+swept. An input edge of a non-unate arc can move the output either way, so side states are ranked
+among those that give the same output edge, and the table of each output edge holds the slowest of
+them over both input edges.
 
 An output can be given its own ``max_capacitance`` in pF in the catalogue, as the NFS outputs of
 wa_cmp42_1 are, because they reach their high level too slowly under the kit's larger loads. The
@@ -73,6 +78,16 @@ Thresholds are fractions of VDD at an output. An NFS-accepting input is driven f
 ``vdd - 0.55`` by a straight ramp, and its thresholds are fractions of that swing, which is how
 signoff's arcs check drives it. Measured against VDD instead, the slow corner's input (0.53 V)
 would never reach 50 %.
+
+An NFS output is pulled high through one NMOS pass device, so after a rising edge it stops near
+VDD - VT and then creeps up for tens of nanoseconds. Every arc to or from an NFS pin is therefore
+run 6 ns past the input ramp instead of 2 ns. A rising NFS output is accepted when it ends at or
+above the catalogue's ``nfs_output`` level (0.70 V typical, 0.58 V slow) and falls by no more than
+0.5 % of VDD over the last 0.5 ns. It may still be rising there. A falling NFS output must end
+within 10 % of VDD of ground and settle as a full-swing output does. The floor must lie above the
+delay and slew thresholds, so that both crossings exist, and the characteriser stops otherwise.
+The energy window of a rising NFS output ends when it has made 99 % of its swing to the floor,
+because its final value keeps creeping and would tie the window to the length of the run.
 
 wa_rbuf_2's input sits at VDD in use, restored by its keeper, so its capacitance and its leakage in
 the state A = 1 are taken with A driven to VDD. Signoff holds A at ``vdd - 0.55``, where the keeper

@@ -163,3 +163,30 @@ Review of the revised cell layout
      - 2,500 core-seconds for the row and 21,900 in all.
      - ``.ci/run`` stage table, once the block runs exist.
      - open
+
+Found in later work
+-------------------
+
+These rows come from the project's own benches, not from a review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 21
+     - With P1, P3 or CIN held at vdd - 0.55 by an ideal source, the slow corner left C and COUT of
+       the wa_cmp42_1 schematic near 0 V 2 ns after the edge at every load down to 0.5 fF, because
+       the restorers, which sink a few microamps at a 0.53 V input, fed the sources of the XOR
+       pass devices.
+     - high
+     - The XOR and sum pass devices take the restored copies on their gates and pass full-swing
+       signals, the restorer PMOS is 0.15 um and the second-inverter NMOS 0.30 um. On the schematic
+       C then meets the floor at 10 fF with 4.5 mV to spare at the slow corner.
+     - ``benches/cmp42_level.sp`` at max_capacitance and 10 % above, on the schematic now and on
+       the extracted cell once it is drawn.
+     - open

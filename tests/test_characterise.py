@@ -3,13 +3,18 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
+from liberty.types import select_cell
 
 from waprex import catalog
-from waprex.characterise import (Arc, CharacteriserError, Corner, Job, arcs_of, cut_loads, eval_level, output_loads,
-                                 prepare, ranking_points, read_points, run_ngspice, slowest_states, worst_table)
+from waprex.characterise import (LOAD_TIME, Arc, CharacteriserError, Corner, Job, arcs_of, corners, cut_loads,
+                                 eval_level, kit_library, load_time, long_tail,
+                                 output_floors, output_loads, prepare, ranking_points, read_points, run_ngspice,
+                                 slowest_by_output_edge, slowest_states, transition_slope, worst_table)
 
 CASES = Path(__file__).resolve().parent / "cases"
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125)
 LEVELS = {"thresholds": (0.5, 0.2, 0.8)}
 
 # sg13g2_xor2_1's loads at typ_1p20V_25C, refined
@@ -47,6 +52,19 @@ def test_side_states_that_swap_are_both_kept_in_either_order():
 def test_side_state_never_slowest_is_dropped_in_either_order():
     assert slowest_states({0: [1.0, 1.0], 1: [2.0, 2.0]}) == [1]
     assert slowest_states({1: [2.0, 2.0], 0: [1.0, 1.0]}) == [1]
+
+
+def test_non_unate_states_are_ranked_by_output_edge_in_either_order():
+    # input rise with side 0 and input fall with side 1 raise the output, the other two lower it
+    outcomes = {(True, 0): (True, [1.0]), (True, 1): (False, [4.0]), (False, 0): (False, [3.0]),
+                (False, 1): (True, [2.0])}
+    assert slowest_by_output_edge(outcomes, "xor") == [(False, 1), (True, 1)]
+    assert slowest_by_output_edge(dict(reversed(outcomes.items())), "xor") == [(False, 1), (True, 1)]
+
+
+def test_output_edge_that_never_occurs_fails():
+    with pytest.raises(CharacteriserError, match="xor: no side state makes the output fall"):
+        slowest_by_output_edge({(True, 0): (True, [1.0]), (False, 0): (True, [2.0])}, "xor")
 
 
 def test_worst_table_takes_each_greatest():
@@ -152,3 +170,169 @@ def test_max_capacitance_on_an_input_fails(tmp_path):
 def test_ranking_points_come_from_the_grid_given():
     points = ranking_points([0.02, 0.1, 0.2], [0.001, 0.004, 0.007, 0.010])
     assert points == [(0.02, 0.001), (0.02, 0.010), (0.2, 0.001), (0.2, 0.010), (0.1, 0.007)]
+
+
+# NFS outputs
+
+NFS_THRESHOLDS = (0.5, 0.1, 0.5)
+NFS_LEVELS = {"thresholds": NFS_THRESHOLDS, "floors": {"C": eval_level("vdd - 0.50", 1.2)}}
+
+
+def nfs_job(sense="positive_unate"):
+    arc = Arc("P0", "C", sense, [{}])
+    return Job("wa_cmp42_1", TYPICAL, arc, {}, True, [(1e-10, 1e-15, 3e-9)], "wa_cmp42_1 P0 rise to C")
+
+
+def measure_case(tmp_path, text, levels=NFS_LEVELS, sense="positive_unate"):
+    (tmp_path / "point0.txt").write_text(text)
+    return read_points(nfs_job(sense), levels, NFS_THRESHOLDS, tmp_path)
+
+
+def with_last_outputs(name, before, final):
+    """A case with the output's last two samples replaced."""
+    rows = (CASES / name).read_text().splitlines()
+    for index, value in ((-2, before), (-1, final)):
+        words = rows[index].split()
+        words[2] = f"{value:g}"
+        rows[index] = " ".join(words)
+    return "\n".join(rows) + "\n"
+
+
+def test_nfs_output_just_above_its_floor_passes(tmp_path):
+    # the output ends 1 mV above 0.70 V and still creeps 7 mV in the last 0.5 ns
+    rising_out, [(delay, slew, _, _)] = measure_case(tmp_path, (CASES / "nfs_rise.txt").read_text())
+    assert rising_out
+    assert delay == pytest.approx(200e-12)
+    assert slew == pytest.approx(500e-12 - (300e-12 + 0.02 / 0.3 * 100e-12))
+
+
+def test_nfs_output_just_below_its_floor_fails(tmp_path):
+    with pytest.raises(CharacteriserError, match="below its floor of 0.700 V"):
+        measure_case(tmp_path, (CASES / "nfs_short.txt").read_text())
+
+
+def test_full_swing_output_at_the_nfs_level_fails(tmp_path):
+    with pytest.raises(CharacteriserError, match="not settled"):
+        measure_case(tmp_path, (CASES / "nfs_rise.txt").read_text(), levels={"thresholds": NFS_THRESHOLDS})
+
+
+@pytest.mark.parametrize("final, holds", [(0.7141, True), (0.7139, False)])
+def test_nfs_output_may_creep_up_but_not_fall(tmp_path, final, holds):
+    # 6 mV is the most it may fall in the last 0.5 ns at 1.2 V
+    text = with_last_outputs("nfs_rise.txt", 0.72, final)
+    if holds:
+        measure_case(tmp_path, text)
+    else:
+        with pytest.raises(CharacteriserError, match="does not hold its level"):
+            measure_case(tmp_path, text)
+
+
+def test_creep_does_not_move_the_energy_window(tmp_path):
+    text = (CASES / "nfs_rise.txt").read_text()
+    _, [short] = measure_case(tmp_path, text)
+    _, [long] = measure_case(tmp_path, text + "2e-8 1.2 0.75 0 0\n")
+    assert long[2] == pytest.approx(short[2], rel=1e-12)
+    assert short[2] == pytest.approx(1.2 * 4.5e-14 - 1e-15 * 1.2 * (0.694 + 0.007 * 0.075 / 0.5))
+
+
+@pytest.mark.parametrize("final, reaches", [(0.119, True), (0.121, False)])
+def test_falling_nfs_output_must_reach_the_low_rail(tmp_path, final, reaches):
+    text = with_last_outputs("nfs_fall.txt", final, final)
+    if reaches:
+        rising_out, _ = measure_case(tmp_path, text, sense="negative_unate")
+        assert not rising_out
+    else:
+        with pytest.raises(CharacteriserError, match="not settled"):
+            measure_case(tmp_path, text, sense="negative_unate")
+
+
+@pytest.mark.parametrize("name", ["garbled_wave.txt", "empty_wave.txt", "short_row.txt"])
+def test_bad_nfs_waveform_fails(tmp_path, name):
+    with pytest.raises(CharacteriserError, match="wa_cmp42_1 P0 rise to C, point 0"):
+        measure_case(tmp_path, (CASES / name).read_text())
+
+
+def test_missing_nfs_waveform_fails(tmp_path):
+    with pytest.raises(CharacteriserError, match="point 0"):
+        read_points(nfs_job(), NFS_LEVELS, NFS_THRESHOLDS, tmp_path)
+
+
+def test_catalogue_floors_at_both_corners():
+    entry = catalog.cell("wa_cmp42_1")
+    assert output_floors(entry, TYPICAL, NFS_THRESHOLDS) == pytest.approx({"C": 0.70, "COUT": 0.70})
+    assert output_floors(entry, SLOW, NFS_THRESHOLDS) == pytest.approx({"C": 0.58, "COUT": 0.58})
+    assert output_floors(catalog.cell("wa_rbuf_2"), TYPICAL, NFS_THRESHOLDS) == {}
+
+
+@pytest.mark.parametrize("level, accepted", [("vdd - 0.59", True), ("vdd - 0.61", False)])
+def test_floor_must_lie_above_the_thresholds(level, accepted):
+    # the highest threshold is 0.60 V at 1.2 V
+    entry = catalog.cell("wa_cmp42_1")
+    data = {"levels": {"nfs_output": level}}
+    if accepted:
+        assert output_floors(entry, TYPICAL, NFS_THRESHOLDS, data)["C"] == pytest.approx(0.61)
+    else:
+        with pytest.raises(CharacteriserError, match="not above the highest threshold"):
+            output_floors(entry, TYPICAL, NFS_THRESHOLDS, data)
+
+
+@pytest.mark.parametrize("levels", [{}, {"nfs_output": "vdd - half"}, {"nfs_output": True}, {"nfs_output": "half"}])
+def test_missing_or_garbled_floor_fails(levels):
+    with pytest.raises(CharacteriserError):
+        output_floors(catalog.cell("wa_cmp42_1"), TYPICAL, NFS_THRESHOLDS, {"levels": levels})
+
+
+def test_nfs_output_or_input_gets_the_long_run():
+    levels = {"thresholds": NFS_THRESHOLDS, "floors": {"C": 0.7}, "P1": 0.65}
+    assert long_tail(Arc("P0", "C", "non_unate", [{}]), levels)
+    assert long_tail(Arc("P1", "S", "non_unate", [{}]), levels)
+    assert not long_tail(Arc("P0", "S", "non_unate", [{}]), levels)
+    assert not long_tail(Arc("A", "X", "positive_unate", [{}]), {"thresholds": NFS_THRESHOLDS})
+
+
+@pytest.mark.parametrize("thresholds", [(0.6, 0.1, 0.5), (0.5, 0.1, 0.6)])
+def test_floor_is_held_above_the_delay_and_the_slew_threshold_alike(thresholds):
+    # 0.72 V is the higher threshold in either order
+    entry = catalog.cell("wa_cmp42_1")
+    assert output_floors(entry, TYPICAL, thresholds, {"levels": {"nfs_output": "vdd - 0.47"}})["C"] == pytest.approx(0.73)
+    with pytest.raises(CharacteriserError, match="not above"):
+        output_floors(entry, TYPICAL, thresholds, {"levels": {"nfs_output": "vdd - 0.49"}})
+
+
+# run length per pF
+
+def peer(name, text=None):
+    text = text or (CASES / "peer_transition.lib").read_text()
+    return select_cell(parse_liberty(text), name)
+
+
+@pytest.mark.parametrize("name", ["fall_steepest", "rise_steepest"])
+def test_steepest_transition_is_taken_in_either_order(name):
+    # 0.12 ns over 0.1 pF in one table of each cell, less in the other three
+    assert transition_slope(peer(name)) == pytest.approx(1.2e-9)
+
+
+@pytest.mark.parametrize("top, longer", [("0.5201", True), ("0.5199", False)])
+def test_weak_peer_lengthens_the_run_just_past_ten_ns_per_pf(top, longer):
+    text = (CASES / "peer_transition.lib").read_text().replace('values ("0.02, 0.52"', f'values ("0.02, {top}"')
+    per_pf = load_time(peer("weak", text))
+    if longer:
+        assert per_pf == pytest.approx(2 * (float(top) - 0.02) / 0.1 * 1e-9) and per_pf > LOAD_TIME
+    else:
+        assert per_pf == LOAD_TIME
+
+
+@pytest.mark.parametrize("name, message", [("no_transition", "no transition table"),
+                                           ("garbled", "garbled rise_transition table")])
+def test_peer_without_usable_transition_fails(name, message):
+    with pytest.raises(CharacteriserError, match=message):
+        transition_slope(peer(name))
+
+
+def test_kit_buffers_keep_ten_ns_per_pf_at_every_corner():
+    # the committed buffer libraries were run with 10 ns per pF, and xor2_1 needs more at both corners
+    for corner in corners():
+        library = kit_library(corner.name)
+        for name in ("sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8"):
+            assert load_time(select_cell(library, name)) == LOAD_TIME
+        assert load_time(select_cell(library, "sg13g2_xor2_1")) > 1.5 * LOAD_TIME

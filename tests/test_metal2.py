@@ -108,3 +108,25 @@ def test_keep_out_leaves_every_landing_of_the_bar():
         assert fewest([bar], [rect], width)[0] == free
     over = (left[0], 2.5, left[2] + 0.01, 2.7)
     assert not router.metal2.clear(over, "a")
+
+
+def test_two_layer_rbuf_keeps_every_landing(tmp_path, monkeypatch):
+    from waprex import catalog
+    from waprex.cells import ROOT, generate
+    from waprex.lef import write_lef
+    from waprex.pins import check_macro
+    from waprex.template import load, read_lef
+
+    plain = catalog.cell
+
+    def with_metal2(name):
+        entry = dict(plain(name))
+        entry["layout"] = dict(entry.get("layout", {}), metal2=True)
+        return entry
+
+    monkeypatch.setattr("waprex.cells.catalog.cell", with_metal2)
+    result = generate("wa_rbuf_2")
+    assert any(layer == "Metal2" for layer, _ in result.metal)
+    path = tmp_path / "wa_rbuf_2.lef"
+    write_lef(result, with_metal2("wa_rbuf_2"), load(ROOT / "template" / "sg13g2_row.json"), path)
+    assert check_macro(read_lef(path)["macros"]["wa_rbuf_2"]) == []

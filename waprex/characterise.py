@@ -28,6 +28,7 @@ SETTLE = 0.005
 SETTLE_WINDOW = 0.5e-9
 RAIL_BAND = 0.1
 ENERGY_MARGIN = 0.2e-9
+LOAD_TIME = 10e-9            # run length added per pF of load
 WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vin)"]
 
 # delay threshold and slew thresholds of each library, as fractions of VDD at an output and of the
@@ -129,6 +130,21 @@ def slowest_states(delays):
     return keep
 
 
+def slowest_by_output_edge(outcomes, label):
+    """Slowest side states for each output edge: outcomes maps (input rising, side index) to (output rising, [delay]).
+
+    A non-unate arc's input edge can move its output either way, and Liberty keeps one table for each
+    output edge, so side states are ranked among those that give the same output edge.
+    """
+    keep = []
+    for rising_out in (True, False):
+        delays = {key: values for key, (out, values) in outcomes.items() if out == rising_out}
+        if not delays:
+            raise CharacteriserError(f"{label}: no side state makes the output {'rise' if rising_out else 'fall'}")
+        keep += slowest_states(delays)
+    return keep
+
+
 def worst_table(tables):
     """Greatest value at each point over several tables of one shape."""
     rows = len(tables[0])
@@ -155,6 +171,31 @@ def kit_grid(peer, corner):
             loads = [float(v) for v in table.get_array("index_2").ravel()]
             return slews, loads, float(pin["max_capacitance"] or loads[-1])
     raise CharacteriserError(f"{peer} has no cell_rise table at {corner.name}")
+
+
+def transition_slope(cell):
+    """Greatest rise in output transition per pF of load, at the smallest input slew, in s/pF."""
+    tables = [(kind, table) for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")
+              for kind in ("rise_transition", "fall_transition") for table in timing.get_groups(kind)]
+    slopes = []
+    for kind, table in tables:
+        try:
+            loads = [float(v) for v in table.get_array("index_2").ravel()]
+            values = [float(v) for v in table.get_array("values")[0]]
+        except (TypeError, ValueError, IndexError) as error:
+            raise CharacteriserError(f"{cell.args[0]}: garbled {kind} table") from error
+        if len(loads) < 2 or len(values) != len(loads) or not loads[-1] > loads[0]:
+            raise CharacteriserError(f"{cell.args[0]}: garbled {kind} table")
+        slopes.append((values[-1] - values[0]) / (loads[-1] - loads[0]) * 1e-9)
+    if not slopes:
+        raise CharacteriserError(f"{cell.args[0]}: no transition table")
+    return max(slopes)
+
+
+def load_time(cell):
+    # a peer that drives weakly gets twice its own transition slope, so that the outputs of cells on
+    # its grid settle within the run; the kit buffers stay at LOAD_TIME
+    return max(LOAD_TIME, 2 * transition_slope(cell))
 
 
 def refine(values, intervals=2):
@@ -272,29 +313,48 @@ def run_ngspice(deck, folder, label):
 
 # one arc
 
-def stop_time(slew, load, ramp_share, nfs=False):
-    # a restoring input stage driven below VDD settles slowly, so it gets longer
-    return START + slew / ramp_share + (6e-9 if nfs else 2e-9) + 10e-9 * load / 1e-12
+def long_tail(arc, levels):
+    """Whether an arc needs the longer run: an NFS input or an NFS output."""
+    return arc.pin in levels or arc.output in levels.get("floors", {})
 
 
-def measure_point(path, corner, rising_in, rising_out, high_in, thresholds, load):
-    """Delay, output transition, internal energy and input charge over swing at one point."""
+def stop_time(slew, load, ramp_share, nfs=False, per_pf=LOAD_TIME):
+    # a restoring input stage driven below VDD settles slowly and an NFS output creeps up, so both get longer
+    return START + slew / ramp_share + (6e-9 if nfs else 2e-9) + per_pf * load / 1e-12
+
+
+def measure_point(path, corner, rising_in, rising_out, high_in, thresholds, load, floor=None):
+    """Delay, output transition, internal energy and input charge over swing at one point.
+
+    floor is the lowest accepted high level of an NFS output, and None for a full-swing output.
+    """
     times, vin, vout, idd, iin = read_wrdata(path, WAVES)
     vdd = corner.vdd
     delay_fraction, low, high = thresholds
-    # an NFS-driven input can leave the output short of the rail, so settling is judged by its drift
     final = vout[-1]
-    drift = abs(final - value_at(times, vout, times[-1] - SETTLE_WINDOW))
-    if abs(final - (vdd if rising_out else 0.0)) > RAIL_BAND * vdd or drift > SETTLE * vdd:
-        raise MeasureError(f"{path}: the output ends at {final:.3f} V, moving {drift * 1e3:.1f} mV in its "
+    drift = final - value_at(times, vout, times[-1] - SETTLE_WINDOW)
+    nfs_high = floor is not None and rising_out
+    if nfs_high:
+        # a rising NFS output may still creep up at the end, so only a fall of more than 0.5 % of VDD over
+        # the last window is refused, because then the output is losing the level it was judged at
+        if final < floor:
+            raise MeasureError(f"{path}: the NFS output ends at {final:.3f} V, below its floor of {floor:.3f} V")
+        if -drift > SETTLE * vdd:
+            raise MeasureError(f"{path}: the NFS output ends at {final:.3f} V but falls {-drift * 1e3:.1f} mV in "
+                               f"its last {SETTLE_WINDOW * 1e9:g} ns, so it does not hold its level")
+    elif abs(final - (vdd if rising_out else 0.0)) > RAIL_BAND * vdd or abs(drift) > SETTLE * vdd:
+        # an NFS-driven input can leave the output short of the rail, so settling is judged by its drift
+        raise MeasureError(f"{path}: the output ends at {final:.3f} V, moving {abs(drift) * 1e3:.1f} mV in its "
                            f"last {SETTLE_WINDOW * 1e9:g} ns, not settled")
     t_in = crossing(times, vin, delay_fraction * high_in, rising_in)
     t_out = crossing(times, vout, delay_fraction * vdd, rising_out, after=START)
     slew = transition(times, vout, low * vdd, high * vdd, rising_out, after=START)
 
     # supply energy from the edge until the output has made 99 % of its swing, because integrating the
-    # quiet tail only adds the solver's current error
-    near = crossing(times, vout, vout[0] + 0.99 * (final - vout[0]), rising_out, after=START)
+    # quiet tail only adds the solver's current error. A rising NFS output's swing is taken to its floor,
+    # because its final value keeps creeping and would tie the window to the length of the run.
+    top = floor if nfs_high else final
+    near = crossing(times, vout, vout[0] + 0.99 * (top - vout[0]), rising_out, after=START)
     ramp_end = crossing(times, vin, (0.99 if rising_in else 0.01) * high_in, rising_in)
     end = min(max(near, ramp_end) + ENERGY_MARGIN, times[-1])
     energy = -vdd * integral(times, idd, 0.0, end)
@@ -331,11 +391,12 @@ def read_points(job, levels, thresholds, folder):
     rising_out = job.rising if job.arc.sense != "negative_unate" else not job.rising
     if job.arc.sense == "non_unate":
         rising_out = evaluate(job.arc.expression, {**job.side, job.arc.pin: 1 if job.rising else 0})
+    floor = levels.get("floors", {}).get(job.arc.output)
     results = []
     for index in range(len(job.points)):
         try:
             results.append(measure_point(folder / f"point{index}.txt", job.corner, job.rising, rising_out,
-                                         high_in, thresholds, job.points[index][1]))
+                                         high_in, thresholds, job.points[index][1], floor))
         except MeasureError as error:
             raise CharacteriserError(f"{job.label}, point {index}: {error}") from error
     return rising_out, results
@@ -371,14 +432,39 @@ def input_levels(entry, corner, data=None):
     return levels
 
 
+def output_floors(entry, corner, thresholds, data=None):
+    """Lowest accepted high level of each NFS output, which must lie above every threshold."""
+    floors = {}
+    for pin, info in entry["pins"].items():
+        if info["direction"] != "output" or info["swing"] != "nfs":
+            continue
+        data = data or catalog.read()
+        try:
+            text = data["levels"]["nfs_output"]
+        except KeyError as error:
+            raise CharacteriserError(f"{pin} is an NFS output, but the catalogue gives no nfs_output level") from error
+        floor = eval_level(text, corner.vdd)
+        highest = max(thresholds) * corner.vdd
+        if not floor > highest:
+            raise CharacteriserError(f"{pin}: the NFS floor {floor:.3f} V at {corner.name} is not above the "
+                                     f"highest threshold {highest:.3f} V, so delay and slew could be undefined")
+        floors[pin] = floor
+    return floors
+
+
 def eval_level(text, vdd):
+    if isinstance(text, bool):
+        raise CharacteriserError(f"level {text!r} is not a number or vdd less a number")
     if isinstance(text, (int, float)):
         return float(text)
-    words = text.replace(" ", "")
+    words = str(text).replace(" ", "")
     if not words.startswith("vdd"):
         raise CharacteriserError(f"level {text!r} is not a number or vdd less a number")
     rest = words[3:]
-    return vdd + float(rest) if rest else vdd
+    try:
+        return vdd + float(rest) if rest else vdd
+    except ValueError as error:
+        raise CharacteriserError(f"level {text!r} is not a number or vdd less a number") from error
 
 
 def leakage_deck(cell, ports, netlist, corner, inputs, levels, states):
@@ -437,11 +523,13 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
     thresholds = THRESHOLDS[library]
     ports = netlist_ports(netlist, name)
     inputs = [p for p in ports if entry["pins"].get(p, {}).get("direction") == "input"]
-    levels = {"thresholds": thresholds, **input_levels(entry, corner, data)}
+    floors = output_floors(entry, corner, thresholds, data)
+    levels = {"thresholds": thresholds, "floors": floors, **input_levels(entry, corner, data)}
     peers = entry.get("kit_peers", [])
     if not peers:
         raise CharacteriserError(f"{name}: no kit peer to take the index grid from")
     slews, loads, _ = kit_grid(peers[0], corner)
+    per_pf = load_time(select_cell(kit_library(corner.name), peers[0]))
     slews, loads = refine(slews), refine(loads)
     grids = output_loads(name, entry, loads)
     arcs = arcs_of(entry, inputs)
@@ -451,8 +539,8 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
 
     def points_for(arc, grid):
         share = thresholds[2] - thresholds[1]
-        nfs = arc.pin in levels
-        return [(slew * 1e-9, load * 1e-12, stop_time(slew * 1e-9, load * 1e-12, share, nfs))
+        nfs = long_tail(arc, levels)
+        return [(slew * 1e-9, load * 1e-12, stop_time(slew * 1e-9, load * 1e-12, share, nfs, per_pf))
                 for slew, load in grid]
 
     full = {output: list(itertools.product(slews, grid)) for output, grid in grids.items()}
@@ -472,18 +560,19 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
     for arc in arcs:
         if len(arc.sides) == 1:
             continue
-        for rising in (True, False):
-            delays = {index: [point[0] for point in results[(id(arc), rising, index)][1]]
-                      for index in range(len(arc.sides))}
-            for index in slowest_states(delays):
-                sweeps.append((arc, rising, arc.sides[index], full[arc.output]))
+        outcomes = {}
+        for rising, index in itertools.product((True, False), range(len(arc.sides))):
+            rising_out, points = results[(id(arc), rising, index)]
+            outcomes[(rising, index)] = (rising_out, [point[0] for point in points])
+        for rising, index in slowest_by_output_edge(outcomes, f"{name} {arc.pin} to {arc.output} at {corner.name}"):
+            sweeps.append((arc, rising, arc.sides[index], full[arc.output]))
     if sweeps:
         results.update(_run(name, corner, ports, netlist, levels, thresholds, work, sweeps, points_for,
                             workers, "sweep"))
         transients += sum(len(grid) for _, _, _, grid in sweeps)
 
     # a keeper-restored input sits at VDD in use, so its capacitance and leakage are taken there
-    at_vdd = {"thresholds": thresholds}
+    at_vdd = {"thresholds": thresholds, "floors": floors}
     restored = [(arc, rising, arc.sides[0], ranking[arc.output][-1:]) for arc in arcs if arc.pin in levels
                 for rising in (True, False)]
     at_rail = _run(name, corner, ports, netlist, at_vdd, thresholds, work, restored, points_for, workers,
@@ -494,20 +583,29 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
     for arc in arcs:
         width = len(grids[arc.output])
         centre = (len(slews) // 2) * width + width // 2
-        for rising in (True, False):
-            swept = [value for key, value in results.items()
-                     if key[0] == id(arc) and key[1] == rising and len(value[1]) == len(full[arc.output])]
-            rising_out = swept[0][0]
+        swept = {key: value for key, value in results.items()
+                 if key[0] == id(arc) and len(value[1]) == len(full[arc.output])}
+
+        # one table for each output edge, whichever input edge gave it
+        for rising_out in (True, False):
+            chosen = [value for value in swept.values() if value[0] == rising_out]
+            if not chosen:
+                raise CharacteriserError(f"{name} {arc.pin} to {arc.output} at {corner.name}: no swept side state "
+                                         f"makes the output {'rise' if rising_out else 'fall'}")
             figures = {}
             for column, figure in enumerate(("delay", "transition", "energy")):
                 tables = [[[point[column] for point in value[1][i * width:(i + 1) * width]]
-                           for i in range(len(slews))] for value in swept]
+                           for i in range(len(slews))] for value in chosen]
                 figures[figure] = worst_table(tables)
             arc.tables[("rise" if rising_out else "fall",)] = figures
+
+        # capacitance for each input edge at the centre, which the ranking points end with
+        for rising in (True, False):
             if arc.pin in levels:
                 cap = at_rail[(id(arc), rising, 0)][1][0][3]
             else:
-                cap = max(value[1][centre][3] for value in swept)
+                cap = max(value[1][centre if key in swept else -1][3] for key, value in results.items()
+                          if key[0] == id(arc) and key[1] == rising)
             rise, fall = capacitance.get(arc.pin, (0.0, 0.0))
             capacitance[arc.pin] = (max(rise, cap), fall) if rising else (rise, max(fall, cap))
 

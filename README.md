@@ -34,6 +34,8 @@ come from the project's characteriser and pass the logic, liberty and arcs check
 items of wa_rbuf_2 that are listed. `doc/cells.rst` describes the generator, the pin bars and the
 drawn cells, and `doc/characterisation.rst` the characteriser and its figures. The three cells are
 placed and routed in the small block `rowtest` with the flow configuration in `flow/`, which
-`doc/rowtest.rst` describes, and signoff's DRC and LVS of the routed block pass. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches are in place,
-and its layout is drawn again with the new generator in a later issue. `signoff/pending` gives
-every open item and its reason.
+`doc/rowtest.rst` describes, and signoff's DRC and LVS of the routed block pass. The schematic of
+wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches (`cmp42_sum`, `cmp42_static`, `cmp42_level`,
+`nfs_chain`) are in place and pass on the schematic at both corners. Its layout is not drawn yet,
+because the two-layer router does not complete it (`doc/cells.rst`). `signoff/pending` gives every
+open item and its reason.
