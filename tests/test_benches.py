@@ -28,9 +28,9 @@ def test_level_deck_load_is_the_catalogue_max_capacitance():
 
 
 def test_chain_wire_follows_the_kit_metal2_capacitance():
-    config = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/librelane/config.tcl"
-    if not config.is_file():
-        pytest.skip(f"{config} is not installed")
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    config = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/librelane/config.tcl"
+    assert config.is_file(), f"{config} is not installed"
     per_um = re.search(r"(?m)^dict set .*\bMetal2 cap ([\d.Ee+-]+)", config.read_text())
     assert per_um, "no Metal2 capacitance in the kit's RC table"
     kit = float(per_um[1]) * 1e-12
