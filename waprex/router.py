@@ -21,6 +21,10 @@ BEND = 0.1
 METAL2_COST = 1.5
 VIA_COST = 1.0
 WINDOW = 1.0
+# a move over another net's wire, while that net may be torn up, costs this much a step, times
+# one more than the number of times that net was torn up already
+TEAR_COST = 0.5
+HISTORY_COST = 0.2
 
 
 class RoutingError(RuntimeError):
@@ -46,23 +50,40 @@ def touches(a, b):
 
 
 class Layer:
-    """Rectangles of one layer with their owners, in buckets for quick look-up."""
+    """Rectangles of one layer with their owners, in buckets for quick look-up. A shape that a
+    routed net may give up is soft, and names that net."""
 
     def __init__(self, spacing):
         self.spacing = spacing
-        self.items = []           # (rect, owner, extra spacing)
+        self.shapes = {}          # id -> (rect, owner, extra spacing)
+        self.soft = {}            # id -> net
         self.buckets = {}
+        self.count = 0
+
+    @property
+    def items(self):
+        return list(self.shapes.values())
 
     def _keys(self, rect, margin):
         for i in range(math.floor((rect[0] - margin) / BUCKET), math.floor((rect[2] + margin) / BUCKET) + 1):
             for j in range(math.floor((rect[1] - margin) / BUCKET), math.floor((rect[3] + margin) / BUCKET) + 1):
                 yield i, j
 
-    def add(self, rect, owner, extra=0.0):
-        index = len(self.items)
-        self.items.append((rect, owner, extra))
+    def add(self, rect, owner, extra=0.0, soft=None):
+        index = self.count
+        self.count += 1
+        self.shapes[index] = (rect, owner, extra)
+        if soft is not None:
+            self.soft[index] = soft
         for key in self._keys(rect, 0.0):
             self.buckets.setdefault(key, []).append(index)
+        return index
+
+    def remove(self, index):
+        rect = self.shapes.pop(index)[0]
+        self.soft.pop(index, None)
+        for key in self._keys(rect, 0.0):
+            self.buckets[key].remove(index)
 
     def near(self, rect, margin):
         seen = set()
@@ -70,19 +91,32 @@ class Layer:
             for index in self.buckets.get(key, ()):
                 if index not in seen:
                     seen.add(index)
-                    yield self.items[index]
+                    yield index, self.shapes[index]
 
     def clear(self, rect, owner, spacing=None):
         need = self.spacing if spacing is None else spacing
-        for other, other_owner, extra in self.near(rect, max(need, 0.25)):
+        for _, (other, other_owner, extra) in self.near(rect, max(need, 0.25)):
             if other_owner == owner:
                 continue
             if distance(rect, other) < max(need, extra) - 1e-9:
                 return False
         return True
 
+    def clash(self, rect, owner, net, spacing=None):
+        """Nets whose soft shapes are too close, or None where a fixed shape or the net's own is."""
+        need = self.spacing if spacing is None else spacing
+        found = set()
+        for index, (other, other_owner, extra) in self.near(rect, max(need, 0.25)):
+            if other_owner == owner or distance(rect, other) >= max(need, extra) - 1e-9:
+                continue
+            soft = self.soft.get(index)
+            if soft is None or soft == net:
+                return None
+            found.add(soft)
+        return found
+
     def of(self, owner):
-        return [rect for rect, other, _ in self.items if other == owner]
+        return [rect for rect, other, _ in self.shapes.values() if other == owner]
 
 
 @dataclass
@@ -113,8 +147,13 @@ class Router:
         self.contacts = contacts  # list of diffusion contact rects
         self.metal2 = metal2      # Layer for Metal2, or None for Metal1 alone
         self.vias = vias          # Layer for Via1 cuts, each its own owner
-        self.wires = {}           # net -> [rect]
-        self.groups = {}
+        self.soft = False         # moves may cross torn-up-able wires at a cost
+        self.routing = None       # net whose shapes are being added
+        self.routed = {}          # net -> [(layer, shape id)] added by route_net
+        self.contacts_of = {}     # net -> [gate group] contacted by route_net
+        self.torn = {}            # net -> times torn up
+        self.history = {}         # node -> cost added where nets were torn up
+        self.prices = {}          # node -> node_price, for the net being routed
 
     # geometry of moves; a node (i, j) is on Metal1 and (i, j, 1) on Metal2
 
@@ -127,8 +166,17 @@ class Router:
         ra, rb = self.node_rect(*a), self.node_rect(*b)
         return (min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
 
+    def price(self, layer, rect, owner, net):
+        """Cost of the nets a shape would tear up, or None where it is blocked."""
+        if not self.soft:
+            return 0.0 if layer.clear(rect, owner) else None
+        nets = layer.clash(rect, owner, net)
+        if nets is None:
+            return None
+        return sum(TEAR_COST * (1 + self.torn.get(other, 0)) for other in nets)
+
     def node_free(self, node, net):
-        return self.metal.clear(self.node_rect(*node), net)
+        return self.price(self.metal, self.node_rect(*node), net, net) is not None
 
     def via_rects(self, i, j):
         """Via1 cut, its Metal1 pad with end caps along y and its Metal2 pad with end caps along x."""
@@ -139,23 +187,43 @@ class Router:
         return ((x - cut, y - cut, x + cut, y + cut), (x - m1[0], y - m1[1], x + m1[0], y + m1[1]),
                 (x - m2[0], y - m2[1], x + m2[0], y + m2[1]))
 
-    def via_free(self, i, j, net):
-        cut, pad1, pad2 = self.via_rects(i, j)
-        return self.vias.clear(cut, None) and self.metal.clear(pad1, net) and self.metal2.clear(pad2, net)
+    def via_price(self, i, j, net):
+        total = 0.0
+        for layer, rect, owner in zip((self.vias, self.metal, self.metal2), self.via_rects(i, j), (None, net, net)):
+            cost = self.price(layer, rect, owner, net)
+            if cost is None:
+                return None
+            total += cost
+        return total
+
+    def node_price(self, node, net):
+        """Cost of entering a node, or None where it is blocked. Grid steps are shorter than a
+        wire, so a move is as free as its two nodes."""
+        if node not in self.prices:
+            shapes = self.metal2 if len(node) > 2 else self.metal
+            extra = self.price(shapes, self.node_rect(*node), net, net)
+            if extra is not None:
+                extra += self.history.get(node, 0.0)
+            self.prices[node] = extra
+        return self.prices[node]
 
     def _neighbours(self, node, net):
         i, j = node[:2]
         layer = node[2] if len(node) > 2 else 0
-        shapes = self.metal2 if layer else self.metal
+        if self.node_price(node, net) is None:
+            return
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             u, v = i + di, j + dj
             if 0 <= u < len(self.xs) and 0 <= v < len(self.ys):
                 following = (u, v, 1) if layer else (u, v)
-                if shapes.clear(self.edge_rect(node, following), net):
+                extra = self.node_price(following, net)
+                if extra is not None:
                     step = abs(self.xs[u] - self.xs[i]) + abs(self.ys[v] - self.ys[j])
-                    yield following, step * (METAL2_COST if layer else 1.0)
-        if self.metal2 is not None and self.via_free(i, j, net):
-            yield ((i, j) if layer else (i, j, 1)), VIA_COST
+                    yield following, step * (METAL2_COST if layer else 1.0) + extra
+        if self.metal2 is not None:
+            extra = self.via_price(i, j, net)
+            if extra is not None:
+                yield ((i, j) if layer else (i, j, 1)), VIA_COST + extra
 
     # gate contacts
 
@@ -184,9 +252,9 @@ class Router:
         if not group.fixed[(x, y)]:
             return False
         for rect in self.poly_rects(group, x, y):
-            if not self.poly.clear(rect, group.name):
+            if self.price(self.poly, rect, group.name, net) is None:
                 return False
-        return all(self.metal.clear(rect, net) for rect in self.pad_rects(x, y))
+        return all(self.price(self.metal, rect, net, net) is not None for rect in self.pad_rects(x, y))
 
     def _clear_of_devices(self, group, x, y):
         """Contact and its poly against Activ and diffusion contacts, which never move."""
@@ -202,23 +270,36 @@ class Router:
     def commit_contact(self, group, x, y):
         group.contact = (x, y)
         for rect in self.poly_rects(group, x, y):
-            self.poly.add(rect, group.name)
+            self._record(self.poly, self.poly.add(rect, group.name, soft=self.routing))
         for rect in self.pad_rects(x, y):
             self.add_metal(group.net, rect)
+        if self.routing is not None:
+            self.contacts_of.setdefault(self.routing, []).append(group)
+
+    def _record(self, layer, index):
+        if self.routing is not None:
+            self.routed.setdefault(self.routing, []).append((layer, index))
 
     def add_metal(self, net, rect, extra=0.0):
-        rect = tuple(snap(v) for v in rect)
-        self.metal.add(rect, net, extra)
-        self.wires.setdefault(net, []).append(rect)
+        self._record(self.metal, self.metal.add(tuple(snap(v) for v in rect), net, extra, soft=self.routing))
 
     def add_metal2(self, net, rect):
-        self.metal2.add(tuple(snap(v) for v in rect), net)
+        self._record(self.metal2, self.metal2.add(tuple(snap(v) for v in rect), net, soft=self.routing))
 
     def add_via(self, net, i, j):
         cut, pad1, pad2 = self.via_rects(i, j)
-        self.vias.add(tuple(snap(v) for v in cut), (net, len(self.vias.items)))
+        self._record(self.vias, self.vias.add(tuple(snap(v) for v in cut), (net, self.vias.count), soft=self.routing))
         self.add_metal(net, pad1)
         self.add_metal2(net, pad2)
+
+    def tear_up(self, net, count=True):
+        """Take out every shape and gate contact that route_net added for the net."""
+        for layer, index in self.routed.pop(net, []):
+            layer.remove(index)
+        for group in self.contacts_of.pop(net, []):
+            group.contact = None
+        if count:
+            self.torn[net] = self.torn.get(net, 0) + 1
 
     # terminals
 
@@ -270,6 +351,9 @@ class Router:
                                if low <= self.xs[following[0]] <= high]
             return moves[node]
 
+        if self.metal2 is not None and not self.soft and not self._reachable(sources, targets, neighbours):
+            return None
+
         queue = []
         came = {}
         spent = {}
@@ -315,10 +399,36 @@ class Router:
                     heapq.heappush(queue, (total + estimate(following), total, _key(next_state), next_state))
         return None
 
+    @staticmethod
+    def _reachable(sources, targets, neighbours):
+        """Flood over nodes alone, which is quicker than the search to find that no path exists."""
+        seen = set(sources)
+        stack = list(sources)
+        while stack:
+            node = stack.pop()
+            if node in targets:
+                return True
+            for following, _ in neighbours(node):
+                if following not in seen:
+                    seen.add(following)
+                    stack.append(following)
+        return False
+
     def route_net(self, net, terminals):
-        """Join the terminals of one net; gate contacts are fixed where the tree reaches them."""
+        """Join the terminals of one net; gate contacts are fixed where the tree reaches them.
+        In soft mode the nets in the way are torn up, and they are returned."""
+        self.routing = net
+        self.prices = {}
+        try:
+            return self._route_net(net, terminals)
+        finally:
+            self.routing = None
+            self.prices = {}
+
+    def _route_net(self, net, terminals):
+        evicted = []
         if not terminals:
-            return
+            return evicted
         tree = None
         waiting = []
         for terminal in terminals:
@@ -334,6 +444,7 @@ class Router:
             if not first.nodes:
                 raise RoutingError(f"{net}: gate {group.name} has no legal contact", net)
             node = min(first.nodes, key=lambda n: (abs(self.ys[n[1]] - sum(self.ys) / len(self.ys)), n))
+            evicted += self._evict(net, self._contact_shapes(group, *index[node]))
             self.commit_contact(group, *index[node])
             tree = {node}
 
@@ -352,6 +463,15 @@ class Router:
             path = [next(iter(reached))] if reached else self._search(tree, targets, net)
             if path is None:
                 raise RoutingError(f"{net}: no path to {len(waiting)} terminals", net)
+            end = path[-1]
+            terminal = [t for t in waiting if end in t.nodes][0]
+            shapes = self._path_shapes(net, path)
+            if terminal.kind == "gate":
+                group, index = terminal.group
+                shapes += self._contact_shapes(group, *index[end])
+            if self.soft:
+                self.mark(path, net)
+            evicted += self._evict(net, shapes)
             for a, b in zip(path, path[1:]):
                 if len(a) != len(b):
                     self.add_via(net, *a[:2])
@@ -361,16 +481,54 @@ class Router:
                     self.add_metal(net, self.edge_rect(a, b))
             if len(path) == 1:
                 self.add_metal(net, self.node_rect(*path[0]))
+            self.prices = {}
             tree.update(path)
-            end = path[-1]
-            done = [t for t in waiting if end in t.nodes]
-            terminal = done[0]
             waiting.remove(terminal)
             if terminal.kind == "gate":
                 group, index = terminal.group
                 self.commit_contact(group, *index[end])
             else:
                 tree |= terminal.nodes
+        return evicted
+
+    def _path_shapes(self, net, path):
+        """(layer, rect, owner) of every shape a path adds."""
+        shapes = []
+        for a, b in zip(path, path[1:]):
+            if len(a) != len(b):
+                cut, pad1, pad2 = self.via_rects(*a[:2])
+                shapes += [(self.vias, cut, None), (self.metal, pad1, net), (self.metal2, pad2, net)]
+            elif len(a) > 2:
+                shapes.append((self.metal2, self.edge_rect(a, b), net))
+            else:
+                shapes.append((self.metal, self.edge_rect(a, b), net))
+        if len(path) == 1:
+            shapes.append((self.metal, self.node_rect(*path[0]), net))
+        return shapes
+
+    def _contact_shapes(self, group, x, y):
+        return [(self.poly, rect, group.name) for rect in self.poly_rects(group, x, y)] + \
+            [(self.metal, rect, group.net) for rect in self.pad_rects(x, y)]
+
+    def _evict(self, net, shapes):
+        """In soft mode, tear up the nets whose wires the shapes would touch."""
+        if not self.soft:
+            return []
+        found = set()
+        for layer, rect, owner in shapes:
+            nets = layer.clash(rect, owner, net)
+            if nets is None:
+                raise RoutingError(f"{net}: a shape of its path is blocked", net)
+            found |= nets
+        for other in sorted(found):
+            self.tear_up(other)
+        return sorted(found)
+
+    def mark(self, path, net):
+        """Add history cost to the nodes of a soft path that lay over another net's wire."""
+        for node in path:
+            if self.node_price(node, net) - self.history.get(node, 0.0) > 1e-9:
+                self.history[node] = self.history.get(node, 0.0) + HISTORY_COST
 
 
 def merge_rects(rects):

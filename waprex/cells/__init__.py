@@ -11,7 +11,7 @@ from ..cell import Drawing, draw_frame
 from ..devices import SUPPLIES, contact_rows, read_cdl
 from ..pins import LEAST, fewest
 from ..placer import PlacementError, place, place_in_order
-from ..router import (HALF, GateGroup, Layer, Router, RoutingError, Terminal, distance, fill_notches,
+from ..router import (HALF, WIRE, GateGroup, Layer, Router, RoutingError, Terminal, distance, fill_notches,
                       merge_rects, touches)
 from ..tech import RULES, snap
 from ..template import load as load_template
@@ -28,6 +28,9 @@ BAR_STEP = 0.015
 PIN_CHOICES = 6
 CROSSING_COST = 2.0
 UNJOINED_COST = 1.0
+THROUGH_COST = 1.0
+TOUCH_COST = 0.5
+NEW_WALL_COST = 2.0
 SPREAD_X = 0.15
 SPREAD_Y = 0.3
 BAR_REACH = 2.5
@@ -36,6 +39,7 @@ ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
 CROSSING_REACH = HALF + RULES["M1.b"]
 METAL2_REACH = tech.M2_TRACK_CLEARANCE - tech.LANDING_HALF_X + RULES["V1.a"] / 2 + RULES["M2.c1"]
 ATTEMPTS = 100
+TEAR_UPS = 200
 ORDER_TRIES = 2
 SEEDS = (3, 1, 2, 4)
 
@@ -488,7 +492,8 @@ def _bar_options(context, router, net):
         return []
     centre_x = sum(targets) / len(targets)
     crossings = _crossings(context, net)
-    walls = _walls(context) if context.get("metal2_routing") else []
+    walls = _walls(context) if context.get("metal2_routing") else None
+    spans = _net_spans(context)
     middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
     options = []
     for x0, x1 in context["spans"]:
@@ -500,17 +505,78 @@ def _bar_options(context, router, net):
                 continue
             if not router.metal.clear(bar, net) or _blocks_escape(context, net, bar):
                 continue
+            if walls is not None and _starves_gate(context, router, net, bar):
+                continue
             joined = _joined(context, router, net, bar, y)
             blocked = sum(1 for x in crossings if x0 - CROSSING_REACH < x < x1 + CROSSING_REACH)
-            if any(x0 - METAL2_REACH < x < x1 + METAL2_REACH for x in walls):
+            if any(x0 - METAL2_REACH < x < x1 + METAL2_REACH for x in walls or ()):
                 # Metal2 may not cross a pin's landings either, so the crossing would wall the cell in two
                 continue
             cost = abs((x0 + x1) / 2 - centre_x) + 0.5 * abs(y - middle) + CROSSING_COST * blocked
+            if walls is not None:
+                cost += THROUGH_COST * max(0, _through(spans, net, x0, x1) - _lanes(context, net, bar))
+                cost += TOUCH_COST * _touching(spans, net, x0, x1)
             if joined is None:
                 cost += UNJOINED_COST
             options.append((cost, bar, joined))
     options.sort(key=lambda option: (option[0], option[1]))
     return options
+
+
+def _through(spans, net, x0, x1):
+    """Nets that must pass a bar's Metal2 keep-out, where only Metal1 can carry them."""
+    low = x0 + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
+    high = x1 - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    return sum(1 for other, xs in spans.items()
+               if other != net and other not in SUPPLIES and min(xs) < low and max(xs) > high)
+
+
+def _starves_gate(context, router, net, bar):
+    """True where the bar leaves a gate group of another net no legal contact."""
+    for group in context["groups"]:
+        if group.net == net or group.contact is not None:
+            continue
+        xs = [x for x, _ in group.candidates]
+        if not xs or min(xs) > bar[2] + RULES["M1.b"] + HALF or max(xs) < bar[0] - RULES["M1.b"] - HALF:
+            continue
+        if not any(router.contact_legal(group, x, y, group.net) and
+                   all(distance(pad, bar) >= RULES["M1.b"] - 1e-9 for pad in router.pad_rects(x, y))
+                   for x, y in group.candidates):
+            return True
+    return False
+
+
+def _touching(spans, net, x0, x1):
+    """Nets with a gate or strap under a bar's keep-out, which join there on Metal1 alone."""
+    low = x0 + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
+    high = x1 - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    return sum(1 for other, xs in spans.items()
+               if other != net and other not in SUPPLIES and any(low < x < high for x in xs))
+
+
+def _lanes(context, net, bar):
+    """Metal1 wires that can pass along a bar's keep-out beside the bar and the straps of other nets."""
+    low = bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
+    high = bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    rails = context["rails"]
+    reach = RULES["M1.b"] + HALF
+    blocked = [(-1.0, rails["vss_y"] + rails["width"] / 2 + RULES["M1.e"] + HALF),
+               (rails["vdd_y"] - rails["width"] / 2 - RULES["M1.e"] - HALF, context["height"] + 1.0),
+               (bar[1] - reach, bar[3] + reach)]
+    for other, rects in context["straps"].items():
+        if other == net:
+            continue
+        for rect in rects:
+            if rect[2] > low - reach and rect[0] < high + reach:
+                blocked.append((rect[1] - reach, rect[3] + reach))
+    blocked.sort()
+    lanes = 0
+    top = blocked[0][1]
+    for start, end in blocked[1:]:
+        if start >= top - 1e-9:
+            lanes += int((start - top) / (WIRE + RULES["M1.b"]) + 1e-9) + 1
+        top = max(top, end)
+    return lanes
 
 
 def _joined(context, router, net, bar, y):
@@ -555,12 +621,30 @@ def _still_free(context, router, net, options, k):
                 joined = _joined(context, router, net, bar, y)
                 if joined is None:
                     cost += UNJOINED_COST
+        if router.metal2 is not None:
+            cost += NEW_WALL_COST * _new_wall(router, bar)
         live.append((cost, bar, joined))
     live.sort(key=lambda option: (option[0], option[1]))
     live = _spread(live, k + 1)
     if k >= len(live):
         raise RoutingError(f"{net}: pin bar choice {k} is gone", net)
     return live[k]
+
+
+def _new_wall(router, bar):
+    """Width of a bar's Metal2 keep-out that no keep-out placed so far covers."""
+    low = bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
+    high = bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    space = router.metal2.spacing
+    covered = sorted((max(low, rect[0] - space), min(high, rect[2] + space))
+                     for rect, owner, _ in router.metal2.items if owner == "keep-out")
+    width = high - low
+    reach = low
+    for start, end in covered:
+        if end > start and end > reach:
+            width -= end - max(start, reach)
+            reach = end
+    return max(0.0, width)
 
 
 def _crossings(context, net):
@@ -601,6 +685,10 @@ def _route(context):
     """Pin bars first, then every net; a net that fails is routed earlier next time."""
     nets = sorted({g.net for g in context["groups"]} | set(context["straps"]) | set(context["pins"]))
     order = sorted(nets, key=lambda n: (n in SUPPLIES, n))
+    spans = _net_spans(context)
+    if context.get("metal2_routing"):
+        # on two layers the short nets go first, as they have the fewest ways round
+        order.sort(key=lambda n: (n in SUPPLIES, max(spans.get(n, [0])) - min(spans.get(n, [0]))))
     pins = context["pins"]
     problems = []
     choices = []
@@ -612,7 +700,6 @@ def _route(context):
             raise RoutingError(f"{pin}: no pin bar fits", pin)
         choices.append(range(min(PIN_CHOICES, len(_spread(ranked[pin], PIN_CHOICES)))))
     picks = _Picks(choices, guided=context.get("metal2_routing", False))
-    spans = _net_spans(context)
     attempts = 0
     for pick in picks:
         bars = {}
@@ -632,8 +719,7 @@ def _route(context):
                     if joined is not None and joined != "strap":
                         group, x, y = joined
                         router.commit_contact(group, x, y)
-                for net in order:
-                    router.route_net(net, _terminals(context, router, net, bars))
+                _route_nets(context, router, order, bars)
                 if router.metal2 is not None:
                     _grow_small_metal2(router)
                 return router, bars
@@ -648,6 +734,29 @@ def _route(context):
                 if error.net in pins:
                     break
     raise RoutingError("; ".join(problems[-3:]) or "nothing to route")
+
+
+def _route_nets(context, router, order, bars):
+    """Every net in order. On two layers a net that fails is routed again over the wires of
+    others, which are torn up and routed after it, up to TEAR_UPS times in all."""
+    queue = list(order)
+    torn = 0
+    while queue:
+        net = queue.pop(0)
+        try:
+            router.route_net(net, _terminals(context, router, net, bars))
+            continue
+        except RoutingError:
+            if router.metal2 is None or torn >= TEAR_UPS:
+                raise
+        router.tear_up(net, count=False)
+        router.soft = True
+        try:
+            evicted = router.route_net(net, _terminals(context, router, net, bars))
+        finally:
+            router.soft = False
+        torn += len(evicted)
+        queue = evicted + queue
 
 
 class _Picks:
