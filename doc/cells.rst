@@ -171,31 +171,36 @@ depends on the state of P1.
 The cell is not drawn yet. For the present netlist the placer gives 41 to 43 slots with 13 to 15
 breaks, 48 to 50 sites (87 to 91 um2, under the 94 um2 limit), on seeds 1 to 6. Turning the XOR
 wiring round cost diffusion sharing, since the netlist before it placed in 43 or 44 sites with 8 or
-9 breaks. The two-layer router has so far joined at most 17 of the 24 signal nets, in runs of 120
-to 150 attempts on each seed. Each net that joins the two rows in one column (10 to 13 of them) walls
-the channel on Metal1, and each of the eight pin bars closes a column of about 1.4 um to Metal2,
-so the two kinds of wall leave little room.
+9 breaks. Before it could tear up nets, the two-layer router joined at most 17 of the 24 signal
+nets, in runs of 120 to 150 attempts on each seed. Each net that joins the two rows in one column
+(10 to 13 of them) walls the channel on Metal1, and each of the eight pin bars closes a column of
+about 1.4 um to Metal2, so the two kinds of wall leave little room.
 
-The two-layer router now tears up and re-routes, and it has not finished the cell either. A net
-that fails is routed again over the wires of other nets, which are torn up and routed after it,
-with a cost that grows each time a net is torn up and a history cost on the nodes where it happened.
-Pin bars are also ranked by the nets that have to pass their Metal2 keep-out on Metal1, kept off
-gate groups that they would leave without a legal contact, and drawn towards keep-outs that are
-already placed. In runs of 8 to 40 attempts with 30 to 40 tear-ups each, on seeds 1 to 6 at the
-placed width and two sites wider (seed 3 finds no bar for P2), the best attempt joined 18 of the 24
-nets (seed 4, two sites wider), one more than before. The same router with the Metal2 keep-out
-switched off, which no drawing may use, reached 21 or 22 nets on seeds 1, 4, 5 and 6. Metal2 tracks
-at the tech LEF's 0.48 um pitch, which the design allows when both blocks use the same track file,
-give 0.69 um bars and 1.1 um keep-outs, and the best attempt still joined 17. Scripts outside the
-repository set the counts, the width and the two diagnostics for these runs, and CI does not repeat
-them. The drawn cells route without tearing
-up and come out as before, and wa_rbuf_2 on two layers (7 sites) passed signoff drc, lvs and lef
-again in a scratch copy.
+The two-layer router now tears up and re-routes, and it has not finished the cell either. A net that
+fails is routed again over the wires of other nets, which are torn up and routed after it, with a
+cost that grows each time a net is torn up and a history cost on the nodes where it happened. Pin
+bars are also ranked by the nets that have to pass their Metal2 keep-out on Metal1, kept off gate
+groups that they would leave without a legal contact, and drawn towards keep-outs that are already
+placed. In runs of 8 to 40 attempts with 30 to 40 tear-ups each, on seeds 1 to 6 at the placed width
+and two sites wider (seed 3 finds no bar for P2), the best attempt joined 18 of the 24 nets (seed 4,
+two sites wider), one more than before. The same router with the Metal2 keep-out switched off, which
+no drawing may use, reached 21 or 22 nets on seeds 1, 4, 5 and 6. Metal2 tracks at the tech LEF's
+0.48 um pitch, which the design allows when both blocks use the same track file, give 0.69 um bars
+and 1.1 um keep-outs, and the best attempt still joined 17. Scripts outside the repository set the
+counts, the width and the diagnostics for these runs, and CI does not repeat them. The drawn
+cells route without tearing up and come out as before, and wa_rbuf_2 on two layers (7 sites) passed
+signoff drc, lvs and lef again in a scratch copy.
 
-The keep-outs cost the most nets. On seed 1, the keep-outs of P0, COUT and C each have five or six
-other nets that cross them or join a gate or strap inside them, while the channel leaves two
-Metal1 wires past the bar. Even without keep-outs two or three nets stay open, so the search is a
-limit too. A drawing that passes the landing rule in 94 um2 needs quieter places for the pins,
-such as single-row stretches over the NMOS-only pass devices and the PMOS-only keepers, or a leaner
+The keep-outs cost the most nets. A bar may not sit over a column where another net crosses the
+channel on Metal1 and a third must pass, and on seeds 1 to 6 the 9 to 13 such columns leave 11.9 to
+14.7 um of the 23 to 24 um width for the eight bars. On seed 1 the keep-outs of P0, COUT and C each
+have five or six other nets that cross them or join a gate or strap inside them, while the channel
+leaves two Metal1 wires past the bar. Letting a bar sit 5 um from its net instead of 2.5 um gave 18
+nets again (seeds 1, 4 and 6). With the four NMOS-only carry devices kept out of the gate pairs the
+placer gives 44 to 48 sites on seeds 1 to 8, with 9 to 13 breaks, but 14 such columns on seed 8, and
+no attempt got as far as the nets: seeds 3, 7 and 8 found no bar for S, and on seed 1 the bars of C
+were all taken by other pins. Even without keep-outs two or three nets stay open, so the search is a
+limit too. A drawing that passes the landing rule in 94 um2 needs quieter places for the pins, such
+as single-row stretches over the NMOS-only pass devices and the PMOS-only keepers, or a leaner
 netlist with fewer nets in the middle of the cell, and a router that can give up a pin bar's place
 as it tears up nets.

@@ -527,7 +527,7 @@ class Router:
     def mark(self, path, net):
         """Add history cost to the nodes of a soft path that lay over another net's wire."""
         for node in path:
-            if self.node_price(node, net) - self.history.get(node, 0.0) > 1e-9:
+            if (self.node_price(node, net) or 0.0) - self.history.get(node, 0.0) > 1e-9:
                 self.history[node] = self.history.get(node, 0.0) + HISTORY_COST
 
 
