@@ -1,4 +1,4 @@
-cmp42_static: wa_cmp42_1 supply current after an NFS input rises, over its leakage with the input held at VDD
+cmp42_static: wa_cmp42_1 supply current after an NFS input rises, over its leakage with the input held at VDD, and how far the input stays under the supply
 
 .param tedge=50p tother=10n tstep=100n tread=1.1u
 .param high_p0=0 high_p2=0 at_p1=1 at_p3=1 at_cin=1
@@ -30,6 +30,7 @@ Xideal p0 p1s p2 p3s cins sum_ideal carry_ideal cout_ideal vdd_ideal 0 wa_cmp42_
 
 .control
 let ratio = 0
+let gap = 0
 let idd_nfs = 0
 let idd_ideal = 0
 let never = 1
@@ -71,19 +72,37 @@ while under lt 3
       let now_nfs = -i(vnfs)[last]
       let now_ideal = -i(videal)[last]
 
+      * the keepers must bring every nfs input that rose back to the supply
+      let gaps = vector(3)*0
+      let gaps[0] = v(vdd_nfs)[last] - v(p1)[last]
+      let gaps[1] = v(vdd_nfs)[last] - v(p3)[last]
+      let gaps[2] = v(vdd_nfs)[last] - v(cin)[last]
+      let now_gap = 0
+      let k = 0
+      while k lt 3
+        if (rise[k] lt never)*(gaps[k] gt now_gap)
+          let now_gap = gaps[k]
+        end
+        let k = k + 1
+      end
+
       * a short run or a leakage that is not positive fails the state
       let reached = time[last]
       if (reached ge 0.999*tread)*(now_ideal gt 0)
         let now_ratio = now_nfs/now_ideal
       else
         let now_ratio = 1e3
+        let now_gap = 1e3
+      end
+      if now_gap gt gap
+        let gap = now_gap
       end
       if now_ratio gt ratio
         let ratio = now_ratio
         let idd_nfs = now_nfs
         let idd_ideal = now_ideal
       end
-      echo "state P0 $&h0 P2 $&h2 rise P1 $&t1 P3 $&t3 CIN $&tc: $&now_nfs A over $&now_ideal A"
+      echo "state P0 $&h0 P2 $&h2 rise P1 $&t1 P3 $&t3 CIN $&tc: $&now_nfs A over $&now_ideal A, $&now_gap V under the supply"
       destroy all
       let pair = pair + 1
     end
@@ -92,5 +111,5 @@ while under lt 3
   let under = under + 1
 end
 
-print ratio idd_nfs idd_ideal
+print ratio idd_nfs idd_ideal gap
 .endc

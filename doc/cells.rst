@@ -156,17 +156,21 @@ The compressor follows the CDL in ``cells/wa_cmp42_1.cdl``. P1, P3 and CIN each 
 P0 and P2 have their own inverters, and three transmission-gate XORs and the sum stage give S. C
 and COUT each leave through one pair of 0.74 um NMOS pass devices fed from restored copies.
 
-Signoff drives P1, P3 and CIN at vdd - 0.55 from an ideal source, against which the keepers can
-do nothing. At the slow corner a restorer input of 0.53 V lets the inverter sink only a few
-microamps, so the XOR and sum pass devices take the restored copies on their gates and pass the
-full-swing signals (P0, its inverse, p2r, p2b, x2, cinr and their inverses) through their
-channels. With the restorer PMOS at 0.15 um, the NMOS of the second inverters at 0.30 um and
-10 fF on C and COUT, the slowest single-input step leaves C 4.5 mV and COUT 17.6 mV above
-vdd - 0.50 after 2 ns at the slow corner, and C misses by 0.3 mV at 11 fF (``signoff sim ...
-cmp42_level --schematic``, schematic netlist). The same schematic gives 0 wrong cases in
-cmp42_sum and static ratios of 1.14 (typical) and 1.005 (slow) in cmp42_static at both corners.
-Driven from the other side, P0 now reaches the sources of the first XOR, so its pin capacitance
-depends on the state of P1.
+Signoff drives P1, P3 and CIN at vdd - 0.55 from an ideal source, against which the keepers can do
+nothing. At the slow corner a restorer input of 0.53 V lets the inverter sink only a few microamps,
+so the XOR and sum pass devices take the restored copies on their gates and pass the full-swing
+signals (P0, its inverse, p2r, p2b, x2, cinr and their inverses) through their channels. With the
+restorer PMOS at 0.15 um, the NMOS of the second inverters at 0.30 um and 10 fF on C and COUT, the
+slowest single-input step leaves C 4.5 mV and COUT 17.6 mV above vdd - 0.50 after 2 ns at the slow
+corner, and C misses by 0.3 mV at 11 fF (``signoff sim ... cmp42_level --schematic``, schematic
+netlist). The same schematic gives 0 wrong cases in cmp42_sum and static ratios of 1.14 (typical)
+and 1.005 (slow) in cmp42_static at both corners. With the three keepers removed the ratio reads
+5.75 at the typical corner but only 1.40 at the slow one, where the leakage at 125 C is high, so the
+bench also reports how far an input that rose stays under VDD at the read. That is 0.7 uV (typical)
+and 0.3 uV (slow) with the keepers and 0.214 V and 0.155 V without them, against 50 mV in the row
+cmp42_static_level (``signoff sim ... cmp42_static --schematic``, the netlist without keepers in a
+scratch copy). Driven from the other side, P0 now reaches the sources of the first XOR, so its pin
+capacitance depends on the state of P1.
 
 The cell is not drawn yet. For the present netlist the placer gives 41 to 43 slots with 13 to 15
 breaks, 48 to 50 sites (87 to 91 um2, under the 94 um2 limit), on seeds 1 to 6. Turning the XOR

@@ -23,7 +23,8 @@ Plan review
      - NFS inputs are driven from a full-swing step through one 0.74 um sg13_lv_nmos, and the
        supply current is read 1 us after the edge.
      - ``benches/rbuf2_static.sp`` on the extracted wa_rbuf_2 at both corners, and the fault
-       keeper_cut. ``benches/cmp42_static.sp`` waits for the extracted wa_cmp42_1.
+       keeper_cut. ``benches/cmp42_static.sp`` waits for the extracted wa_cmp42_1, and it reports
+       the input level too (cmp42_static_level), because at 125 C the ratio misses a missing keeper.
      - open
    * - 2
      - An NFS output cannot reach its floor at the 50 % delay.

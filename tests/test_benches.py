@@ -1,4 +1,5 @@
 import os
+import shutil
 import re
 import subprocess
 from pathlib import Path
@@ -44,3 +45,30 @@ def test_chain_figure_fails_when_the_run_is_too_short(tmp_path):
                          cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode != 0
     assert not re.search(r"c1_margin=[-\d]", run.stdout)
+
+
+def without_keeper(tmp_path, keeper):
+    """A copy of the project whose wa_cmp42_1 schematic has lost one keeper."""
+    copy = tmp_path / "project"
+    copy.mkdir()
+    for folder in ("cells", "benches", "signoff"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    cdl = copy / "cells" / "wa_cmp42_1.cdl"
+    lines = cdl.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(keeper + " ")]
+    assert len(kept) == len(lines) - 1, f"{keeper} is not in the schematic"
+    cdl.write_text("".join(kept))
+    return copy
+
+
+@pytest.mark.parametrize("keeper", ["MPK1", "MPKC"])
+def test_static_bench_finds_the_input_without_its_keeper(tmp_path, keeper):
+    # the first and the last input of the bench's loop, so the worst is kept in both orders
+    copy = without_keeper(tmp_path, keeper)
+    run = subprocess.run(["signoff", "sim", "signoff/wa_sg13g2.toml", "cmp42_static", "--schematic",
+                          "--corner", "slow_1p08V_125C", "--at", "tread=300n", "-j", "4",
+                          "--out", str(tmp_path / "out")],
+                         cwd=copy, capture_output=True, text=True, timeout=600)
+    found = re.search(r"gap=([-\d.e+]+)", run.stdout)
+    assert found, run.stdout + run.stderr
+    assert float(found[1]) > 0.05
