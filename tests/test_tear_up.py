@@ -1,7 +1,8 @@
 import pytest
 
-from waprex.cells import _lanes, _through, _touching
-from waprex.router import Layer, Router, RoutingError, Terminal
+from waprex import tech
+from waprex.cells import _keep_landings_free, _lanes, _new_wall, _starves_gate, _through, _touching
+from waprex.router import GateGroup, Layer, Router, RoutingError, Terminal
 from waprex.tech import RULES
 
 SPACE = RULES["M1.b"]
@@ -122,8 +123,6 @@ def test_through_and_touching_nets():
 
 
 def test_new_wall_counts_only_the_uncovered_width():
-    from waprex import tech
-    from waprex.cells import _keep_landings_free, _new_wall
     router = two_layer_router()
     bar = (1.0, 1.6, 1.99, 1.89)
     width = _new_wall(router, bar)
@@ -135,8 +134,6 @@ def test_new_wall_counts_only_the_uncovered_width():
 
 
 def test_bar_over_the_only_contacts_starves_the_gate():
-    from waprex.cells import _starves_gate
-    from waprex.router import GateGroup
     router = two_layer_router()
     group = GateGroup("g0", "n", [(1.2, 0.13, 0.2, 2.5)])
     group.candidates = [(1.2, y) for y in (1.6, 1.64, 1.68)]

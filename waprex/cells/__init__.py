@@ -427,10 +427,14 @@ def _keep_out(layer, x0, x1, height):
     layer.add((x0 + space, -1.0 + space, x1 - space, height + 1.0 - space), "keep-out")
 
 
+def _landing_span(x0, x1):
+    """x range of a bar's landings, widened by the clearance that in-cell Metal2 keeps from them."""
+    return x0 + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE, x1 - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+
+
 def _keep_landings_free(router, bar, height):
     """Keep in-cell Metal2 off every block track that can land on the bar."""
-    low = bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
-    high = bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    low, high = _landing_span(bar[0], bar[2])
     _keep_out(router.metal2, low, high, height)
 
 
@@ -525,8 +529,7 @@ def _bar_options(context, router, net):
 
 def _through(spans, net, x0, x1):
     """Nets that must pass a bar's Metal2 keep-out, where only Metal1 can carry them."""
-    low = x0 + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
-    high = x1 - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    low, high = _landing_span(x0, x1)
     return sum(1 for other, xs in spans.items()
                if other != net and other not in SUPPLIES and min(xs) < low and max(xs) > high)
 
@@ -548,16 +551,14 @@ def _starves_gate(context, router, net, bar):
 
 def _touching(spans, net, x0, x1):
     """Nets with a gate or strap under a bar's keep-out, which join there on Metal1 alone."""
-    low = x0 + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
-    high = x1 - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    low, high = _landing_span(x0, x1)
     return sum(1 for other, xs in spans.items()
                if other != net and other not in SUPPLIES and any(low < x < high for x in xs))
 
 
 def _lanes(context, net, bar):
     """Metal1 wires that can pass along a bar's keep-out beside the bar and the straps of other nets."""
-    low = bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
-    high = bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    low, high = _landing_span(bar[0], bar[2])
     rails = context["rails"]
     reach = RULES["M1.b"] + HALF
     blocked = [(-1.0, rails["vss_y"] + rails["width"] / 2 + RULES["M1.e"] + HALF),
@@ -633,8 +634,7 @@ def _still_free(context, router, net, options, k):
 
 def _new_wall(router, bar):
     """Width of a bar's Metal2 keep-out that no keep-out placed so far covers."""
-    low = bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE
-    high = bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
+    low, high = _landing_span(bar[0], bar[2])
     space = router.metal2.spacing
     covered = sorted((max(low, rect[0] - space), min(high, rect[2] + space))
                      for rect, owner, _ in router.metal2.items if owner == "keep-out")
