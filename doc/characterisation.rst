@@ -89,16 +89,67 @@ delay and slew thresholds, so that both crossings exist, and the characteriser s
 The energy window of a rising NFS output ends when it has made 99 % of its swing to the floor,
 because its final value keeps creeping and would tie the window to the length of the run.
 
-wa_rbuf_2's input sits at VDD in use, restored by its keeper, so its capacitance and its leakage in
-the state A = 1 are taken with A driven to VDD. Signoff holds A at ``vdd - 0.55``, where the keeper
-drives about 20 uA (typical) into the ideal source, so it disagrees on these two items, which are
-listed in ``signoff/pending``. For the same reason the internal energy of A's arcs, taken with an
-ideal source at ``vdd - 0.55``, is not the energy in use, where A is charged through a pass device
-and then by the keeper. It comes out near zero or negative at the centre of the table (0.0 fJ typical,
--8.2 fJ slow), because the keeper's current into the source at the end of the run is subtracted as
-leakage. The
-figure agrees with signoff's own simulation, but it must not be read as the cell's switching
-energy, and it is listed as a weakness.
+NFS-accepting inputs in use
+---------------------------
+
+An NFS-accepting input is charged in use through one NMOS pass device and then pulled to VDD by
+the cell's keeper. Its delay and transition tables keep the ideal drive to ``vdd - 0.55``, because
+that is the drive signoff repeats. Its internal energy tables and its pin capacitance are taken
+instead with the pin fed through one 0.74 um sg13_lv_nmos, whose gate has a supply of its own, from
+a full-swing ramp of the same duration, and with every other NFS input held at VDD. A zero-volt
+source between the pass device and the pin measures the charge that enters the pin. The energy
+window then also waits until the pin has made 99 % of its swing, so that the keeper's work is
+counted. Leakage in a state with the input high is taken with the input at VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition at an NFS-accepting input
+   * - internal energy
+     - as above, from the cell's own supply, with the pin fed through the pass device
+   * - rise and fall capacitance
+     - charge that entered the pin through the probe over the swing the pin made, at the centre of
+       the grid, so a rise counts only what the driver gives before the keeper takes over and a
+       fall counts the keeper's current that the driver sinks
+   * - capacitance
+     - the mean of the two
+
+For wa_rbuf_2 this gives 1.30 fF on a rise and 7.74 fF on a fall at the typical corner (1.29 and
+6.08 fF slow), and every entry of its energy tables is positive (9.6 to 21.2 fJ typical, 7.6 to
+14.3 fJ slow). signoff's arcs check drives A only from an ideal source at ``vdd - 0.55``, which the
+keeper fights, so it disagrees on A's capacitance, the leakage in state A and the energy of A to X.
+Those items are listed in ``signoff/pending`` with reasons that start with ``tool:``, and the bench
+``rbuf2_inuse`` stands in for them.
+
+The bench feeds A through the same pass device on the extracted cell at both corners, at the
+centre of the Liberty grid (slew 174 ps, load 78 fF). It lets A fall from VDD, which the operating
+point gives behind the keeper, and rise again 10 ns later. It prints A's capacitance, the leakage
+20 ns into the run with A held at VDD by the keeper, and the rise plus fall internal energy over
+10 ns windows. ``python3 -m waprex.inuse``, run as the bench's post script, reads the committed
+Liberty of the corner and prints each figure's ratio to it and its factor, the larger of the ratio
+and its inverse. Each factor has a row of at most 1.35, the factor that signoff's arcs check
+allows. In the run of 2026-12-23 (``signoff run --only arcs,spec,liberty,logic``) the factors were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Typical
+     - Slow
+   * - rbuf2_inuse_capacitance
+     - 1.0007
+     - 1.0003
+   * - rbuf2_inuse_leakage
+     - 1.2669
+     - 1.0128
+   * - rbuf2_inuse_energy
+     - 1.0000
+     - 1.0000
+
+The leakage on the bench is higher than the Liberty's at the typical corner because the keeper
+also supplies the leakage of the pass device's diffusion on A, about 24 pW, which is of the same
+order as the cell's own 91 pW. The same ratio is the figure of ``rbuf2_static``.
 
 Hand check of a pin capacitance
 -------------------------------
@@ -111,12 +162,24 @@ at the typical corner is 4.10 fF, 12 % lower, which is expected because the chan
 over the whole swing. ``tests/test_views.py`` repeats this sum against the committed Liberty with a
 bound of 30 %.
 
+A of wa_rbuf_2 drives the gates of MN1 (0.74 by 0.13 um) and MP1 (0.30 by 0.13 um) and the drain of
+the keeper. With the oxide figures above the gates give 1.48 + 0.68 = 2.17 fF. The keeper's drain
+on A has 0.104 um2 and 1.39 um of edge in the extracted netlist, and the kit's PMOS junction
+figures at zero bias (0.863 fF/um2 and 0.0319 fF/um) give 0.13 fF. Together that is 2.30 fF, and
+the extracted netlist of 2026-12-23 adds 1.02 fF of wiring on A, so the hand figure is 3.32 fF. The
+bench ``rbuf2_inuse`` gave 4.52 fF at the typical corner, so the hand figure is 27 % below it and
+within 30 % of the bench's figure, but only with the wiring counted (taken from the hand figure, the
+bench is 36 % above it), and the gates and drain alone are 49 % below it. The
+rest is the keeper: it gives about 2.4 fC of a rise, where the driver supplies 1.56 fC, and takes
+about 5.3 fC from the driver on a fall, so the mean of 1.30 and 7.73 fF lies above the node's own
+capacitance. ``tests/test_views.py`` repeats this sum against the committed Liberty.
+
 Figures beside the kit
 ----------------------
 
 The values below were read from the committed Liberty and the kit's Liberty at the centre point of
-the kit reference cell's table (input slew 329.4 ps), after ``make views`` on 2026-12-22. Energy is
-rise plus fall internal energy.
+the kit reference cell's table (input slew 329.4 ps), after ``make views`` on 2026-12-22, and for
+wa_rbuf_2's capacitance and energy on 2026-12-23. Energy is rise plus fall internal energy.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +196,8 @@ rise plus fall internal energy.
      - 129.6 fF
      - 817 / 276 ps (344 / 317)
      - 201 / 176 ps (273 / 207)
-     - 6.71 fF (2.62)
-     - 0.0 fJ (20.2)
+     - 4.52 fF (2.62)
+     - 31.3 fJ (20.2)
    * - typical
      - wa_ckbuf_4 (sg13g2_buf_4)
      - 259.2 fF
@@ -154,8 +217,8 @@ rise plus fall internal energy.
      - 129.6 fF
      - 1996 / 468 ps (508 / 477)
      - 653 / 283 ps (419 / 339)
-     - 5.54 fF (2.45)
-     - -8.2 fJ (16.0)
+     - 3.69 fF (2.45)
+     - 22.0 fJ (16.0)
    * - slow
      - wa_ckbuf_4 (sg13g2_buf_4)
      - 259.2 fF
@@ -172,7 +235,9 @@ rise plus fall internal energy.
      - 49.3 fJ (60.9)
 
 wa_rbuf_2's rise is slow against sg13g2_buf_2 because its input reaches only ``vdd - 0.55`` and its
-input inverter, with a weak PMOS to set a low trip point, switches late on a slow ramp.
+input inverter, with a weak PMOS to set a low trip point, switches late on a slow ramp. Its
+energy is about half as much again as sg13g2_buf_2's, taken through a pass device, because its
+keeper lifts A to VDD after every rise and fights the driver at every fall.
 wa_clbuf_8 takes about 40 % less input capacitance than sg13g2_buf_8, whose first stage has three
 full fingers, and is about 8 % slower.
 

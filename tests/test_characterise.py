@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell
 
 from waprex import catalog
-from waprex.characterise import (LOAD_TIME, Arc, CharacteriserError, Corner, Job, arcs_of, corners, cut_loads,
+from waprex.characterise import (LOAD_TIME, Arc, CharacteriserError, Corner, Job, arc_deck, arcs_of, corners, cut_loads,
                                  eval_level, kit_library, load_time, long_tail,
                                  output_floors, output_loads, prepare, ranking_points, read_points, run_ngspice,
                                  slowest_by_output_edge, slowest_states, transition_slope, worst_table)
@@ -336,3 +336,65 @@ def test_kit_buffers_keep_ten_ns_per_pf_at_every_corner():
         for name in ("sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8"):
             assert load_time(select_cell(library, name)) == LOAD_TIME
         assert load_time(select_cell(library, "sg13g2_xor2_1")) > 1.5 * LOAD_TIME
+
+
+def pass_job(rising=True):
+    arc = Arc("A", "X", "positive_unate", [{}])
+    return Job("wa_rbuf_2", TYPICAL, arc, {}, rising, [(1e-10, 1e-15, 3e-9)], "wa_rbuf_2 A rise to X", True)
+
+
+def pass_case(tmp_path, pin=None, rising=True):
+    """The pass-device case, with the pin's column replaced where pin is given."""
+    rows = (CASES / "pass_rise.txt").read_text().splitlines()
+    if pin is not None:
+        for index, value in enumerate(pin, 1):
+            words = rows[index].split()
+            words[5] = f"{value:g}"
+            rows[index] = " ".join(words)
+    (tmp_path / "point0.txt").write_text("\n".join(rows) + "\n")
+    return read_points(pass_job(rising), {"thresholds": NFS_THRESHOLDS}, NFS_THRESHOLDS, tmp_path)
+
+
+def test_pass_point_gives_charge_into_the_pin_over_its_swing(tmp_path):
+    rising_out, [(energy, capacitance)] = pass_case(tmp_path)
+    assert rising_out
+    assert capacitance == pytest.approx(1e-15 / 1.2)
+
+    # supply charge over the edge is 25 fC; the load takes 1 fF at 1.2 V
+    assert energy == pytest.approx(1.2 * 2.5e-14 - 1e-15 * 1.2 * 1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("last, settled", [(1.189, True), (1.18, False)])
+def test_pin_still_moving_at_the_end_fails(tmp_path, last, settled):
+    # 6 mV is the most the pin may move in the last 0.5 ns at 1.2 V
+    pin = [0, 0, 0, 0.5, 0.9, 1.2, 1.2, 1.2, last]
+    if settled:
+        pass_case(tmp_path, pin)
+    else:
+        with pytest.raises(CharacteriserError, match="still moving"):
+            pass_case(tmp_path, pin)
+
+
+@pytest.mark.parametrize("pin", [[0, 0, 0, 0.2, 0.4, 0.59, 0.59, 0.59, 0.59], [1.2, 1.2, 1.2, 0.5, 0.2, 0, 0, 0, 0]])
+def test_pin_short_of_half_vdd_or_moving_against_the_edge_fails(tmp_path, pin):
+    with pytest.raises(CharacteriserError, match="less than half of VDD in the sense of the input edge"):
+        pass_case(tmp_path, pin)
+
+
+def test_pass_deck_feeds_the_pin_through_a_probe_and_holds_other_nfs_inputs_at_vdd():
+    arc = Arc("P1", "C", "positive_unate", [{"P3": 1, "CIN": 0}])
+    levels = {"thresholds": NFS_THRESHOLDS, "P1": 0.65, "P3": 0.65, "CIN": 0.65}
+    deck = arc_deck("wa_cmp42_1", ["P1", "P3", "CIN", "C", "VDD", "VSS"], "cell.spice", TYPICAL, arc, arc.sides[0],
+                    True, [(1e-10, 1e-15, 3e-9)], levels, Path("run"), through_pass=True)
+    assert "Xpass in gate drive 0 sg13_lv_nmos w=0.74u l=0.13u" in deck
+    assert "Vprobe drive pin 0" in deck
+    assert "Vgate gate 0 {vdd}" in deck
+    assert "Xdut pin side_p3 side_cin out vdd 0 wa_cmp42_1" in deck
+    assert "Vp3 side_p3 0 1.2" in deck
+    assert "{1e-10+ramp} 1.2)" in deck
+    assert "v(in) v(out) i(vdd) i(vprobe) v(pin)" in deck
+
+    # the ideal drive stays at the NFS level, which signoff repeats
+    ideal = arc_deck("wa_cmp42_1", ["P1", "P3", "CIN", "C", "VDD", "VSS"], "cell.spice", TYPICAL, arc, arc.sides[0],
+                     True, [(1e-10, 1e-15, 3e-9)], levels, Path("run"))
+    assert "Xpass" not in ideal and "Vp3 side_p3 0 0.65" in ideal and "{1e-10+ramp} 0.65)" in ideal

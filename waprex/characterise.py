@@ -30,6 +30,10 @@ RAIL_BAND = 0.1
 ENERGY_MARGIN = 0.2e-9
 LOAD_TIME = 10e-9            # run length added per pF of load
 WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vin)"]
+PASS_WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vprobe)", "v(pin)"]
+
+# an NFS input in use is fed through one pass device of this size from a full-swing driver
+PASS_DEVICE = "sg13_lv_nmos w=0.74u l=0.13u"
 
 # delay threshold and slew thresholds of each library, as fractions of VDD at an output and of the
 # input's own swing at an input driven below VDD
@@ -244,19 +248,27 @@ def model_lines(corner):
             f".param vdd={corner.vdd:g}"]
 
 
-def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, folder):
-    """One deck for one arc and edge, sweeping its points with alterparam and reset."""
-    high = levels.get(arc.pin, corner.vdd)
+def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, folder, through_pass=False):
+    """One deck for one arc and edge, sweeping its points with alterparam and reset.
+
+    With through_pass the input is a full-swing ramp that reaches the pin through one pass device and
+    a zero-volt probe, and the other NFS inputs sit at VDD, as a keeper holds them in use.
+    """
+    high = corner.vdd if through_pass else levels.get(arc.pin, corner.vdd)
     _, low_fraction, high_fraction = levels["thresholds"]
     ramp_share = high_fraction - low_fraction
     start, end = (0, high) if rising else (high, 0)
-    lines = [f"* {cell} {arc.pin} {'rise' if rising else 'fall'} to {arc.output} at {corner.name}"]
+    lines = [f"* {cell} {arc.pin} {'rise' if rising else 'fall'} to {arc.output} at {corner.name}"
+             + (" through a pass device" if through_pass else "")]
     lines += model_lines(corner)
     lines += [f".include {netlist}",
               ".param slew=1n load=1f",
               f".param ramp={{slew/{ramp_share:.6f}}}",
               "Vdd vdd 0 {vdd}",
               f"Vin in 0 pwl(0 {start:g} {START:g} {start:g} {{{START:g}+ramp}} {end:g})"]
+    if through_pass:
+        # the pass device's gate has a supply of its own, so its gate charge stays out of the cell's energy
+        lines += ["Vgate gate 0 {vdd}", f"Xpass in gate drive 0 {PASS_DEVICE}", "Vprobe drive pin 0"]
     nets = []
     for port in ports:
         if port == "VDD":
@@ -264,11 +276,11 @@ def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, fo
         elif port == "VSS":
             nets.append("0")
         elif port == arc.pin:
-            nets.append("in")
+            nets.append("pin" if through_pass else "in")
         elif port == arc.output:
             nets.append("out")
         elif port in side:
-            level = levels.get(port, corner.vdd) if side[port] else 0
+            level = (corner.vdd if through_pass else levels.get(port, corner.vdd)) if side[port] else 0
             lines.append(f"V{port.lower()} side_{port.lower()} 0 {level:g}")
             nets.append(f"side_{port.lower()}")
         else:
@@ -278,7 +290,7 @@ def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, fo
     for index, (slew, load, stop) in enumerate(points):
         lines += [f"alterparam slew={slew:.6g}", f"alterparam load={load:.6g}", "reset",
                   f"tran 1p {stop:.6g} 0 {MAX_STEP:g}",
-                  f"wrdata {folder}/point{index}.txt {' '.join(WAVES)}"]
+                  f"wrdata {folder}/point{index}.txt {' '.join(PASS_WAVES if through_pass else WAVES)}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -331,10 +343,41 @@ def measure_point(path, corner, rising_in, rising_out, high_in, thresholds, load
     times, vin, vout, idd, iin = read_wrdata(path, WAVES)
     vdd = corner.vdd
     delay_fraction, low, high = thresholds
+    check_output(path, times, vout, vdd, rising_out, floor)
+    t_in = crossing(times, vin, delay_fraction * high_in, rising_in)
+    t_out = crossing(times, vout, delay_fraction * vdd, rising_out, after=START)
+    slew = transition(times, vout, low * vdd, high * vdd, rising_out, after=START)
+    ramp_end = crossing(times, vin, (0.99 if rising_in else 0.01) * high_in, rising_in)
+    energy = internal_energy(times, vout, idd, vdd, rising_out, load, floor, ramp_end)
+    charge = -integral(times, iin)
+    return t_out - t_in, slew, energy, abs(charge) / high_in
+
+
+def measure_pass_point(path, corner, rising_in, rising_out, load, floor=None):
+    """Internal energy and pin capacitance at one point with the input fed through a pass device.
+
+    The capacitance is the charge that entered the pin through the probe over the swing the pin made,
+    so it counts what a keeper adds on a rising edge or takes on a falling one.
+    """
+    times, vin, vout, idd, iprobe, vpin = read_wrdata(path, PASS_WAVES)
+    vdd = corner.vdd
+    check_output(path, times, vout, vdd, rising_out, floor)
+    swing = vpin[-1] - vpin[0]
+    if abs(swing) < 0.5 * vdd or (swing > 0) != rising_in:
+        raise MeasureError(f"{path}: the pin moves from {vpin[0]:.3f} V to {vpin[-1]:.3f} V, less than half of "
+                           f"VDD in the sense of the input edge")
+    if abs(vpin[-1] - value_at(times, vpin, times[-1] - SETTLE_WINDOW)) > SETTLE * vdd:
+        raise MeasureError(f"{path}: the pin ends at {vpin[-1]:.3f} V and is still moving")
+    ramp_end = crossing(times, vin, (0.99 if rising_in else 0.01) * vdd, rising_in)
+    pin_end = crossing(times, vpin, vpin[0] + 0.99 * swing, rising_in)
+    energy = internal_energy(times, vout, idd, vdd, rising_out, load, floor, max(ramp_end, pin_end))
+    return energy, abs(integral(times, iprobe)) / abs(swing)
+
+
+def check_output(path, times, vout, vdd, rising_out, floor):
     final = vout[-1]
     drift = final - value_at(times, vout, times[-1] - SETTLE_WINDOW)
-    nfs_high = floor is not None and rising_out
-    if nfs_high:
+    if floor is not None and rising_out:
         # a rising NFS output may still creep up at the end, so only a fall of more than 0.5 % of VDD over
         # the last window is refused, because then the output is losing the level it was judged at
         if final < floor:
@@ -346,25 +389,26 @@ def measure_point(path, corner, rising_in, rising_out, high_in, thresholds, load
         # an NFS-driven input can leave the output short of the rail, so settling is judged by its drift
         raise MeasureError(f"{path}: the output ends at {final:.3f} V, moving {abs(drift) * 1e3:.1f} mV in its "
                            f"last {SETTLE_WINDOW * 1e9:g} ns, not settled")
-    t_in = crossing(times, vin, delay_fraction * high_in, rising_in)
-    t_out = crossing(times, vout, delay_fraction * vdd, rising_out, after=START)
-    slew = transition(times, vout, low * vdd, high * vdd, rising_out, after=START)
 
-    # supply energy from the edge until the output has made 99 % of its swing, because integrating the
-    # quiet tail only adds the solver's current error. A rising NFS output's swing is taken to its floor,
-    # because its final value keeps creeping and would tie the window to the length of the run.
-    top = floor if nfs_high else final
+
+def internal_energy(times, vout, idd, vdd, rising_out, load, floor, input_end):
+    """Supply energy less leakage and the load's charge, over the switching window.
+
+    The window ends when the output has made 99 % of its swing, and the input has ended its own, plus a
+    margin, because integrating the quiet tail only adds the solver's current error. A rising NFS
+    output's swing is taken to its floor, because its final value keeps creeping and would tie the
+    window to the length of the run.
+    """
+    top = floor if floor is not None and rising_out else vout[-1]
     near = crossing(times, vout, vout[0] + 0.99 * (top - vout[0]), rising_out, after=START)
-    ramp_end = crossing(times, vin, (0.99 if rising_in else 0.01) * high_in, rising_in)
-    end = min(max(near, ramp_end) + ENERGY_MARGIN, times[-1])
+    end = min(max(near, input_end) + ENERGY_MARGIN, times[-1])
     energy = -vdd * integral(times, idd, 0.0, end)
     leak_start = -value_at(times, idd, START * 0.5) * vdd
     leak_end = -idd[-1] * vdd
     energy -= (leak_start + leak_end) / 2 * end
     if rising_out:
         energy -= load * vdd * (value_at(times, vout, end) - vout[0])
-    charge = -integral(times, iin)
-    return t_out - t_in, slew, energy, abs(charge) / high_in
+    return energy
 
 
 @dataclass
@@ -376,12 +420,13 @@ class Job:
     rising: bool
     points: list
     label: str = ""
+    through_pass: bool = False
 
 
 def run_job(job, ports, netlist, levels, thresholds, folder):
     prepare(folder)
     deck = arc_deck(job.cell, ports, netlist, job.corner, job.arc, job.side, job.rising, job.points,
-                    levels, folder)
+                    levels, folder, job.through_pass)
     run_ngspice(deck, folder, job.label)
     return read_points(job, levels, thresholds, folder)
 
@@ -394,9 +439,14 @@ def read_points(job, levels, thresholds, folder):
     floor = levels.get("floors", {}).get(job.arc.output)
     results = []
     for index in range(len(job.points)):
+        path = folder / f"point{index}.txt"
         try:
-            results.append(measure_point(folder / f"point{index}.txt", job.corner, job.rising, rising_out,
-                                         high_in, thresholds, job.points[index][1], floor))
+            if job.through_pass:
+                results.append(measure_pass_point(path, job.corner, job.rising, rising_out, job.points[index][1],
+                                                  floor))
+            else:
+                results.append(measure_point(path, job.corner, job.rising, rising_out, high_in, thresholds,
+                                             job.points[index][1], floor))
         except MeasureError as error:
             raise CharacteriserError(f"{job.label}, point {index}: {error}") from error
     return rising_out, results
@@ -571,13 +621,18 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
                             workers, "sweep"))
         transients += sum(len(grid) for _, _, _, grid in sweeps)
 
-    # a keeper-restored input sits at VDD in use, so its capacitance and leakage are taken there
+    # an NFS input in use is charged through a pass device and then by its keeper, so its energy tables
+    # and capacitance are taken so, while delay and transition keep the ideal drive that signoff repeats
     at_vdd = {"thresholds": thresholds, "floors": floors}
-    restored = [(arc, rising, arc.sides[0], ranking[arc.output][-1:]) for arc in arcs if arc.pin in levels
-                for rising in (True, False)]
-    at_rail = _run(name, corner, ports, netlist, at_vdd, thresholds, work, restored, points_for, workers,
-                   "restored") if restored else {}
-    transients += len(restored)
+    nfs_arcs = [arc for arc in arcs if arc.pin in levels]
+    in_use = [(arc, key[1], arc.sides[key[2]], full[arc.output]) for arc in nfs_arcs for key, value in results.items()
+              if key[0] == id(arc) and len(value[1]) == len(full[arc.output])]
+    passed = _run(name, corner, ports, netlist, at_vdd, thresholds, work, in_use, points_for, workers, "pass",
+                  through_pass=True) if in_use else {}
+    centres = [(arc, rising, arc.sides[0], ranking[arc.output][-1:]) for arc in nfs_arcs for rising in (True, False)]
+    at_centre = _run(name, corner, ports, netlist, at_vdd, thresholds, work, centres, points_for, workers,
+                     "pass_centre", through_pass=True) if centres else {}
+    transients += sum(len(grid) for _, _, _, grid in in_use) + len(centres)
 
     capacitance = {}
     for arc in arcs:
@@ -588,21 +643,22 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
 
         # one table for each output edge, whichever input edge gave it
         for rising_out in (True, False):
-            chosen = [value for value in swept.values() if value[0] == rising_out]
+            chosen = [key for key, value in swept.items() if value[0] == rising_out]
             if not chosen:
                 raise CharacteriserError(f"{name} {arc.pin} to {arc.output} at {corner.name}: no swept side state "
                                          f"makes the output {'rise' if rising_out else 'fall'}")
             figures = {}
             for column, figure in enumerate(("delay", "transition", "energy")):
-                tables = [[[point[column] for point in value[1][i * width:(i + 1) * width]]
-                           for i in range(len(slews))] for value in chosen]
+                source, index = (passed, 0) if figure == "energy" and arc in nfs_arcs else (swept, column)
+                tables = [[[point[index] for point in source[key][1][i * width:(i + 1) * width]]
+                           for i in range(len(slews))] for key in chosen]
                 figures[figure] = worst_table(tables)
             arc.tables[("rise" if rising_out else "fall",)] = figures
 
         # capacitance for each input edge at the centre, which the ranking points end with
         for rising in (True, False):
-            if arc.pin in levels:
-                cap = at_rail[(id(arc), rising, 0)][1][0][3]
+            if arc in nfs_arcs:
+                cap = at_centre[(id(arc), rising, 0)][1][0][1]
             else:
                 cap = max(value[1][centre if key in swept else -1][3] for key, value in results.items()
                           if key[0] == id(arc) and key[1] == rising)
@@ -624,13 +680,16 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
     return tables
 
 
-def _run(name, corner, ports, netlist, levels, thresholds, work, jobs, points_for, workers, stage):
+def _run(name, corner, ports, netlist, levels, thresholds, work, jobs, points_for, workers, stage,
+         through_pass=False):
     def one(index):
         arc, rising, side, grid = jobs[index]
         label = f"{name} {arc.pin} {'rise' if rising else 'fall'} to {arc.output} at {corner.name}"
         if side:
             label += " with " + " ".join(f"{pin}={value}" for pin, value in side.items())
-        job = Job(name, corner, arc, side, rising, points_for(arc, grid), label)
+        if through_pass:
+            label += " through a pass device"
+        job = Job(name, corner, arc, side, rising, points_for(arc, grid), label, through_pass)
         folder = work / name / corner.name / f"{stage}{index}"
         if folder.exists():
             shutil.rmtree(folder)

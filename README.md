@@ -30,8 +30,11 @@ as is liberty-parser, which reads and writes Liberty. The Verilog models need `i
 
 wa_rbuf_2, wa_ckbuf_4 and wa_clbuf_8 are drawn by the generator and pass signoff's drc, lvs, pex,
 abutment, lef, original and rebuilt checks. Their Liberty (`lib/`) and Verilog models (`verilog/`)
-come from the project's characteriser and pass the logic, liberty and arcs checks, apart from two
-items of wa_rbuf_2 that are listed. `doc/cells.rst` describes the generator, the pin bars and the
+come from the project's characteriser and pass the logic, liberty and arcs checks, apart from three
+items of wa_rbuf_2 (A's capacitance, the leakage in state A and the energy of A to X at both
+corners). signoff drives A from an ideal source at `vdd - 0.55`, which the keeper fights, so those
+rows in `signoff/pending` start with `tool:`, and the bench `rbuf2_inuse` compares the three figures
+with A fed through a pass device, as in use. `doc/cells.rst` describes the generator, the pin bars and the
 drawn cells, and `doc/characterisation.rst` the characteriser and its figures. The three cells are
 placed and routed in the small block `rowtest` with the flow configuration in `flow/`, which
 `doc/rowtest.rst` describes, and signoff's DRC and LVS of the routed block pass. The schematic of
