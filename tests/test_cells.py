@@ -63,3 +63,12 @@ def test_cdl_without_a_catalogue_pin_fails():
 def test_garbled_cdl_fails():
     with pytest.raises(NetlistError):
         generate("wa_rbuf_2", cdl=CASES / "garbled.cdl")
+
+
+def test_same_cdl_gives_the_same_files(tmp_path):
+    from waprex.cells.__main__ import main
+    for run in ("first", "second"):
+        assert main(["wa_ckbuf_4", "--out", str(tmp_path / run)]) == 0
+    for kind in ("gds", "lef"):
+        first = (tmp_path / "first" / kind / f"wa_ckbuf_4.{kind}").read_bytes()
+        assert first == (tmp_path / "second" / kind / f"wa_ckbuf_4.{kind}").read_bytes()

@@ -1,5 +1,6 @@
 """Cell frame (boundary, rails, wells, taps), shapes, labels and the GDS writer."""
 
+import datetime
 import math
 from dataclasses import dataclass, field
 
@@ -7,6 +8,8 @@ import gdstk
 
 from . import tech
 from .tech import snap
+
+STAMP = datetime.datetime(2000, 1, 1)
 
 
 @dataclass
@@ -84,5 +87,6 @@ def write_gds(drawing, path):
     for layer, text, x, y in drawing.labels:
         number, datatype = tech.LAYERS[layer]
         cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
-    library.write_gds(path)
+    # gdstk stamps the clock by default, so the same drawing would give a different file each run
+    library.write_gds(path, timestamp=STAMP)
     return path

@@ -201,10 +201,10 @@ def place_columns(slots, columns, site, sites=0, wider=0):
 
 # the generator
 
-def generate(name, cdl=None, seeds=SEEDS):
+def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH):
     subckt = read_cdl(cdl or ROOT / "cells" / f"{name}.cdl", name)
     template = load_template(ROOT / "template" / "sg13g2_row.json")
-    entry = catalog.cell(name)
+    entry = catalog.cell(name, catalogue)
     missing = sorted(set(entry["pins"]) - set(subckt.ports))
     if missing:
         raise GeneratorError(f"{name}: catalogue pins {', '.join(missing)} are not CDL ports")

@@ -31,6 +31,8 @@ def main(argv=None):
                                      description="draw cells from their CDL and write GDS and LEF")
     parser.add_argument("cells", nargs="+", help="cell names")
     parser.add_argument("--out", type=Path, default=ROOT / "build")
+    parser.add_argument("--netlists", type=Path, default=ROOT / "cells", help="folder of the CDL files")
+    parser.add_argument("--catalog", type=Path, default=catalog.PATH, help="catalogue of the cells")
     args = parser.parse_args(argv)
 
     template = load_template(ROOT / "template" / "sg13g2_row.json")
@@ -40,9 +42,9 @@ def main(argv=None):
     for name in args.cells:
         start = time.monotonic()
         try:
-            entry = catalog.cell(name)
+            entry = catalog.cell(name, args.catalog)
             peers = kit_sites(entry.get("kit_peers", []), site)
-            result = generate(name)
+            result = generate(name, args.netlists / f"{name}.cdl", catalogue=args.catalog)
         except (GeneratorError, catalog.CatalogError) as error:
             print(error, file=sys.stderr)
             return 1
