@@ -61,44 +61,44 @@ keeper diffusion and A's gate sit at the two ends of the only unbroken device or
 A cell whose catalogue entry sets ``layout.metal2`` is routed on Metal1 and Metal2 together from
 the start. The search then moves on either layer and changes layer through a Via1 with a 0.21 by
 0.29 um Metal1 pad and a 0.29 by 0.20 um Metal2 pad, and a Metal2 step costs 1.5 times a Metal1
-step and a via 1 um, so Metal1 is used where it serves. Metal2 keeps M2.b to other nets and to
-half of M2.b from the cell sides, and stays off every block track that can land on a pin bar, so
-each pin bar makes a column of the cell's full height that no in-cell Metal2 may enter. Metal2
-islands under the area rule (M2.d) are lengthened along their long side. Two consequences follow
-for the pin bars of such a cell:
+step and a via 1 um, so Metal1 is used where it serves. Metal2 keeps M2.b to other nets, half of
+M2.b from the cell sides, and stays out of the window of every landing a pin relies on. Metal2
+islands under the area rule (M2.d) are lengthened along their long side. When a net fails, the pins
+whose shapes lie over its stretch are moved to their next choice first, nearest first, before the
+remaining combinations are tried.
 
-* a net that connects the two device rows in one column is a wall across the channel on Metal1,
-  which other nets can pass only on Metal2, so no pin bar is placed within 0.35 um of such a
-  column where another net has to pass it;
-* when a net fails, the bars that lie over its stretch are moved to their next choice first,
-  nearest first, before the remaining combinations are tried.
-
-The mode was first tried on wa_rbuf_2, the smallest cell that needs Metal2: routed on both layers
-it takes seven sites (one more than its Metal1 drawing with a jumper) and passed signoff's drc, lvs
-and lef checks in a trial run with that drawing put in place of the committed one.
+The mode was first tried on wa_rbuf_2, the smallest cell that needs Metal2, and
 ``tests/test_metal2.py`` draws it so and checks its pin landings on every run.
 
 Pins
 ----
 
-The block router reaches a pin by a Via1 from a Metal2 track. ORFS's ihp-sg13g2 platform places
-Metal2 tracks every 0.42 um in x, and cells sit on 0.48 um sites, so a cell meets the tracks at
-seven offsets 0.06 um apart, and at fourteen when detailed placement mirrors it.
+Every block of ours is routed with a track file at the tech LEF's pitches: Metal2 every 0.48 um in
+x and Metal1 every 0.42 um in y from the die origin, with the core origin on that grid
+(``doc/rowtest.rst``). Every Metal2 track then lies on a site boundary, and every Metal1 track sits
+at the same height in each row, mirrored or not, because the 3.78 um row is nine pitches. A landing
+is therefore a fixed point of the cell: x on a site boundary strictly inside it and y = 0.84, 1.26,
+1.68, 2.10, 2.52 or 2.94 um, the tracks whose 0.29 um landing keeps M1.e from the rails.
 
-The project keeps the platform's tracks and draws pins that every placement can reach. Each signal
-pin holds a Metal1 bar at least 0.99 um long and 0.29 um high, so that at each of the fourteen
-states at least two Metal2 tracks cross it with a whole Via1 landing (0.21 by 0.29 um). A bar
-whose landing span starts on the 0.06 um step needs 0.99 um, and one placed anywhere needs
-1.05 um. Landings within 0.31 um of the edge of an in-cell Metal2 shape (0.41 um from the centre of
-a 0.20 um wire) do not count, since a block wire on that track would break M2.b. The other choice,
-a track file of the flow's own at the tech LEF's pitches, would make landings independent of
-placement, but it changes the flow that both blocks share and hides from signoff a pin that only
-some placements can reach. The bars cost some area inside the cell and reach the 1 um parallel run
-of M1.e beside the rails, which the router keeps.
+A signal pin is a Metal1 shape that holds whole Via1 landings (0.21 by 0.29 um with the Via1
+enclosures) at two grid points or more. The block router's Metal2 at a landing must meet the area
+rule (M2.d, 0.144 um2), which at 0.20 um width is a patch 0.72 um long on the track, so in-cell Metal2
+keeps M2.b from it: a window of 0.62 by 1.14 um centred on each landing that a pin relies on. Two
+pins never rely on landings 0.42 um apart on one track, because their patches would come closer
+than M2.b however the router shifts them along the track. Landings 0.84 um apart are served.
 
-``waprex.pins`` counts the landings on a LEF, and ``tests/test_pins.py`` runs it on every committed
-LEF, with a bar 5 nm short of the limit among its cases. The generator uses the same count when it
-chooses a bar.
+The generator draws each pin as two neighbouring landings joined in one bar (0.69 by 0.29 um side by
+side or 0.21 by 0.71 um one above the other), or as two separate pads within 1.5 um of each other
+that the router joins to the net like any other terminal. Pin shapes are ranked by their distance
+from the net's gates and straps, by the channel crossings they would cover, and by whether they
+already touch a strap or can hold a gate contact. The pins with the fewest shapes choose first, and
+a shape whose landings come 0.42 um from another pin's on one track is not offered. After drawing,
+``waprex.pins`` counts the landings of every pin against the drawn Metal2 and searches for a choice
+of two landings per pin that keeps the pins apart, and a drawing that has none is refused like a
+net that does not route.
+
+``tests/test_pins.py`` runs the same check on every committed LEF, with a pin 5 nm short of a
+landing and Metal2 5 nm inside a window among its cases.
 
 Drawn cells
 -----------
@@ -136,8 +136,8 @@ the kit's LEF.
 
 The first stage of wa_ckbuf_4 and wa_clbuf_8 is two fingers either side of the inner node ``ab``,
 so that the whole cell is one unbroken row with VDD and VSS at both ends. In wa_clbuf_8 those
-fingers are 0.55 um (NMOS) and 0.84 um (PMOS), because with full-height fingers no 0.99 um pin bar
-for A leaves ``ab`` a way out of its rows. The first stage of wa_ckbuf_4 has 0.37 um NMOS and
+fingers are 0.55 um (NMOS) and 0.84 um (PMOS), a choice made under the earlier pin rule, when
+full-height fingers left ``ab`` no way out of its rows past a 0.99 um pin bar for A. The first stage of wa_ckbuf_4 has 0.37 um NMOS and
 0.70 um PMOS fingers, which set its rise and fall delays equal within 5 % (bench ``ckbuf4_skew``).
 
 wa_rbuf_2's keeper (W = 0.15 um) holds A at VDD once the input inverter has tripped on an NFS

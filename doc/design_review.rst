@@ -140,11 +140,12 @@ Review of the revised cell layout
      - A routed block tests pin access only where its instances land, and the router falls back
        to off-track access without an error.
      - medium
-     - Every signal pin is checked on the LEF at all seven site offsets, unmirrored and mirrored,
-       for two whole Via1 landings clear of in-cell Metal2.
-     - ``tests/test_pins.py`` on every committed LEF, and the generator's choice of pin bars.
-       rowtest comes with the flow.
-     - test in CI, rowtest not built yet
+     - First fixed by checking every pin at all seven site offsets on the platform's tracks. Row 22
+       replaced that with the tech LEF's track grid, on which every landing is a fixed point of
+       the cell, and rowtest fails on an off-track Via1 on a pin of ours.
+     - ``tests/test_pins.py`` on every committed LEF, and rowtest's routed DEF
+       (``python3 -m waprex.access``).
+     - test in CI
    * - 12
      - A diffusion break was priced at 0.35 um instead of 0.51 um.
      - low
@@ -164,6 +165,64 @@ Review of the revised cell layout
      - 2,500 core-seconds for the row and 21,900 in all.
      - ``.ci/run`` stage table, once the block runs exist.
      - open
+
+Third review: pins on the track grid
+------------------------------------
+
+At the third review the generator drew none of six small netlists that it had not seen, and a
+count of the nets over each column of wa_cmp42_1 showed that full-height pin columns left no place
+for three of its pins. Pins moved to the tech LEF's track grid, and one reviewer read the revised
+plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 22
+     - A pin can be clear of in-cell Metal2 and still unreachable, because the block router's
+       Metal2 at a landing must be a 0.20 by 0.72 um patch for M2.d, and two pins' landings
+       0.42 um apart on one track leave 0.13 um between patches.
+     - high
+     - In-cell Metal2 stays out of a 0.62 by 1.14 um window on each landing a pin relies on, and
+       no two pins rely on landings 0.42 um apart on one track. rowtest holds every cell with
+       in-cell Metal2.
+     - ``tests/test_pins.py`` with Metal2 5 nm inside a window and two pins 0.42 um apart in
+       either order; the generator refuses a drawing without such a choice; rowtest's routed DEF.
+     - test in CI
+   * - 23
+     - Area limits as signoff goals would hold back the second set, because a failed goal leaves
+       the library open.
+     - medium
+     - Stretch ``[[spec]]`` rows on each cell's ``area_um2`` written as sites times 1.8144 um2,
+       and a miss listed under ``aim:area:CELL``.
+     - The stretch rows in ``signoff/wa_sg13g2.toml``.
+     - in CI
+   * - 24
+     - The generator's search over orders and widths was missing from the CI budget.
+     - medium
+     - The search is a command of its own, run when a CDL changes, and its order and width are
+       committed in the catalogue, so CI draws each cell once.
+     - ``.ci/run`` stage table.
+     - open until the search command lands
+   * - 25
+     - booth8_wa cannot replace rowtest as the routed block, because it picks buffer drives by
+       load and may leave one out.
+     - medium
+     - rowtest stays the ``[routed]`` block of the library, and booth8_wa is judged in its own
+       configuration.
+     - signoff's routed item on rowtest.
+     - in CI
+   * - 26
+     - The same CDL would not give the same GDS, because gdstk stamps the clock into the file.
+     - low
+     - The GDS is written with a fixed timestamp, and the placer's seeds are fixed.
+     - ``tests/test_cells.py`` draws one cell twice and compares the files.
+     - test in CI
 
 Found in later work
 -------------------

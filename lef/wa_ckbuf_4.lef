@@ -16,7 +16,8 @@ MACRO wa_ckbuf_4
       ANTENNAGATEAREA 0.2782 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.165 1.735 1.185 2.025 ;
+        RECT 0.375 1.535 1.065 1.825 ;
+        RECT 0.4 1.51 0.56 1.535 ;
     END
   END A
   PIN X
@@ -24,14 +25,17 @@ MACRO wa_ckbuf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.855 0.55 2.015 1.12 ;
-        RECT 1.855 1.12 3.105 1.28 ;
-        RECT 1.855 2.12 3.105 2.305 ;
-        RECT 1.855 2.305 2.015 3.21 ;
-        RECT 1.98 2.015 2.985 2.12 ;
-        RECT 1.99 1.28 2.15 2.015 ;
-        RECT 2.945 0.55 3.105 1.12 ;
-        RECT 2.945 2.305 3.105 3.21 ;
+        RECT 1.855 0.55 2.015 1 ;
+        RECT 1.855 1 2.48 1.115 ;
+        RECT 1.855 1.115 3.105 1.15 ;
+        RECT 1.855 1.15 2.985 1.16 ;
+        RECT 1.855 2.12 3.105 2.28 ;
+        RECT 1.855 2.28 2.015 3.21 ;
+        RECT 2.295 1.16 2.985 1.405 ;
+        RECT 2.81 0.96 3.105 1.115 ;
+        RECT 2.81 1.405 2.97 2.12 ;
+        RECT 2.945 0.55 3.105 0.96 ;
+        RECT 2.945 2.28 3.105 3.21 ;
     END
   END X
   PIN VDD
@@ -62,13 +66,11 @@ MACRO wa_ckbuf_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.735 0.535 0.895 1.36 ;
-      RECT 0.735 1.36 1.6 1.52 ;
-      RECT 0.735 2.24 1.56 2.4 ;
-      RECT 0.735 2.4 0.895 3.25 ;
-      RECT 1.4 1.52 1.6 1.57 ;
-      RECT 1.4 1.57 1.56 2.24 ;
-      RECT 1.44 1.31 1.6 1.36 ;
+      RECT 0.735 0.535 0.895 1.16 ;
+      RECT 0.735 1.16 1.6 1.32 ;
+      RECT 0.735 2.12 1.6 2.28 ;
+      RECT 0.735 2.28 0.895 3.25 ;
+      RECT 1.44 1.32 1.6 2.12 ;
   END
 END wa_ckbuf_4
 

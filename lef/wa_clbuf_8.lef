@@ -16,7 +16,8 @@ MACRO wa_clbuf_8
       ANTENNAGATEAREA 0.3614 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.12 1.735 1.125 2.025 ;
+        RECT 0.375 1.535 1.065 1.825 ;
+        RECT 0.4 1.51 0.56 1.535 ;
     END
   END A
   PIN X
@@ -25,18 +26,18 @@ MACRO wa_clbuf_8
     PORT
       LAYER Metal1 ;
         RECT 1.775 0.55 1.935 1 ;
-        RECT 1.775 1 2.975 1.12 ;
-        RECT 1.775 1.12 5.06 1.16 ;
+        RECT 1.775 1 3.44 1.115 ;
+        RECT 1.775 1.115 5.06 1.16 ;
         RECT 1.775 1.16 1.935 3.21 ;
         RECT 2.815 0.55 2.975 1 ;
-        RECT 2.815 1.16 4.015 1.28 ;
-        RECT 2.815 2.12 4.015 2.305 ;
-        RECT 2.815 2.305 2.975 3.21 ;
-        RECT 2.91 2.015 3.945 2.12 ;
-        RECT 3.76 1.28 3.92 2.015 ;
-        RECT 3.855 0.55 4.015 1 ;
-        RECT 3.855 1 5.06 1.12 ;
-        RECT 3.855 2.305 4.015 3.21 ;
+        RECT 2.815 2.12 4.015 2.28 ;
+        RECT 2.815 2.28 2.975 3.21 ;
+        RECT 3.255 1.16 3.945 1.405 ;
+        RECT 3.76 0.96 4.015 1 ;
+        RECT 3.76 1 5.06 1.115 ;
+        RECT 3.76 1.405 3.92 2.12 ;
+        RECT 3.855 0.55 4.015 0.96 ;
+        RECT 3.855 2.28 4.015 3.21 ;
         RECT 4.9 0.55 5.06 1 ;
         RECT 4.9 1.16 5.06 3.21 ;
     END
@@ -73,13 +74,11 @@ MACRO wa_clbuf_8
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.7 0.625 0.86 1.36 ;
-      RECT 0.7 1.36 1.52 1.52 ;
-      RECT 0.7 2.24 1.48 2.4 ;
-      RECT 0.7 2.4 0.86 3.18 ;
-      RECT 1.32 1.52 1.52 1.57 ;
-      RECT 1.32 1.57 1.48 2.24 ;
-      RECT 1.36 1.31 1.52 1.36 ;
+      RECT 0.7 0.625 0.86 1.08 ;
+      RECT 0.7 1.08 1.52 1.24 ;
+      RECT 0.7 2.2 1.52 2.36 ;
+      RECT 0.7 2.36 0.86 3.18 ;
+      RECT 1.36 1.24 1.52 2.2 ;
   END
 END wa_clbuf_8
 

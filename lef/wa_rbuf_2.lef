@@ -16,12 +16,14 @@ MACRO wa_rbuf_2
       ANTENNAGATEAREA 0.1352 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.735 1.125 1.84 ;
-        RECT 0.135 1.84 2.24 2 ;
-        RECT 0.135 2 1.125 2.025 ;
-        RECT 0.2 2.025 0.36 3.28 ;
-        RECT 2.08 1.79 2.24 1.84 ;
-        RECT 2.08 2 2.24 2.05 ;
+        RECT 0.2 2.24 1.065 2.245 ;
+        RECT 0.2 2.245 0.56 2.4 ;
+        RECT 0.2 2.4 0.36 3.28 ;
+        RECT 0.375 1.955 2.24 1.96 ;
+        RECT 0.375 1.96 1.065 2.24 ;
+        RECT 0.88 1.8 2.24 1.955 ;
+        RECT 2.08 1.75 2.24 1.8 ;
+        RECT 2.08 1.96 2.24 2.01 ;
     END
   END A
   PIN X
@@ -29,11 +31,11 @@ MACRO wa_rbuf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.255 1.535 1.28 ;
-        RECT 0.135 1.28 1.125 1.545 ;
-        RECT 0.96 1.12 1.56 1.15 ;
-        RECT 0.96 1.15 1.535 1.255 ;
-        RECT 1.35 0.86 1.56 1.12 ;
+        RECT 0.375 1.115 1.56 1.15 ;
+        RECT 0.375 1.15 1.535 1.16 ;
+        RECT 0.375 1.16 1.065 1.405 ;
+        RECT 0.88 1 1.56 1.115 ;
+        RECT 1.35 0.86 1.56 1 ;
         RECT 1.35 2.27 1.56 2.56 ;
         RECT 1.375 0.55 1.535 0.86 ;
         RECT 1.375 2.56 1.535 3.21 ;
@@ -63,9 +65,9 @@ MACRO wa_rbuf_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.84 1.31 2 1.36 ;
-      RECT 1.84 1.36 2.68 1.52 ;
-      RECT 1.84 1.52 2 1.57 ;
+      RECT 1.655 1.31 1.815 1.36 ;
+      RECT 1.655 1.36 2.68 1.52 ;
+      RECT 1.655 1.52 1.815 1.57 ;
       RECT 2.52 0.55 2.68 1.36 ;
       RECT 2.52 1.52 2.68 3.28 ;
     LAYER Metal2 ;

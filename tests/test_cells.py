@@ -2,8 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from waprex.cells import (BAR_LENGTH, BAR_LONGEST, GeneratorError, columns_of, generate, place_columns,
-                          rows_from)
+from waprex.cells import GeneratorError, columns_of, generate, place_columns, rows_from
 from waprex.devices import NetlistError, read_cdl
 from waprex.placer import place_in_order
 from waprex.template import load
@@ -43,11 +42,6 @@ def test_rows_keep_the_implant_rules():
     rows = rows_from(TEMPLATE)
     assert rows.n_bottom == pytest.approx(0.48)
     assert rows.p_top == pytest.approx(3.30)
-
-
-def test_bar_lengths():
-    assert BAR_LENGTH == pytest.approx(0.99)
-    assert BAR_LONGEST == pytest.approx(1.05)
 
 
 def test_device_wider_than_the_row_fails():

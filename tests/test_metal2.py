@@ -1,8 +1,8 @@
 import pytest
 
 from waprex import tech
-from waprex.cells import _blamed, _grow_small_metal2, _keep_landings_free, _Picks, _walls
-from waprex.pins import fewest
+from waprex.cells import _blamed, _grow_small_metal2, _keep_landings_free, _Picks
+from waprex.pins import WINDOW_HALF_X, WINDOW_HALF_Y, landing, landings
 from waprex.router import GateGroup, Layer, Router, RoutingError
 from waprex.tech import RULES
 
@@ -47,32 +47,18 @@ def test_guided_picks_stop_at_the_last_choice():
 def test_blame_goes_nearest_first_in_both_orders():
     spans = {"n": [1.0, 3.0]}
     near, far = (1.8, 1.0, 2.8, 1.3), (0.2, 1.0, 1.2, 1.3)
-    assert _blamed(["A", "B"], {"A": near, "B": far}, spans, "n") == [0, 1]
-    assert _blamed(["A", "B"], {"A": far, "B": near}, spans, "n") == [1, 0]
+    assert _blamed(["A", "B"], {"A": (near,), "B": (far,)}, spans, "n") == [0, 1]
+    assert _blamed(["A", "B"], {"A": (far,), "B": (near,)}, spans, "n") == [1, 0]
 
 
 def test_bar_outside_the_reach_is_not_blamed():
     spans = {"n": [1.0, 3.0]}
-    assert _blamed(["A"], {"A": (3.51, 1.0, 4.5, 1.3)}, spans, "n") == []
-    assert _blamed(["A"], {"A": (3.49, 1.0, 4.5, 1.3)}, spans, "n") == [0]
+    assert _blamed(["A"], {"A": ((3.51, 1.0, 4.5, 1.3),)}, spans, "n") == []
+    assert _blamed(["A"], {"A": ((3.49, 1.0, 4.5, 1.3),)}, spans, "n") == [0]
 
 
 def test_net_without_terminals_blames_nothing():
-    assert _blamed(["A"], {"A": (0.0, 1.0, 1.0, 1.3)}, {}, "n") == []
-
-
-def context_with(straps, gates):
-    groups = [GateGroup(f"g{k}", net, [(x, 0.13, 0.3, 3.5)]) for k, (net, x) in enumerate(gates)]
-    return {"rows": type("Rows", (), {"n_bottom": 0.48, "p_top": 3.3})(), "straps": straps,
-            "groups": groups}
-
-
-def test_crossing_that_another_net_passes_is_a_wall():
-    straps = {"a": [(0.92, 0.5, 1.08, 1.1), (0.92, 2.6, 1.08, 3.2)]}
-    passing = context_with(straps, [("b", 0.5), ("b", 1.5)])
-    assert _walls(passing) == [1.0]
-    beside = context_with(straps, [("b", 1.5), ("b", 2.5)])
-    assert _walls(beside) == []
+    assert _blamed(["A"], {"A": ((0.0, 1.0, 1.0, 1.3),)}, {}, "n") == []
 
 
 def test_small_metal2_island_grows_to_the_area_rule():
@@ -95,19 +81,18 @@ def test_hemmed_metal2_island_fails():
         _grow_small_metal2(router)
 
 
-def test_keep_out_leaves_every_landing_of_the_bar():
+def test_keep_out_is_the_window_of_each_landing():
     router = router_with_metal2()
-    bar = (0.3, 1.0, 1.29, 1.29)
-    _keep_landings_free(router, bar, 3.78)
-    width = 2.4
-    left = (0.0, 2.5, bar[0] + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE, 2.7)
-    right = (bar[2] - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE, 2.5, width, 2.7)
-    free = fewest([bar], [], width)[0]
-    for rect in (left, right):
+    point = (0.96, 1.68)
+    _keep_landings_free(router, [point])
+    x, y = point
+    beside = (x + WINDOW_HALF_X, y - 0.1, x + WINDOW_HALF_X + 0.2, y + 0.1)
+    above = (x - 0.1, y + WINDOW_HALF_Y, x + 0.1, y + WINDOW_HALF_Y + 0.3)
+    for rect in (beside, above):
         assert router.metal2.clear(rect, "a")
-        assert fewest([bar], [rect], width)[0] == free
-    over = (left[0], 2.5, left[2] + 0.01, 2.7)
-    assert not router.metal2.clear(over, "a")
+        assert landings([landing(*point)], [rect], 2.88, 3.78) == [point]
+    for rect in ((beside[0] - 0.005,) + beside[1:], (above[0], above[1] - 0.005) + above[2:]):
+        assert not router.metal2.clear(rect, "a")
 
 
 def test_two_layer_rbuf_keeps_every_landing(tmp_path, monkeypatch):
@@ -119,8 +104,8 @@ def test_two_layer_rbuf_keeps_every_landing(tmp_path, monkeypatch):
 
     plain = catalog.cell
 
-    def with_metal2(name):
-        entry = dict(plain(name))
+    def with_metal2(name, path=catalog.PATH):
+        entry = dict(plain(name, path))
         entry["layout"] = dict(entry.get("layout", {}), metal2=True)
         return entry
 

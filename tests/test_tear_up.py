@@ -2,6 +2,7 @@ import pytest
 
 from waprex import tech
 from waprex.cells import _keep_landings_free, _lanes, _new_wall, _starves_gate, _through, _touching
+from waprex.pins import WINDOW_HALF_X, landing
 from waprex.router import GateGroup, Layer, Router, RoutingError, Terminal
 from waprex.tech import RULES
 
@@ -124,13 +125,11 @@ def test_through_and_touching_nets():
 
 def test_new_wall_counts_only_the_uncovered_width():
     router = two_layer_router()
-    bar = (1.0, 1.6, 1.99, 1.89)
-    width = _new_wall(router, bar)
-    assert width == pytest.approx(bar[2] - bar[0] - 2 * tech.LANDING_HALF_X + 2 * tech.M2_TRACK_CLEARANCE)
-    _keep_landings_free(router, bar, 3.78)
-    assert _new_wall(router, bar) == pytest.approx(0.0)
-    shifted = (1.5, 1.0, 2.49, 1.29)
-    assert _new_wall(router, shifted) == pytest.approx(0.5)
+    pad = landing(0.96, 1.68)
+    assert _new_wall(router, pad) == pytest.approx(2 * WINDOW_HALF_X)
+    _keep_landings_free(router, [(0.96, 1.68)])
+    assert _new_wall(router, pad) == pytest.approx(0.0)
+    assert _new_wall(router, landing(1.44, 1.68)) == pytest.approx(0.48)
 
 
 def test_bar_over_the_only_contacts_starves_the_gate():

@@ -7,9 +7,10 @@ its default rule table); distances are in um.
 KIT = "ihp-sg13g2"
 GRID = 0.005
 
-# block routing grid: Metal2 tracks in x, Metal1 tracks in y
+# block routing grid at the tech LEF's pitches: Metal2 tracks in x on the site boundaries, Metal1 tracks in y
 SITE_PITCH = 0.48
-TRACK_PITCH = 0.42
+METAL2_TRACK_PITCH = SITE_PITCH
+METAL1_TRACK_PITCH = 0.42
 
 # layer, datatype
 LAYERS = {

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import catalog, tech
 from ..cell import Drawing, draw_frame
 from ..devices import SUPPLIES, contact_rows, read_cdl
-from ..pins import LEAST, fewest
+from ..pins import LEAST, assign, clash, grid_xs, grid_ys, landing, landings, overlaps, window
 from ..placer import PlacementError, place, place_in_order
 from ..router import (HALF, WIRE, GateGroup, Layer, Router, RoutingError, Terminal, distance, fill_notches,
                       merge_rects, touches)
@@ -19,25 +19,18 @@ from ..template import load as load_template
 ROOT = Path(__file__).resolve().parents[2]
 MAX_W = {"n": 0.74, "p": 1.12}
 ROW_STEP = 0.04
-# a bar whose landing span starts on the 0.06 um offset step needs 0.99 um, one placed anywhere 1.05 um
-OFFSET_STEP = snap(tech.SITE_PITCH - tech.TRACK_PITCH)
-BAR_LENGTH = snap(2 * tech.LANDING_HALF_X + 2 * tech.TRACK_PITCH - OFFSET_STEP)
-BAR_LONGEST = snap(2 * tech.LANDING_HALF_X + 2 * tech.TRACK_PITCH)
-BAR_HEIGHT = snap(2 * tech.LANDING_HALF_Y)
-BAR_STEP = 0.015
 PIN_CHOICES = 6
+PAIR_REACH = 1.5
+SPLIT_COST = 0.5
 CROSSING_COST = 2.0
 UNJOINED_COST = 1.0
 THROUGH_COST = 1.0
 TOUCH_COST = 0.5
 NEW_WALL_COST = 2.0
-SPREAD_X = 0.15
-SPREAD_Y = 0.3
 BAR_REACH = 2.5
 BLAME_REACH = 0.5
 ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
 CROSSING_REACH = HALF + RULES["M1.b"]
-METAL2_REACH = tech.M2_TRACK_CLEARANCE - tech.LANDING_HALF_X + RULES["V1.a"] / 2 + RULES["M2.c1"]
 ATTEMPTS = 100
 TEAR_UPS = 200
 ORDER_TRIES = 2
@@ -340,6 +333,7 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
         raise failed
     drawing = _draw(context, router, bars, slots, columns)
     metal = _metal(drawing)
+    _check_landings(context, metal)
     return Result(drawing, bars, metal, slots, subckt, seed, list(subckt.ports))
 
 
@@ -379,7 +373,7 @@ def _add_jumpers(context, nets):
             context["vias"].append((snap(x - cut), snap(y - cut), snap(x + cut), snap(y + cut)))
             context["pads"].append(((snap(x - half_x), snap(y - half_y), snap(x + half_x), snap(y + half_y)), net))
         context["metal2"].append(((snap(x - wire), snap(low - half_y), snap(x + wire), snap(high + half_y)), net))
-    context["spans"] = _bar_spans(context)
+    context["points"] = _landing_points(context)
 
 
 def _fixed(context):
@@ -432,42 +426,33 @@ def _landing_span(x0, x1):
     return x0 + tech.LANDING_HALF_X - tech.M2_TRACK_CLEARANCE, x1 - tech.LANDING_HALF_X + tech.M2_TRACK_CLEARANCE
 
 
-def _keep_landings_free(router, bar, height):
-    """Keep in-cell Metal2 off every block track that can land on the bar."""
-    low, high = _landing_span(bar[0], bar[2])
-    _keep_out(router.metal2, low, high, height)
+def _keep_landings_free(router, points):
+    """Keep in-cell Metal2 out of the window of every landing that a pin relies on."""
+    space = router.metal2.spacing
+    for x, y in points:
+        box = window(x, y)
+        router.metal2.add((box[0] + space, box[1] + space, box[2] - space, box[3] - space), "keep-out")
 
 
-def _bar_spans(context):
-    """(x0, x1) of every bar that keeps two landings at each offset and mirror state."""
-    width = context["width"]
-    margin = RULES["M1.b"] / 2
+def _landing_points(context):
+    """Grid points where a pin may hold a landing: clear of the rails by M1.e, window clear of the jumpers."""
+    rails = context["rails"]
+    low = rails["vss_y"] + rails["width"] / 2 + RULES["M1.e"]
+    high = rails["vdd_y"] - rails["width"] / 2 - RULES["M1.e"]
     metal2 = [rect for rect, _ in context["metal2"]]
-    spans = []
-    steps = int((width - 2 * margin - BAR_LENGTH) / BAR_STEP + 1e-9)
-    for k in range(steps + 1):
-        x0 = snap(margin + k * BAR_STEP)
-        length = BAR_LENGTH
-        while length <= BAR_LONGEST + 1e-9 and x0 + length <= width - margin + 1e-9:
-            probe = [(x0, 0.0, snap(x0 + length), BAR_HEIGHT)]
-            if fewest(probe, metal2, width)[0] >= LEAST:
-                spans.append((x0, snap(x0 + length)))
-                break
-            length = snap(length + BAR_STEP)
-    return spans
+    points = []
+    for x in grid_xs(context["width"]):
+        for y in grid_ys(context["height"]):
+            pad = landing(x, y)
+            if pad[1] < low - 1e-9 or pad[3] > high + 1e-9:
+                continue
+            if not any(overlaps(window(x, y), rect) for rect in metal2):
+                points.append((x, y))
+    return points
 
 
-def _walls(context):
-    """Channel crossings that another net has to pass; those nets can pass only on Metal2,
-    so no pin's landings may cover them."""
-    spans = _net_spans(context)
-    found = []
-    for net, columns in _crossing_columns(context).items():
-        for x in columns:
-            if any(other != net and other not in SUPPLIES and min(xs) < x - 1e-9 and max(xs) > x + 1e-9
-                   for other, xs in spans.items()):
-                found.append(x)
-    return found
+def _box(rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
 
 
 def _blocks_escape(context, net, bar):
@@ -486,43 +471,63 @@ def _blocks_escape(context, net, bar):
 
 
 def _bar_options(context, router, net):
-    """Pin bars for a net, best first: (cost, bar, what it joins: "strap", (group, x, y) or None)."""
-    rails = context["rails"]
-    low = rails["vss_y"] + rails["width"] / 2 + RULES["M1.e"]
-    high = rails["vdd_y"] - rails["width"] / 2 - RULES["M1.e"]
+    """Pin shapes for a net, best first, as (cost, rects, joins, landings).
+
+    A pin holds two landings, either joined in one bar when they are neighbours on the grid, or as
+    two pads that the router joins to the net like any other terminal. joins lists the gate contacts
+    that the pads can hold.
+    """
     targets = [x for g in context["groups"] if g.net == net for x, *_ in g.gates]
     targets += [(r[0] + r[2]) / 2 for r in context["straps"].get(net, [])]
     if not targets:
         return []
     centre_x = sum(targets) / len(targets)
     crossings = _crossings(context, net)
-    walls = _walls(context) if context.get("metal2_routing") else None
+    two_layers = context.get("metal2_routing")
     spans = _net_spans(context)
     middle = (context["rows"].n_bottom + context["rows"].p_top) / 2
+
+    def shape_cost(rect):
+        """Cost of one pad or bar, with what it joins, or None where it can't stand."""
+        if abs((rect[0] + rect[2]) / 2 - centre_x) > BAR_REACH:
+            return None
+        if not router.metal.clear(rect, net) or _blocks_escape(context, net, rect):
+            return None
+        if two_layers and _starves_gate(context, router, net, rect):
+            return None
+        joined = _joined(context, router, net, rect)
+        blocked = sum(1 for x in crossings if rect[0] - CROSSING_REACH < x < rect[2] + CROSSING_REACH)
+        cost = abs((rect[0] + rect[2]) / 2 - centre_x) + 0.5 * abs((rect[1] + rect[3]) / 2 - middle)
+        cost += CROSSING_COST * blocked
+        if two_layers:
+            cost += THROUGH_COST * max(0, _through(spans, net, rect[0], rect[2]) - _lanes(context, net, rect))
+            cost += TOUCH_COST * _touching(spans, net, rect[0], rect[2])
+        if joined is None:
+            cost += UNJOINED_COST
+        return cost, joined
+
+    pads = {}
+    for point in context["points"]:
+        found = shape_cost(landing(*point))
+        if found is not None:
+            pads[point] = found
     options = []
-    for x0, x1 in context["spans"]:
-        if abs((x0 + x1) / 2 - centre_x) > BAR_REACH:
+    for first, second in itertools.combinations(sorted(pads), 2):
+        apart = abs(first[0] - second[0]) + abs(first[1] - second[1])
+        if apart > PAIR_REACH + 1e-9:
             continue
-        for y in context["ys"]:
-            bar = (x0, snap(y - BAR_HEIGHT / 2), x1, snap(y + BAR_HEIGHT / 2))
-            if bar[1] < low - 1e-9 or bar[3] > high + 1e-9:
+        neighbours = abs(apart - tech.SITE_PITCH) < 1e-6 or abs(apart - tech.METAL1_TRACK_PITCH) < 1e-6
+        if neighbours:
+            rect = _box([landing(*first), landing(*second)])
+            found = shape_cost(rect)
+            if found is None:
                 continue
-            if not router.metal.clear(bar, net) or _blocks_escape(context, net, bar):
-                continue
-            if walls is not None and _starves_gate(context, router, net, bar):
-                continue
-            joined = _joined(context, router, net, bar, y)
-            blocked = sum(1 for x in crossings if x0 - CROSSING_REACH < x < x1 + CROSSING_REACH)
-            if any(x0 - METAL2_REACH < x < x1 + METAL2_REACH for x in walls or ()):
-                # Metal2 may not cross a pin's landings either, so the crossing would wall the cell in two
-                continue
-            cost = abs((x0 + x1) / 2 - centre_x) + 0.5 * abs(y - middle) + CROSSING_COST * blocked
-            if walls is not None:
-                cost += THROUGH_COST * max(0, _through(spans, net, x0, x1) - _lanes(context, net, bar))
-                cost += TOUCH_COST * _touching(spans, net, x0, x1)
-            if joined is None:
-                cost += UNJOINED_COST
-            options.append((cost, bar, joined))
+            cost, joined = found
+            options.append((cost, (rect,), [joined], (first, second)))
+        else:
+            (cost_a, joined_a), (cost_b, joined_b) = pads[first], pads[second]
+            cost = cost_a + cost_b + SPLIT_COST * apart
+            options.append((cost, (landing(*first), landing(*second)), [joined_a, joined_b], (first, second)))
     options.sort(key=lambda option: (option[0], option[1]))
     return options
 
@@ -580,28 +585,29 @@ def _lanes(context, net, bar):
     return lanes
 
 
-def _joined(context, router, net, bar, y):
+def _joined(context, router, net, bar):
     """What a bar joins: "strap", the first gate contact of its net that it can hold, or None."""
     if any(touches(bar, r) for r in context["straps"].get(net, [])):
         return "strap"
+    ys = [y for y in router.ys if bar[1] + HALF <= y <= bar[3] - HALF]
     for group in context["groups"]:
         if group.net != net or group.contact is not None:
             continue
         for x in router.xs:
-            if bar[0] + HALF <= x <= bar[2] - HALF and (x, y) in group.candidates and \
-                    router.contact_legal(group, x, y, net):
-                return (group, x, y)
+            if not bar[0] + HALF <= x <= bar[2] - HALF:
+                continue
+            for y in ys:
+                if (x, y) in group.candidates and router.contact_legal(group, x, y, net):
+                    return (group, x, y)
     return None
 
 
 def _spread(options, limit=None):
-    """Best first, then each option that differs from all before it by a step in x or y,
-    then the rest, so that the first few choices are not one bar nudged."""
+    """Best first, then each option that shares no landing with those before it, then the rest,
+    so that the first few choices are not one pin shape with one pad moved."""
     chosen, rest = [], []
     for option in options:
-        bar = option[1]
-        if all(abs(bar[0] - other[1][0]) >= SPREAD_X - 1e-9 or abs(bar[1] - other[1][1]) >= SPREAD_Y - 1e-9
-               for other in chosen):
+        if not any(set(option[3]) & set(other[3]) for other in chosen):
             chosen.append(option)
             if len(chosen) == limit:
                 return chosen
@@ -610,21 +616,29 @@ def _spread(options, limit=None):
     return chosen + rest
 
 
-def _still_free(context, router, net, options, k):
-    """The k-th bar of a pin, ranked again after the bars and contacts placed so far."""
+def _still_free(context, router, net, options, k, taken=()):
+    """The k-th bar of a pin, ranked again after the bars and contacts placed so far.
+
+    taken holds the landings that the pins placed so far rely on.
+    """
     live = []
-    for cost, bar, joined in options:
-        if not router.metal.clear(bar, net):
+    for cost, rects, joins, points in options:
+        if not all(router.metal.clear(rect, net) for rect in rects):
             continue
-        if joined not in (None, "strap"):
-            group, x, y = joined
-            if group.contact is not None or not router.contact_legal(group, x, y, net):
-                joined = _joined(context, router, net, bar, y)
-                if joined is None:
-                    cost += UNJOINED_COST
+        if any(clash(point, other) for point in points for other in taken):
+            continue
+        fresh = []
+        for rect, joined in zip(rects, joins):
+            if joined not in (None, "strap"):
+                group, x, y = joined
+                if group.contact is not None or not router.contact_legal(group, x, y, net):
+                    joined = _joined(context, router, net, rect)
+                    if joined is None:
+                        cost += UNJOINED_COST
+            fresh.append(joined)
         if router.metal2 is not None:
-            cost += NEW_WALL_COST * _new_wall(router, bar)
-        live.append((cost, bar, joined))
+            cost += NEW_WALL_COST * sum(_new_wall(router, rect) for rect in rects)
+        live.append((cost, rects, fresh, points))
     live.sort(key=lambda option: (option[0], option[1]))
     live = _spread(live, k + 1)
     if k >= len(live):
@@ -655,8 +669,8 @@ def _crossings(context, net):
 
 def _terminals(context, router, net, bars):
     terminals = []
-    if net in bars:
-        terminals.append(Terminal("pin", router.strap_terminal(net, bars[net]).nodes))
+    for rect in bars.get(net, ()):
+        terminals.append(Terminal("pin", router.strap_terminal(net, rect).nodes))
     if net in SUPPLIES:
         # the straps already meet the rail, so the rail and its straps are one terminal
         if not any(g.net == net for g in context["groups"]):
@@ -689,15 +703,18 @@ def _route(context):
     if context.get("metal2_routing"):
         # on two layers the short nets go first, as they have the fewest ways round
         order.sort(key=lambda n: (n in SUPPLIES, max(spans.get(n, [0])) - min(spans.get(n, [0]))))
-    pins = context["pins"]
     problems = []
     choices = []
     probe = _new_router(context)
     ranked = {}
-    for pin in pins:
+    for pin in context["pins"]:
         ranked[pin] = _bar_options(context, probe, pin)
         if not ranked[pin]:
             raise RoutingError(f"{pin}: no pin bar fits", pin)
+
+    # the pins with fewest bars choose first, so that the last one is not left with none
+    pins = sorted(context["pins"], key=lambda pin: (len(ranked[pin]), pin))
+    for pin in pins:
         choices.append(range(min(PIN_CHOICES, len(_spread(ranked[pin], PIN_CHOICES)))))
     picks = _Picks(choices, guided=context.get("metal2_routing", False))
     attempts = 0
@@ -709,16 +726,20 @@ def _route(context):
                 raise RoutingError("; ".join(problems[-3:]) or "no attempt left")
             router = _new_router(context)
             bars = {}
+            taken = []
             try:
                 for pin, k in zip(pins, pick):
-                    _, bar, joined = _still_free(context, router, pin, ranked[pin], k)
-                    bars[pin] = bar
-                    router.add_metal(pin, bar)
+                    _, rects, joins, points = _still_free(context, router, pin, ranked[pin], k, taken)
+                    bars[pin] = rects
+                    taken += points
+                    for rect in rects:
+                        router.add_metal(pin, rect)
                     if router.metal2 is not None:
-                        _keep_landings_free(router, bar, context["height"])
-                    if joined is not None and joined != "strap":
-                        group, x, y = joined
-                        router.commit_contact(group, x, y)
+                        _keep_landings_free(router, points)
+                    for joined in joins:
+                        if joined not in (None, "strap") and joined[0].contact is None and \
+                                router.contact_legal(joined[0], joined[1], joined[2], pin):
+                            router.commit_contact(*joined)
                 _route_nets(context, router, order, bars)
                 if router.metal2 is not None:
                     _grow_small_metal2(router)
@@ -807,14 +828,15 @@ def _net_spans(context):
 def _blamed(pins, bars, spans, net):
     """Pins, nearest first, whose bars lie over the stretch that a failed net has to cross."""
     xs = spans.get(net, [])
-    if net in bars:
-        xs = xs + [bars[net][0], bars[net][2]]
+    boxes = {pin: _box(rects) for pin, rects in bars.items()}
+    if net in boxes:
+        xs = xs + [boxes[net][0], boxes[net][2]]
     if not xs:
         return []
     low, high = min(xs) - BLAME_REACH, max(xs) + BLAME_REACH
     centre = (low + high) / 2
-    found = [(abs((bars[pin][0] + bars[pin][2]) / 2 - centre), index) for index, pin in enumerate(pins)
-             if pin in bars and bars[pin][2] > low and bars[pin][0] < high]
+    found = [(abs((boxes[pin][0] + boxes[pin][2]) / 2 - centre), index) for index, pin in enumerate(pins)
+             if pin in boxes and boxes[pin][2] > low and boxes[pin][0] < high]
     return [index for _, index in sorted(found)]
 
 
@@ -902,14 +924,27 @@ def _draw(context, router, bars, slots, columns):
             drawing.rect("Metal1", *rect, net=net)
     _check_metal(name, drawing)
 
-    for net, bar in bars.items():
-        drawing.rect("Metal1.pin", *bar)
-        drawing.label("Metal1.text", net, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    for net, rects in bars.items():
+        for rect in rects:
+            drawing.rect("Metal1.pin", *rect)
+        drawing.label("Metal1.text", net, (rects[0][0] + rects[0][2]) / 2, (rects[0][1] + rects[0][3]) / 2)
     for net, y in (("VSS", rails["vss_y"]), ("VDD", rails["vdd_y"])):
         rail_half = rails["width"] / 2
         drawing.rect("Metal1.pin", 0, y - rail_half, width, y + rail_half)
         drawing.label("Metal1.text", net, width / 2, y)
     return drawing
+
+
+def _check_landings(context, metal):
+    """Every pin keeps two landings clear of the drawn Metal2, with no two pins' landings in clash."""
+    metal2 = [box for (layer, _), boxes in metal.items() if layer == "Metal2" for box in boxes]
+    options = {pin: landings(metal.get(("Metal1", pin), []), metal2, context["width"], context["height"])
+               for pin in context["pins"]}
+    short = [pin for pin, points in options.items() if len(points) < LEAST]
+    if short:
+        raise RoutingError(f"{', '.join(short)}: fewer than {LEAST} landings clear of the drawn Metal2", short[0])
+    if assign(options) is None:
+        raise RoutingError("no choice of landings keeps the pins apart on their tracks")
 
 
 def _check_metal(name, drawing):
