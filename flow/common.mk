@@ -15,7 +15,8 @@ export CTS_BUF_LIST = wa_ckbuf_4
 export WA_CLOCK_BUFFERS = $(CTS_BUF_LIST)
 export SKIP_PIN_SWAP = 1
 
-# the platform's Metal2 tracks every 0.42 um are kept; every pin bar reaches two of them at any placement
+# tracks at the tech LEF's pitches instead of the platform's, which swaps 0.42 and 0.48 um
+export MAKE_TRACKS = $(PROJECT)/flow/scripts/make_tracks.tcl
 
 export POST_FLOORPLAN_TCL = $(PROJECT)/flow/scripts/after/floorplan.tcl
 export POST_PDN_TCL = $(PROJECT)/flow/scripts/after/pdn.tcl

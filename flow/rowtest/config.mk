@@ -9,6 +9,8 @@ export WA_MASTERS = $(WORK_HOME)/rowtest.masters
 export ROWTEST_CELLS = $(WA_CELLS)
 export ROWTEST_FIXED = $(PROJECT)/flow/rowtest/fixed.tcl
 
+# initialize_floorplan snaps the core's lower left up to whole sites and rows, so the core is given
+# there already (42 sites and 6 rows from the die origin)
 export DIE_AREA = 0 0 150 100
-export CORE_AREA = 20 20 130 80
+export CORE_AREA = 20.16 22.68 129.6 79.38
 export PLACE_DENSITY = 0.45
