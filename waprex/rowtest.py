@@ -1,4 +1,4 @@
-"""The rowtest block: every drawn cell between kit flip-flops, free and at fixed site offsets."""
+"""The rowtest block: every drawn cell between kit flip-flops, placed freely and fixed beside kit buffers."""
 
 import argparse
 import sys
@@ -9,8 +9,8 @@ from . import catalog
 ROOT = Path(__file__).resolve().parents[1]
 FLOP = "sg13g2_dfrbpq_1"
 KIT_BUFFER = "sg13g2_buf_1"
-OFFSETS = 7
 ORIENTS = ("R0", "MY")
+SITES = ("even", "odd")
 
 
 def pins_of(name):
@@ -22,8 +22,8 @@ def pins_of(name):
     return inputs[0], outputs[0]
 
 
-def fixed_name(cell, orient, offset):
-    return f"fixed_{cell}_{orient}_{offset}"
+def fixed_name(cell, orient, site):
+    return f"fixed_{cell}_{orient}_{site}"
 
 
 def verilog(cells):
@@ -38,9 +38,13 @@ def verilog(cells):
         stages += [(KIT_BUFFER, "A", "X", f"u_{cell}_kit_out")]
         paths.append((f"free_{cell}", stages))
 
-        # fixed at every site offset, unmirrored and mirrored
-        chain = [(cell, pin_in, pin_out, fixed_name(cell, orient, offset))
-                 for orient in ORIENTS for offset in range(OFFSETS)]
+        # fixed unmirrored and mirrored, at an even and an odd site, each with a kit buffer on either side
+        chain = []
+        for orient in ORIENTS:
+            for site in SITES:
+                name = fixed_name(cell, orient, site)
+                chain += [(KIT_BUFFER, "A", "X", f"{name}_left"), (cell, pin_in, pin_out, name),
+                          (KIT_BUFFER, "A", "X", f"{name}_right")]
         paths.append((f"chain_{cell}", chain))
 
     width = len(paths)

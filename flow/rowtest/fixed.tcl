@@ -1,12 +1,20 @@
-# each of our cells at seven consecutive track offsets, unmirrored then mirrored, in rows of its own
+# each of our cells unmirrored and mirrored, at an even and an odd site, between two kit buffers
 
-proc rowtest_step {width offsets} {
-    # a pitch of sites that is prime to the offsets, so the instances meet every offset once
-    set step [expr {$width + 1}]
-    while {$step % $offsets == 0} {
-        incr step
+proc rowtest_inst {block name} {
+    set inst [$block findInst $name]
+    if {$inst eq "NULL"} {
+        error "rowtest: no instance $name"
     }
-    return $step
+    return $inst
+}
+
+proc rowtest_place {inst site orient x y} {
+    if {$x % $site != 0} {
+        error "rowtest: [$inst getName] would start off a site"
+    }
+    $inst setOrient $orient
+    $inst setLocation $x $y
+    $inst setPlacementStatus FIRM
 }
 
 set block [ord::get_db_block]
@@ -17,7 +25,7 @@ foreach row [$block getRows] {
     }
 }
 set rows [lsort -integer -index 0 $rows]
-set offsets 7
+set groups {{R0 even 0} {R0 odd 1} {MY even 0} {MY odd 1}}
 set index 1
 foreach cell $::env(ROWTEST_CELLS) {
     set row [lindex $rows $index 1]
@@ -26,26 +34,36 @@ foreach cell $::env(ROWTEST_CELLS) {
     }
     incr index 2
     set site [[$row getSite] getWidth]
-    set origin [$row getOrigin]
-    set row_end [lindex [[$row getBBox] xMax]]
-    set sites [expr {[[[$block findInst fixed_${cell}_R0_0] getMaster] getWidth] / $site}]
-    set step [rowtest_step $sites $offsets]
-    set slot 1
-    foreach orient {R0 MY} {
-        for {set offset 0} {$offset < $offsets} {incr offset} {
-            set inst [$block findInst fixed_${cell}_${orient}_${offset}]
-            if {$inst eq "NULL"} {
-                error "rowtest: no instance fixed_${cell}_${orient}_${offset}"
-            }
-            set x [expr {[lindex $origin 0] + $slot * $step * $site}]
-            if {$x + $sites * $site > $row_end} {
-                error "rowtest: the fixed instances of $cell do not fit in one row"
-            }
-            $inst setOrient $orient
-            $inst setLocation $x [lindex $origin 1]
-            $inst setPlacementStatus FIRM
-            incr slot
+    lassign [$row getOrigin] row_x row_y
+    set row_sites [$row getSiteCount]
+
+    # groups spread over the row, each starting on an even site
+    set slot [expr {$row_sites / ([llength $groups] + 1) / 2 * 2}]
+    set start $slot
+    set placed {}
+    foreach group $groups {
+        lassign $group orient parity shift
+        set name fixed_${cell}_${orient}_${parity}
+        set inst [rowtest_inst $block $name]
+        set left [rowtest_inst $block ${name}_left]
+        set right [rowtest_inst $block ${name}_right]
+        set at [expr {$start + $shift}]
+        set left_sites [expr {[[$left getMaster] getWidth] / $site}]
+        set sites [expr {[[$inst getMaster] getWidth] / $site}]
+        set right_sites [expr {[[$right getMaster] getWidth] / $site}]
+        if {$at - $left_sites < 0 || $at + $sites + $right_sites > $row_sites
+            || $sites + $left_sites + $right_sites + 1 > $slot} {
+            error "rowtest: the fixed instances of $cell do not fit in one row"
         }
+        rowtest_place $left $site R0 [expr {$row_x + ($at - $left_sites) * $site}] $row_y
+        rowtest_place $inst $site $orient [expr {$row_x + $at * $site}] $row_y
+        rowtest_place $right $site R0 [expr {$row_x + ($at + $sites) * $site}] $row_y
+
+        # the resizer would otherwise be free to size or remove a neighbour
+        $left setDoNotTouch 1
+        $right setDoNotTouch 1
+        lappend placed "$orient at site $at"
+        incr start $slot
     }
-    puts "rowtest: $cell fixed at 14 places, [expr {$step}] sites apart"
+    puts "rowtest: $cell fixed in row [$row getName] between kit buffers, [join $placed {, }]"
 }
