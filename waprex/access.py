@@ -1,4 +1,5 @@
-"""Via1 access to our pins in a routed DEF: every Via1 on a pin of ours must sit on a Metal2 track."""
+"""Via1 access to our pins in a routed DEF: every Via1 on a pin of ours must sit on a Metal2 track in x
+and on a Metal1 track in y."""
 
 import argparse
 import re
@@ -6,11 +7,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .pins import landings_on
+from .tech import LANDING_HALF_X, LANDING_HALF_Y, SITE_PITCH, TRACK_PITCH
 from .template import read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
-POINT = re.compile(r"\(\s*(-?\d+|\*)\s+(-?\d+|\*)(?:\s+-?\d+)?\s*\)")
+TRACKS = re.compile(r"TRACKS\s+([XY])\s+(-?\d+)\s+DO\s+(\d+)\s+STEP\s+(\d+)\s+LAYER\s+(\S+)\s*;")
+NUMBER = re.compile(r"-?\d+")
+ORIENTS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
+WIRING = {"ROUTED", "FIXED", "COVER", "NOSHIELD"}
 
 
 class AccessError(ValueError):
@@ -20,7 +24,7 @@ class AccessError(ValueError):
 @dataclass
 class Def:
     units: int = 0
-    tracks: dict = field(default_factory=dict)       # (layer, axis) -> (start, count, step)
+    tracks: dict = field(default_factory=dict)       # (layer, axis) -> [(start, count, step)]
     components: dict = field(default_factory=dict)   # name -> (master, x, y, orient)
     nets: dict = field(default_factory=dict)         # name -> [(component, pin)]
     vias: dict = field(default_factory=dict)         # net -> [(via, x, y)]
@@ -44,9 +48,19 @@ def read_def(path):
     if not units:
         raise AccessError(f"{path}: no UNITS DISTANCE MICRONS")
     found.units = int(units.group(1))
-    for axis, start, count, step, layer in re.findall(
-            r"^TRACKS\s+([XY])\s+(-?\d+)\s+DO\s+(\d+)\s+STEP\s+(\d+)\s+LAYER\s+(\S+)\s*;", text, re.M):
-        found.tracks[(layer, axis)] = (int(start), int(count), int(step))
+
+    # tracks
+    for line in text.splitlines():
+        if not line.lstrip().startswith("TRACKS"):
+            continue
+        match = TRACKS.fullmatch(line.strip())
+        if not match:
+            raise AccessError(f"{path}: unparsed track statement '{line.strip()}'")
+        axis, start, count, step, layer = match.groups()
+        if int(step) <= 0 or int(count) <= 0:
+            raise AccessError(f"{path}: empty track statement '{line.strip()}'")
+        found.tracks.setdefault((layer, axis), []).append((int(start), int(count), int(step)))
+
     try:
         for statement in _statements(text, "VIAS"):
             words = statement.split()
@@ -63,42 +77,119 @@ def read_def(path):
         if place:
             found.components[words[1]] = (words[2], int(place.group(2)), int(place.group(3)), place.group(4))
     for statement in _statements(text, "NETS"):
-        if not statement.startswith("-"):
-            raise AccessError(f"{path}: garbled net '{statement[:60]}'")
-        name = statement.split()[1]
-        head, _, routing = statement.partition("+ ROUTED")
-        found.nets[name] = re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head.split(maxsplit=2)[2] if len(head.split()) > 2 else "")
-        found.vias[name] = _vias(routing)
+        try:
+            name, pins, vias = _net(statement)
+        except AccessError as error:
+            raise AccessError(f"{path}: {error}") from None
+        found.nets[name] = pins
+        found.vias[name] = vias
     return found
 
 
-def _vias(routing):
-    """Vias of a ROUTED statement, each at the last point before its name."""
+def _tokens(statement):
+    return statement.replace("(", " ( ").replace(")", " ) ").split()
+
+
+def _group(tokens, k, where):
+    """The words inside the parentheses that open at tokens[k], and the index after them."""
+    if k >= len(tokens) or tokens[k] != "(" or ")" not in tokens[k:]:
+        raise AccessError(f"unparsed {where}")
+    end = tokens.index(")", k)
+    return tokens[k + 1:end], end + 1
+
+
+def _net(statement):
+    """Name, connections and Via1 candidates of one NETS statement."""
+    tokens = _tokens(statement)
+    if len(tokens) < 2 or tokens[0] != "-":
+        raise AccessError(f"garbled net '{statement[:60]}'")
+    name = tokens[1]
+    where = f"net {name}"
+
+    # connections
+    pins = []
+    k = 2
+    while k < len(tokens) and tokens[k] == "(":
+        words, k = _group(tokens, k, where)
+        if len(words) < 2:
+            raise AccessError(f"unparsed connection in {where}")
+        pins.append((words[0], words[1]))
+
+    # attributes, of which only the wiring is read
     vias = []
-    x = y = None
-    for segment in re.split(r"\bNEW\b", routing):
-        words = segment.replace("(", " ( ").replace(")", " ) ").split()
-        k = 0
-        while k < len(words):
-            if words[k] == "(":
-                end = words.index(")", k)
-                values = words[k + 1:end]
-                if values[0] != "*":
-                    x = int(values[0])
-                if len(values) > 1 and values[1] != "*":
-                    y = int(values[1])
-                k = end + 1
-                continue
-            if k > 0 and words[k - 1] == ")" and not words[k].startswith("+") and x is not None:
-                vias.append((words[k], x, y))
-            k += 1
-    return vias
+    while k < len(tokens):
+        if tokens[k] != "+" or k + 1 >= len(tokens):
+            raise AccessError(f"unparsed '{tokens[k]}' in {where}")
+        keyword = tokens[k + 1]
+        k += 2
+        if keyword in WIRING:
+            k = _wiring(tokens, k, vias, where)
+        else:
+            while k < len(tokens) and tokens[k] != "+":
+                k += 1
+    return name, pins, vias
+
+
+def _point(words, x, y, where):
+    if len(words) not in (2, 3) or not all(NUMBER.fullmatch(word) or word == "*" for word in words[:2]):
+        raise AccessError(f"unparsed point ( {' '.join(words)} ) in {where}")
+    if len(words) == 3 and not NUMBER.fullmatch(words[2]):
+        raise AccessError(f"unparsed point ( {' '.join(words)} ) in {where}")
+    x = x if words[0] == "*" else int(words[0])
+    y = y if words[1] == "*" else int(words[1])
+    if x is None or y is None:
+        raise AccessError(f"a wire starts at ( {' '.join(words)} ) in {where}")
+    return x, y
+
+
+def _wiring(tokens, k, vias, where):
+    """Read one wiring attribute from tokens[k], add its vias at their points, return where it ends."""
+    while True:
+        if k >= len(tokens) or tokens[k] in ("(", "+", "NEW"):
+            raise AccessError(f"a wire without a layer in {where}")
+        k += 1
+        while k < len(tokens) and tokens[k] in ("TAPER", "TAPERRULE", "STYLE"):
+            k += 1 if tokens[k] == "TAPER" else 2
+        words, k = _group(tokens, k, f"wire start in {where}")
+        x, y = _point(words, None, None, where)
+        while k < len(tokens) and tokens[k] not in ("NEW", "+"):
+            word = tokens[k]
+            if word == "(":
+                words, k = _group(tokens, k, where)
+                x, y = _point(words, x, y, where)
+            elif word == "MASK":
+                if k + 1 >= len(tokens) or not tokens[k + 1].isdigit():
+                    raise AccessError(f"unparsed MASK in {where}")
+                k += 2
+            elif word == "RECT":
+                words, k = _group(tokens, k + 1, f"RECT in {where}")
+                if len(words) != 4 or not all(NUMBER.fullmatch(value) for value in words):
+                    raise AccessError(f"unparsed RECT in {where}")
+            elif word == "VIRTUAL":
+                words, k = _group(tokens, k + 1, f"VIRTUAL in {where}")
+                x, y = _point(words, x, y, where)
+            elif word == ")" or NUMBER.fullmatch(word):
+                raise AccessError(f"unparsed '{word}' in {where}")
+            else:
+                vias.append((word, x, y))
+                k += 1
+                if k < len(tokens) and tokens[k] in ORIENTS:
+                    k += 1
+        if k >= len(tokens) or tokens[k] == "+":
+            return k
+        k += 1
 
 
 def is_via1(name, defined):
     if name in defined:
         return "Via1" in defined[name]
     return name.lower().startswith("via1")
+
+
+def on_tracks(value, grids):
+    """Whether a coordinate lies on one of the track lines of one layer and axis."""
+    return any(start <= value <= start + (count - 1) * step and (value - start) % step == 0
+               for start, count, step in grids)
 
 
 def placed_rects(rects, size, x, y, orient):
@@ -120,11 +211,47 @@ def placed_rects(rects, size, x, y, orient):
     return out
 
 
+def _covers(rects, box):
+    """Whether the union of rectangles covers a box, all in whole nanometres."""
+    x0, y0, x1, y1 = box
+    edges = sorted({x0, x1} | {edge for rect in rects for edge in (rect[0], rect[2]) if x0 < edge < x1})
+    for left, right in zip(edges, edges[1:]):
+        spans = sorted((rect[1], rect[3]) for rect in rects if rect[0] <= left and rect[2] >= right)
+        reach = y0
+        for low, high in spans:
+            if low > reach:
+                break
+            reach = max(reach, high)
+        if reach < y1:
+            return False
+    return True
+
+
+def landings(rects, width):
+    """Grid points of a cell (x on a site boundary strictly inside it, y on a Metal1 track) where the
+    pin's Metal1 holds a whole Via1 landing. Rectangles and width are in um from the LEF."""
+    nm = [tuple(round(value * 1000) for value in rect) for rect in rects]
+    if not nm:
+        return []
+    pitch_x, pitch_y = round(SITE_PITCH * 1000), round(TRACK_PITCH * 1000)
+    half_x, half_y = round(LANDING_HALF_X * 1000), round(LANDING_HALF_Y * 1000)
+    right = round(width * 1000)
+    low, high = min(rect[1] for rect in nm), max(rect[3] for rect in nm)
+    found = []
+    for x in range(pitch_x, right, pitch_x):
+        for y in range(-(-(low + half_y) // pitch_y) * pitch_y, high - half_y + 1, pitch_y):
+            if _covers(nm, (x - half_x, y - half_y, x + half_x, y + half_y)):
+                found.append((x / 1000, y / 1000))
+    return found
+
+
 def check(design, macros, prefix="wa_"):
-    """Off-track Via1 on our pins, and for each placed pin of ours the Via1 the router used."""
-    if ("Metal2", "X") not in design.tracks:
-        raise AccessError("the DEF has no Metal2 tracks in x")
-    start, count, step = design.tracks[("Metal2", "X")]
+    """Off-track Via1 on our pins, and for each placed pin of ours its landings and the Via1 the router used."""
+    for layer, axis in (("Metal2", "X"), ("Metal1", "Y")):
+        if (layer, axis) not in design.tracks:
+            raise AccessError(f"the DEF has no {layer} tracks in {axis.lower()}")
+    columns = design.tracks[("Metal2", "X")]
+    heights = design.tracks[("Metal1", "Y")]
     units = design.units
     problems, rows = [], []
     for net, pins in design.nets.items():
@@ -141,43 +268,42 @@ def check(design, macros, prefix="wa_"):
             if pin not in macro["pins"]:
                 raise AccessError(f"{component}: {master} has no pin {pin}")
             size = (round(macro["size"][0] * units), round(macro["size"][1] * units))
-            rects = [tuple(round(v * units) for v in box[1:]) for box in macro["pins"][pin]["rects"]
-                     if box[0] == "Metal1"]
-            shapes = placed_rects(rects, size, x, y, orient)
+            metal1 = [box[1:] for box in macro["pins"][pin]["rects"] if box[0] == "Metal1"]
+            shapes = placed_rects([tuple(round(v * units) for v in box) for box in metal1], size, x, y, orient)
             used = [(name, vx, vy) for name, vx, vy in vias
                     if any(r[0] <= vx <= r[2] and r[1] <= vy <= r[3] for r in shapes)]
+            off = 0
             for name, vx, vy in used:
-                if (vx - start) % step:
-                    problems.append(f"{component}/{pin} ({master} {orient}): {name} at x = {vx / units:.3f} um "
-                                    f"is off the Metal2 tracks")
-            obstructions = [tuple(round(v * units) for v in box[1:]) for box in macro.get("obs", [])
-                            if box[0] == "Metal2"]
-            placed = [tuple(v / units for v in box) for box in shapes]
-            blocked = [tuple(v / units for v in box) for box in placed_rects(obstructions, size, x, y, orient)]
-            left, right = min(box[0] for box in shapes), max(box[2] for box in shapes)
-            xs = [(start + k * step) / units for k in range(count) if left <= start + k * step <= right]
-            tracks = len(landings_on(placed, blocked, xs))
-            rows.append((component, pin, master, orient, tracks, len(used)))
+                missed = []
+                if not on_tracks(vx, columns):
+                    missed.append(f"x = {vx / units:.3f} um is off the Metal2 tracks")
+                if not on_tracks(vy, heights):
+                    missed.append(f"y = {vy / units:.3f} um is off the Metal1 tracks")
+                if missed:
+                    off += 1
+                    problems.append(f"{component}/{pin} ({master} {orient}): {name} at "
+                                    f"({vx / units:.3f}, {vy / units:.3f}), {' and '.join(missed)}")
+            count = len(landings(metal1, macro["size"][0]))
+            rows.append((component, pin, master, orient, count, len(used), off))
     return problems, rows
 
 
-def summary(rows, problems, source):
-    """One line for each master, pin and orientation: instances, least tracks with a landing, Via1 used."""
+def summary(rows, source):
+    """One line for each master, pin and orientation: instances, landings, Via1 used and off the tracks."""
     groups = {}
-    for component, pin, master, orient, tracks, used in rows:
-        groups.setdefault((master, pin, orient), []).append((tracks, used))
+    for component, pin, master, orient, count, used, off in rows:
+        groups.setdefault((master, pin, orient, count), []).append((used, off))
     lines = [f"# generated by python3 -m waprex.access from {source}",
-             "# master pin orient instances least_tracks_with_landing via1_used off_track"]
-    for (master, pin, orient), values in sorted(groups.items()):
-        off = sum(1 for problem in problems if f"/{pin} ({master} {orient})" in problem)
-        lines.append(f"{master} {pin} {orient} {len(values)} {min(t for t, _ in values)} "
-                     f"{sum(u for _, u in values)} {off}")
+             "# master pin orient instances landings via1_used off_track"]
+    for (master, pin, orient, count), values in sorted(groups.items()):
+        lines.append(f"{master} {pin} {orient} {len(values)} {count} "
+                     f"{sum(used for used, _ in values)} {sum(off for _, off in values)}")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m waprex.access",
-                                     description="check that every Via1 on our pins in a routed DEF is on a track")
+                                     description="check that every Via1 on our pins in a routed DEF is on the tracks")
     parser.add_argument("def_file", type=Path)
     parser.add_argument("--lef", type=Path, nargs="+", required=True)
     parser.add_argument("--report", type=Path)
@@ -194,10 +320,11 @@ def main(argv=None):
         print(f"waprex.access: {args.def_file}: no pin of ours is connected", file=sys.stderr)
         return 1
     if args.report:
-        args.report.write_text(summary(rows, problems, args.def_file.name))
+        args.report.write_text(summary(rows, args.def_file.name))
     for problem in problems:
         print(f"waprex.access: {problem}", file=sys.stderr)
-    print(f"{len(rows)} pins of ours, {sum(row[5] for row in rows)} Via1 on them, {len(problems)} off the tracks")
+    print(f"{len(rows)} pins of ours, {sum(row[5] for row in rows)} Via1 on them, "
+          f"{len(problems)} off the tracks")
     return 1 if problems else 0
 
 
