@@ -3,9 +3,57 @@ Flow and rowtest
 
 Both blocks are placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform. The shared
 settings are in ``flow/common.mk`` and each block has a folder of its own under ``flow/``. Our LEF,
-Liberty (both corners) and GDS are added through the platform's ``ADDITIONAL_*`` variables, and the
-platform's Metal2 tracks every 0.42 um are kept, because every pin bar of ours reaches two of them at
-any placement (``doc/cells.rst``).
+Liberty (both corners) and GDS are added through the platform's ``ADDITIONAL_*`` variables.
+
+Tracks
+------
+
+Every block is routed on a track grid of its own, ``flow/scripts/make_tracks.tcl``, which
+``flow/common.mk`` hands to the flow as ``MAKE_TRACKS`` in place of the platform's file. It takes the
+pitches and offsets of the tech LEF, and gives each layer the same pitch in both directions, as
+OpenROAD's ``make_tracks`` does when it reads them from the LEF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Preferred direction
+     - Pitch (x and y)
+     - Offset
+   * - Metal1, Metal3, Metal5
+     - horizontal
+     - 0.42 um
+     - 0
+   * - Metal2, Metal4
+     - vertical
+     - 0.48 um
+     - 0
+   * - TopMetal1
+     - vertical
+     - 2.28 um
+     - 1.64 um
+   * - TopMetal2
+     - horizontal
+     - 4.0 um
+     - 2.0 um
+
+The platform's file swaps 0.42 and 0.48 um on Metal1 to Metal4 and has TopMetal1 at an offset of
+1.46 um. Signal routing uses Metal2 to Metal5 only. With 0.48 um sites every Metal2 track lies on a
+site boundary, and because a 3.78 um row is nine 0.42 um pitches, every Metal1 track lies at the
+same height in every row, mirrored or not. A cell therefore meets the tracks in the same way at
+every placement, and its Via1 landings are fixed in its own coordinates (``doc/cells.rst``). Access
+under the platform's own file is not tested.
+
+This holds only while the die and the rows start on the grid. ``make_tracks`` counts its offsets
+from the die origin and puts the first track one pitch inside the die edge, whereas
+``initialize_floorplan`` snaps the lower left corner of the core up to whole sites and rows counted
+from x = y = 0. The die origin must therefore be a multiple of 0.48 um in x and of 0.42 um in y. The
+track file stops the floorplan with the offending origins named when the die or any row starts off
+that grid, and ``tests/test_tracks.py`` runs it in OpenROAD on a small design.
+
+rowtest's die is 150 by 100 um from the origin. Its core is given already snapped, at (20.16,
+22.68) to (129.6, 79.38) um, which is 42 sites and six rows from the origin, so the floorplan holds
+15 rows of 228 sites that start at x = 20.16 um and y = 22.68 + n x 3.78 um.
 
 Keeping our cells intact
 ------------------------
@@ -42,27 +90,52 @@ flows can share the machine.
 rowtest
 -------
 
-``rtl/rowtest.v`` is written by ``python3 -m waprex.rowtest``. For each drawn cell it holds one
-path between two kit flip-flops (sg13g2_dfrbpq_1) with a kit buffer, the cell twice and a kit
-buffer, placed freely, and one chain of fourteen instances that ``flow/rowtest/fixed.tcl`` places
-FIRM in a row of their own: seven unmirrored and seven mirrored, at site pitches prime to seven so
-that the instances meet all seven offsets of the 0.48 um sites on the 0.42 um Metal2 tracks. The
-clock reaches the flip-flops through the tree of wa_ckbuf_4 that CTS builds. wa_rbuf_2 takes its
-input from full-swing nets, because the kit has no NMOS pass device to drive it as in use.
+``rtl/rowtest.v`` is written by ``python3 -m waprex.rowtest``, and the ``rowtest`` target of the
+Makefile checks it against the generator before the flow runs. For each drawn cell it holds two
+paths, each between two kit flip-flops (sg13g2_dfrbpq_1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+     - Placement
+   * - ``free_CELL``
+     - a kit buffer (sg13g2_buf_1), the cell twice, a kit buffer
+     - by the placer
+   * - ``chain_CELL``
+     - four instances of the cell, each between two kit buffers
+       (``fixed_CELL_ORIENT_SITE``, ``..._left``, ``..._right``)
+     - fixed by ``flow/rowtest/fixed.tcl``
+
+After the floorplan, ``flow/rowtest/fixed.tcl`` places each chain in an unmirrored row of its own
+(the second, fourth and sixth from the bottom for the first three cells). The cell is placed R0 and
+MY, each at an even and an odd site index counted from the row's first site, and each instance has a
+kit buffer abutting it on both sides. In a row of 228 sites the four instances start on sites 44,
+89, 132 and 177. All of them are FIRM, and the kit buffers are also marked dont_touch so that the
+resizer neither sizes nor removes them. Two positions in each mirror state are enough, because every
+site boundary is a Metal2 track. The flip-flops are placed freely. The clock reaches them through
+the tree of wa_ckbuf_4 that CTS builds. wa_rbuf_2 takes its input from full-swing nets, because the
+kit has no NMOS pass device to drive it as in use.
 
 After routing, ``python3 -m waprex.access`` reads the routed DEF and our LEF, and fails the build if
-any Via1 on a pin of ours lies off the Metal2 tracks, because the router falls back to off-track
-access without an error. It writes ``build/rowtest_pin_access.txt``, and the copy in
-``doc/rowtest_pin_access.txt`` is from the run below. The router's own count of access points for
-each pin is not reported by the flow (its log gives only totals), so the report gives, for each
-master, pin and orientation, the number of placed instances, the least number of Metal2 tracks that
-cross the pin with a whole Via1 landing, the Via1 the router used, and how many of them are off the
-tracks.
+any Via1 on a pin of ours lies off the tracks, because the router falls back to off-track access
+without an error. A Via1 centre must lie on a Metal2 track in x and on a Metal1 track in y, both
+taken from the DEF's ``TRACKS`` statements. A DEF without Metal2 tracks in x or Metal1 tracks in y,
+a track statement that does not parse, or routing that does not parse also fails the check. It
+writes ``build/rowtest_pin_access.txt``, and the copy in ``doc/rowtest_pin_access.txt`` is from the
+run below. The router's own count of access points for each pin is not reported by the flow (its log
+gives only totals), so the report gives, for each master, pin and orientation, the number of placed
+instances, the landings of the pin, the Via1 the router used and how many of them are off the
+tracks. A landing is a grid point of the cell (x on a site boundary strictly inside the cell, y a
+multiple of 0.42 um) where the pin's Metal1 holds a whole 0.21 by 0.29 um Via1 landing.
 
 Result
 ------
 
-The run of 2026-12-22 on this machine (``make rowtest``, after ``make cells views``):
+The run of 2026-12-23 on this machine (``python3 -m waprex.cells wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8``,
+then ``make rowtest`` with ``NUM_CORES=4``) used the committed LEF, whose pin bars were drawn for
+the platform's tracks:
 
 .. list-table::
    :header-rows: 1
@@ -70,17 +143,27 @@ The run of 2026-12-22 on this machine (``make rowtest``, after ``make cells view
    * - Figure
      - Value
    * - die and core
-     - 150 x 100 um, core 109.4 x 56.7 um in 15 rows
+     - 150 x 100 um, core from (20.16, 22.68) um, 109.44 x 56.7 um in 15 rows, no snapping
+   * - tracks in the routed DEF
+     - Metal2 ``X 480 DO 312 STEP 480``, Metal1 ``Y 420 DO 237 STEP 420``, and the rest as in the
+       table above
    * - cells
-     - 80 logic cells (12 sg13g2_dfrbpq_1, 17 sg13g2_buf_1, 16 wa_rbuf_2, 16 wa_clbuf_8, 16 wa_ckbuf_4
-       and 3 wa_ckbuf_4 in the clock tree) and 435 fill and decap cells
+     - 74 logic cells (12 sg13g2_dfrbpq_1, 41 sg13g2_buf_1, 6 wa_rbuf_2, 6 wa_clbuf_8, 6 wa_ckbuf_4
+       and 3 wa_ckbuf_4 in the clock tree) and 440 fill and decap cells
    * - utilisation
-     - 1,510 um2 of cells, 24 %
+     - 1,212 um2 of cells, 19.5 %
    * - detailed routing
      - 0 violations
    * - pins of ours
-     - 102, each crossed by two tracks with a landing, 103 Via1 on them, 0 off the tracks
+     - 42, with 42 Via1 on them, of which the 21 on A pins are off the tracks, so the check fails.
+       No pin of the committed LEF holds a landing.
    * - signoff's routed item
-     - DRC and LVS of the routed block pass
+     - DRC and LVS of the routed block pass (1614 devices match). The item stays open on
+       wa_cmp42_1, which is not drawn (``signoff/pending``).
    * - flow time
-     - 51 s wall, 49 core-seconds summed over the stage logs
+     - 34 s wall for ``make rowtest``, 6 s summed over the stage logs
+
+Every off-track Via1 is on an A pin. Its bar spans y = 1.735 to 2.025 um of the cell (1.755 to
+2.045 um in a flipped row), between the Metal1 tracks at 1.68 and 2.10 um, so no whole landing fits
+on either. Eight of these Via1 are also off the Metal2 tracks in x. Every Via1 on an X pin is on
+both grids.
