@@ -115,8 +115,8 @@ counted. Leakage in a state with the input high is taken with the input at VDD.
    * - capacitance
      - the mean of the two
 
-For wa_rbuf_2 this gives 1.30 fF on a rise and 7.74 fF on a fall at the typical corner (1.29 and
-6.08 fF slow), and every entry of its energy tables is positive (9.6 to 21.2 fJ typical, 7.6 to
+For wa_rbuf_2 this gives 1.24 fF on a rise and 7.80 fF on a fall at the typical corner (1.23 and
+6.14 fF slow), and every entry of its energy tables is positive (9.6 to 21.2 fJ typical, 7.6 to
 14.3 fJ slow). signoff's arcs check drives A only from an ideal source at ``vdd - 0.55``, which the
 keeper fights, so it disagrees on A's capacitance, the leakage in state A and the energy of A to X.
 Those items are listed in ``signoff/pending`` with reasons that start with ``tool:``, and the bench
@@ -129,7 +129,8 @@ point gives behind the keeper, and rise again 10 ns later. It prints A's capacit
 10 ns windows. ``python3 -m waprex.inuse``, run as the bench's post script, reads the committed
 Liberty of the corner and prints each figure's ratio to it and its factor, the larger of the ratio
 and its inverse. Each factor has a row of at most 1.35, the factor that signoff's arcs check
-allows. In the run of 2026-12-23 (``signoff run --only arcs,spec,liberty,logic``) the factors were:
+allows. In the whole ``signoff run`` of 2026-12-23 on the cells with pins on the track grid the
+factors were:
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +145,7 @@ allows. In the run of 2026-12-23 (``signoff run --only arcs,spec,liberty,logic``
      - 1.2669
      - 1.0128
    * - rbuf2_inuse_energy
-     - 1.0000
+     - 1.0001
      - 1.0000
 
 The leakage on the bench is higher than the Liberty's at the typical corner because the keeper
@@ -158,7 +159,7 @@ The input of wa_ckbuf_4 drives two NMOS fingers of 0.37 um and two PMOS fingers 
 0.13 um long. The kit's PSP parameters give an oxide thickness of 2.2404 nm (NMOS) and 1.9704 nm
 (PMOS) with a relative permittivity of 3.9, that is 15.41 and 17.52 fF/um2. The gate areas are
 0.0962 and 0.182 um2, so the gate capacitance is 1.48 + 3.19 = 4.67 fF. The characterised value
-at the typical corner is 4.10 fF, 12 % lower, which is expected because the channel is not inverted
+at the typical corner is 3.91 fF, 16 % lower, which is expected because the channel is not inverted
 over the whole swing. ``tests/test_views.py`` repeats this sum against the committed Liberty with a
 bound of 30 %.
 
@@ -166,20 +167,20 @@ A of wa_rbuf_2 drives the gates of MN1 (0.74 by 0.13 um) and MP1 (0.30 by 0.13 u
 the keeper. With the oxide figures above the gates give 1.48 + 0.68 = 2.17 fF. The keeper's drain
 on A has 0.104 um2 and 1.39 um of edge in the extracted netlist, and the kit's PMOS junction
 figures at zero bias (0.863 fF/um2 and 0.0319 fF/um) give 0.13 fF. Together that is 2.30 fF, and
-the extracted netlist of 2026-12-23 adds 1.02 fF of wiring on A, so the hand figure is 3.32 fF. The
-bench ``rbuf2_inuse`` gave 4.52 fF at the typical corner, so the hand figure is 27 % below it and
-within 30 % of the bench's figure, but only with the wiring counted (taken from the hand figure, the
-bench is 36 % above it), and the gates and drain alone are 49 % below it. The
-rest is the keeper: it gives about 2.4 fC of a rise, where the driver supplies 1.56 fC, and takes
-about 5.3 fC from the driver on a fall, so the mean of 1.30 and 7.73 fF lies above the node's own
-capacitance. ``tests/test_views.py`` repeats this sum against the committed Liberty.
+the extracted netlist of the drawing with pins on the track grid (2026-12-23) adds 0.89 fF of wiring
+on A, so the hand figure is 3.19 fF. The bench ``rbuf2_inuse`` and the Liberty give 4.52 fF at the
+typical corner, so the hand figure is 29 % below it and just within 30 % of the bench's figure, and
+only with the wiring counted (taken from the hand figure, the bench is 42 % above it). The gates and
+drain alone are 49 % below it. The rest is the keeper: it gives about 2.3 fC of a rise, where the
+driver supplies 1.48 fC, and takes about 5.5 fC from the driver on a fall, so the mean of 1.24 and
+7.80 fF lies above the node's own capacitance. ``tests/test_views.py`` repeats this sum against the committed Liberty.
 
 Figures beside the kit
 ----------------------
 
 The values below were read from the committed Liberty and the kit's Liberty at the centre point of
-the kit reference cell's table (input slew 329.4 ps), after ``make views`` on 2026-12-22, and for
-wa_rbuf_2's capacitance and energy on 2026-12-23. Energy is rise plus fall internal energy.
+the kit reference cell's table (input slew 329.4 ps), after ``make views`` on 2026-12-23 with the
+cells drawn with pins on the track grid. Energy is rise plus fall internal energy.
 
 .. list-table::
    :header-rows: 1
@@ -197,48 +198,48 @@ wa_rbuf_2's capacitance and energy on 2026-12-23. Energy is rise plus fall inter
      - 817 / 276 ps (344 / 317)
      - 201 / 176 ps (273 / 207)
      - 4.52 fF (2.62)
-     - 31.3 fJ (20.2)
+     - 31.2 fJ (20.2)
    * - typical
      - wa_ckbuf_4 (sg13g2_buf_4)
      - 259.2 fF
-     - 362 / 316 ps (385 / 325)
-     - 270 / 205 ps (274 / 210)
-     - 4.10 fF (3.70)
-     - 33.3 fJ (37.9)
+     - 360 / 315 ps (385 / 325)
+     - 269 / 205 ps (274 / 210)
+     - 3.91 fF (3.70)
+     - 32.9 fJ (37.9)
    * - typical
      - wa_clbuf_8 (sg13g2_buf_8)
      - 518.4 fF
      - 377 / 357 ps (349 / 328)
      - 271 / 210 ps (273 / 211)
-     - 5.04 fF (8.57)
-     - 62.5 fJ (77.2)
+     - 4.80 fF (8.57)
+     - 62.6 fJ (77.2)
    * - slow
      - wa_rbuf_2 (sg13g2_buf_2)
      - 129.6 fF
-     - 1996 / 468 ps (508 / 477)
-     - 653 / 283 ps (419 / 339)
-     - 3.69 fF (2.45)
+     - 1995 / 468 ps (508 / 477)
+     - 652 / 283 ps (419 / 339)
+     - 3.68 fF (2.45)
      - 22.0 fJ (16.0)
    * - slow
      - wa_ckbuf_4 (sg13g2_buf_4)
      - 259.2 fF
-     - 524 / 469 ps (559 / 486)
+     - 522 / 467 ps (559 / 486)
      - 417 / 337 ps (422 / 342)
-     - 3.97 fF (3.46)
-     - 26.1 fJ (30.1)
+     - 3.77 fF (3.46)
+     - 25.8 fJ (30.1)
    * - slow
      - wa_clbuf_8 (sg13g2_buf_8)
      - 518.4 fF
-     - 541 / 518 ps (512 / 490)
+     - 540 / 517 ps (512 / 490)
      - 419 / 345 ps (420 / 344)
-     - 4.86 fF (8.00)
-     - 49.3 fJ (60.9)
+     - 4.62 fF (8.00)
+     - 49.4 fJ (60.9)
 
 wa_rbuf_2's rise is slow against sg13g2_buf_2 because its input reaches only ``vdd - 0.55`` and its
 input inverter, with a weak PMOS to set a low trip point, switches late on a slow ramp. Its
 energy is about half as much again as sg13g2_buf_2's, taken through a pass device, because its
 keeper lifts A to VDD after every rise and fights the driver at every fall.
-wa_clbuf_8 takes about 40 % less input capacitance than sg13g2_buf_8, whose first stage has three
+wa_clbuf_8 takes about 44 % less input capacitance than sg13g2_buf_8, whose first stage has three
 full fingers, and is about 8 % slower.
 
 Check against the kit

@@ -133,9 +133,8 @@ multiple of 0.42 um) where the pin's Metal1 holds a whole 0.21 by 0.29 um Via1 l
 Result
 ------
 
-The run of 2026-12-23 on this machine (``python3 -m waprex.cells wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8``,
-then ``make rowtest`` with ``NUM_CORES=4``) used the committed LEF, whose pin bars were drawn for
-the platform's tracks:
+The run of 2026-12-23 on this machine (``python3 -m waprex.cells wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8``
+with pins on the track grid, then ``make rowtest`` with ``NUM_CORES=4``) gave:
 
 .. list-table::
    :header-rows: 1
@@ -149,21 +148,17 @@ the platform's tracks:
        table above
    * - cells
      - 74 logic cells (12 sg13g2_dfrbpq_1, 41 sg13g2_buf_1, 6 wa_rbuf_2, 6 wa_clbuf_8, 6 wa_ckbuf_4
-       and 3 wa_ckbuf_4 in the clock tree) and 440 fill and decap cells
-   * - utilisation
-     - 1,212 um2 of cells, 19.5 %
+       and 3 wa_ckbuf_4 in the clock tree)
    * - detailed routing
-     - 0 violations
+     - 0 violations, 1,131 um of wire
    * - pins of ours
-     - 42, with 42 Via1 on them, of which the 21 on A pins are off the tracks, so the check fails.
-       No pin of the committed LEF holds a landing.
+     - 42, each with 2 landings, with 42 Via1 on them, none off the tracks
+       (``doc/rowtest_pin_access.txt``)
    * - signoff's routed item
-     - DRC and LVS of the routed block pass (1614 devices match). The item stays open on
+     - DRC and LVS of the routed block pass for the three drawn cells. The item stays open on
        wa_cmp42_1, which is not drawn (``signoff/pending``).
    * - flow time
-     - 34 s wall for ``make rowtest``, 6 s summed over the stage logs
+     - 35 s wall for ``make rowtest``
 
-Every off-track Via1 is on an A pin. Its bar spans y = 1.735 to 2.025 um of the cell (1.755 to
-2.045 um in a flipped row), between the Metal1 tracks at 1.68 and 2.10 um, so no whole landing fits
-on either. Eight of these Via1 are also off the Metal2 tracks in x. Every Via1 on an X pin is on
-both grids.
+A run the same day with the earlier pin bars, drawn for the platform's tracks, put 21 of 42 Via1
+off the tracks, every one on an A pin, whose bar lay between two Metal1 tracks.

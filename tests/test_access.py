@@ -2,12 +2,17 @@ from pathlib import Path
 
 import pytest
 
-from waprex.access import AccessError, check, landings, main, on_tracks, placed_rects, read_def, summary
+from waprex.access import AccessError, check, main, on_tracks, placed_rects, read_def, summary
+from waprex.pins import landings as pin_landings
 from waprex.template import read_lef
 
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "access.def"
 MACROS = read_lef(CASES / "access.lef")["macros"]
+
+
+def landings(rects, width):
+    return pin_landings(rects, [], width, 3.78)
 
 
 def rows_by_pin():

@@ -34,13 +34,13 @@ def test_library_thresholds(library, thresholds):
 
 def test_rbuf2_input_capacitance_against_the_gate_areas_and_the_keeper_drain():
     # MN1 0.74 um and MP1 0.30 um on A, the keeper's drain of 0.104 um2 and 1.39 um at the kit's zero-bias
-    # PMOS junction figures, and 1.02 fF of wiring on A in the extracted netlist of 2026-12-23
+    # PMOS junction figures, and 0.89 fF of wiring on A in the extracted netlist of 2026-12-23
     gates = COX_N * 0.74 * 0.13 + COX_P * 0.30 * 0.13
     drain = 0.86306 * 0.10425 + 0.031915 * 1.39
-    hand = gates + drain + 1.02
-    assert hand == pytest.approx(3.32, abs=0.01)
+    hand = gates + drain + 0.89
+    assert hand == pytest.approx(3.19, abs=0.01)
     library = parse_liberty((TYPICAL / "wa_sg13g2_nfs.lib").read_text())
     characterised = float(select_pin(select_cell(library, "wa_rbuf_2"), "A")["capacitance"]) * 1e3
 
-    # within 30 % of the characterised figure; taken from the hand figure the gap is 36 %
+    # within 30 % of the characterised figure; taken from the hand figure the gap is 42 %
     assert abs(hand / characterised - 1) <= 0.30

@@ -7,7 +7,7 @@ module wa_clbuf_8 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.2524, 0.2468);
+    (A +=> X) = (0.2521, 0.2464);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module wa_rbuf_2 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.5923, 0.2475);
+    (A +=> X) = (0.5920, 0.2475);
   endspecify
 endmodule
 `endcelldefine

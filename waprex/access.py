@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tech import LANDING_HALF_X, LANDING_HALF_Y, SITE_PITCH, TRACK_PITCH
+from .pins import landings
 from .template import read_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -211,40 +211,6 @@ def placed_rects(rects, size, x, y, orient):
     return out
 
 
-def _covers(rects, box):
-    """Whether the union of rectangles covers a box, all in whole nanometres."""
-    x0, y0, x1, y1 = box
-    edges = sorted({x0, x1} | {edge for rect in rects for edge in (rect[0], rect[2]) if x0 < edge < x1})
-    for left, right in zip(edges, edges[1:]):
-        spans = sorted((rect[1], rect[3]) for rect in rects if rect[0] <= left and rect[2] >= right)
-        reach = y0
-        for low, high in spans:
-            if low > reach:
-                break
-            reach = max(reach, high)
-        if reach < y1:
-            return False
-    return True
-
-
-def landings(rects, width):
-    """Grid points of a cell (x on a site boundary strictly inside it, y on a Metal1 track) where the
-    pin's Metal1 holds a whole Via1 landing. Rectangles and width are in um from the LEF."""
-    nm = [tuple(round(value * 1000) for value in rect) for rect in rects]
-    if not nm:
-        return []
-    pitch_x, pitch_y = round(SITE_PITCH * 1000), round(TRACK_PITCH * 1000)
-    half_x, half_y = round(LANDING_HALF_X * 1000), round(LANDING_HALF_Y * 1000)
-    right = round(width * 1000)
-    low, high = min(rect[1] for rect in nm), max(rect[3] for rect in nm)
-    found = []
-    for x in range(pitch_x, right, pitch_x):
-        for y in range(-(-(low + half_y) // pitch_y) * pitch_y, high - half_y + 1, pitch_y):
-            if _covers(nm, (x - half_x, y - half_y, x + half_x, y + half_y)):
-                found.append((x / 1000, y / 1000))
-    return found
-
-
 def check(design, macros, prefix="wa_"):
     """Off-track Via1 on our pins, and for each placed pin of ours its landings and the Via1 the router used."""
     for layer, axis in (("Metal2", "X"), ("Metal1", "Y")):
@@ -283,7 +249,8 @@ def check(design, macros, prefix="wa_"):
                     off += 1
                     problems.append(f"{component}/{pin} ({master} {orient}): {name} at "
                                     f"({vx / units:.3f}, {vy / units:.3f}), {' and '.join(missed)}")
-            count = len(landings(metal1, macro["size"][0]))
+            metal2 = [box[1:] for box in macro.get("obs", []) if box[0] == "Metal2"]
+            count = len(landings(metal1, metal2, *macro["size"]))
             rows.append((component, pin, master, orient, count, len(used), off))
     return problems, rows
 
