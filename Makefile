@@ -17,6 +17,7 @@ template:
 # wa_cmp42_1 joins DRAWN when it is drawn again (signoff/pending)
 cells:
 	$(PYTHON) -m waprex.cells $(DRAWN)
+	$(PYTHON) -m waprex.aims
 
 # Liberty at both corners from the extracted cells, then Verilog from the typical Liberty
 views:

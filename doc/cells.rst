@@ -103,6 +103,12 @@ landing and Metal2 5 nm inside a window among its cases.
 Drawn cells
 -----------
 
+Each library cell has a stretch row in ``signoff/wa_sg13g2.toml`` on its area, written as a whole
+number of 0.48 by 3.78 um sites, and a cell over its aim is listed under ``aim:area:CELL`` in
+``signoff/pending``. signoff judges such a row at the bounding box of the whole GDS, which takes in
+the NWell beyond the cell's sides, so ``make cells`` runs ``python3 -m waprex.aims``, which compares
+the LEF size with each row and fails where a miss is not listed or a met aim still is.
+
 The widths below were printed by ``make cells`` on this machine, and the kit widths are read from
 the kit's LEF.
 

@@ -316,11 +316,14 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
     # Metal1 alone first, then a Metal2 jumper on one crossing net at a time; a cell whose
     # catalogue entry asks for Metal2 routes on both layers at once
     problems = []
-    trials = [("Metal1 and Metal2", ())] if metal2 else \
-        [("Metal1", ())] + [(f"Metal2 on {net}", (net,)) for net in _crossing_columns(context)]
-    for label, jumpers in trials:
+    trials = [("Metal1", (), False)] + [(f"Metal2 on {net}", (net,), False) for net in _crossing_columns(context)]
+    trials = [] if metal2 else trials
+
+    # two layers in both directions are the last resort of a cell that did not ask for them
+    trials.append(("Metal1 and Metal2", (), True))
+    for label, jumpers, two_layers in trials:
         _add_jumpers(context, jumpers)
-        context["metal2_routing"] = metal2
+        context["metal2_routing"] = two_layers
         try:
             router, bars = _route(context)
             break
