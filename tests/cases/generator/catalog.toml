@@ -1,0 +1,84 @@
+# netlists that the generator is judged on beside the library's, drawn by make cases
+# kit_peers name the kit cell of the same function. The kit has no full adder, so gc_fa_1 lists the
+# cells of Yosys 0.69 synth and abc on the kit's typical Liberty: sg13g2_nor2_1 twice, and
+# sg13g2_a21oi_1, sg13g2_a22oi_1, sg13g2_inv_1 and sg13g2_nand3_1 once each, 27 sites (48.95 um2)
+
+[gc_inv_4]
+footprint = "gc_inv"
+library = "gc_cases"
+kit_peers = ["sg13g2_inv_4"]
+function = { Y = "!A" }
+
+[gc_inv_4.pins]
+A = { direction = "input", swing = "fs" }
+Y = { direction = "output", swing = "fs" }
+
+[gc_nand2_1]
+footprint = "gc_nand2"
+library = "gc_cases"
+kit_peers = ["sg13g2_nand2_1"]
+function = { Y = "!(A & B)" }
+
+[gc_nand2_1.pins]
+A = { direction = "input", swing = "fs" }
+B = { direction = "input", swing = "fs" }
+Y = { direction = "output", swing = "fs" }
+
+[gc_nor2_1]
+footprint = "gc_nor2"
+library = "gc_cases"
+kit_peers = ["sg13g2_nor2_1"]
+function = { Y = "!(A | B)" }
+
+[gc_nor2_1.pins]
+A = { direction = "input", swing = "fs" }
+B = { direction = "input", swing = "fs" }
+Y = { direction = "output", swing = "fs" }
+
+[gc_a21oi_1]
+footprint = "gc_a21oi"
+library = "gc_cases"
+kit_peers = ["sg13g2_a21oi_1"]
+function = { Y = "!((A1 & A2) | B1)" }
+
+[gc_a21oi_1.pins]
+A1 = { direction = "input", swing = "fs" }
+A2 = { direction = "input", swing = "fs" }
+B1 = { direction = "input", swing = "fs" }
+Y = { direction = "output", swing = "fs" }
+
+[gc_xor2_1]
+footprint = "gc_xor2"
+library = "gc_cases"
+kit_peers = ["sg13g2_xor2_1"]
+function = { Y = "A ^ B" }
+
+[gc_xor2_1.pins]
+A = { direction = "input", swing = "fs" }
+B = { direction = "input", swing = "fs" }
+Y = { direction = "output", swing = "fs" }
+
+[gc_mux2_1]
+footprint = "gc_mux2"
+library = "gc_cases"
+kit_peers = ["sg13g2_mux2_1"]
+function = { X = "(S & A1) | (!S & A0)" }
+
+[gc_mux2_1.pins]
+A0 = { direction = "input", swing = "fs" }
+A1 = { direction = "input", swing = "fs" }
+S = { direction = "input", swing = "fs" }
+X = { direction = "output", swing = "fs" }
+
+[gc_fa_1]
+footprint = "gc_fa"
+library = "gc_cases"
+kit_peers = ["sg13g2_a21oi_1", "sg13g2_a22oi_1", "sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor2_1"]
+function = { S = "A ^ B ^ CI", CO = "(A & B) | (A & CI) | (B & CI)" }
+
+[gc_fa_1.pins]
+A = { direction = "input", swing = "fs" }
+B = { direction = "input", swing = "fs" }
+CI = { direction = "input", swing = "fs" }
+S = { direction = "output", swing = "fs" }
+CO = { direction = "output", swing = "fs" }

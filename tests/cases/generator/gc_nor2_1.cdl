@@ -1,0 +1,10 @@
+* gc_nor2_1: Y = !(A | B)
+
+.SUBCKT gc_nor2_1 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+
+MNA Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MNB Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MPA Y A p1 VDD sg13_lv_pmos w=1.12u l=0.13u
+MPB p1 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS
