@@ -6,7 +6,7 @@ KIT_REFERENCE = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
 FLOW_WORK = build/flow
 
-.PHONY: all template cells views reference rowtest test clean
+.PHONY: all template cells views reference rowtest cases test clean
 
 all: template cells views reference rowtest
 
@@ -40,6 +40,11 @@ rowtest:
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/rowtest/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK)
 	$(PYTHON) -m waprex.access $(FLOW_WORK)/results/ihp-sg13g2/rowtest/base/6_final.def \
 		--lef $(foreach cell,$(DRAWN),lef/$(cell).lef) --report build/rowtest_pin_access.txt
+
+# the generator's test netlists in tests/cases/generator, each drawn on its own into build/cases;
+# a case that does not draw fails the target unless signoff/pending lists it
+cases:
+	$(PYTHON) -m waprex.cases --out build/cases
 
 test:
 	$(PYTHON) -m pytest -q
