@@ -208,3 +208,87 @@ limit too. A drawing that passes the landing rule in 94 um2 needs quieter places
 as single-row stretches over the NMOS-only pass devices and the PMOS-only keepers, or a leaner
 netlist with fewer nets in the middle of the cell, and a router that can give up a pin bar's place
 as it tears up nets.
+
+
+Generator cases
+---------------
+
+The generator is also judged on small netlists that the library does not use. They are kept in
+``tests/cases/generator`` with a catalogue of their own, written as the library's cells are, and
+every name starts with ``gc_`` so that none is a kit cell's. ``make cases`` draws each one on its own
+into ``build/cases/gds`` and ``build/cases/lef`` and prints the generator's line with the width of
+each kit reference. A case that does not draw is printed with the generator's message, and the
+target fails only when that case has no row ``unbuilt:case:NAME`` in ``signoff/pending``. The case
+names are those of the catalogue, and ``signoff/generator_cases.toml`` must list the same ones in
+the same order.
+
+CI runs ``signoff run signoff/generator_cases.toml --only drc,lvs,abutment,lef,original`` after
+``make cases``. The cases have no Liberty, Verilog or benches, so the verdict expected is SIGNOFF
+PARTIAL, and a case that is not drawn leaves its five items open in ``signoff/pending``. The
+configuration has no ``[routed]`` block, which ``signoff validate`` accepts. A whole run of it ends
+in SIGNOFF FAIL, because routed finds no ``routed.odb`` and logic, liberty and arcs find no views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Function
+     - Transistors
+     - Kit reference
+     - Drawn
+   * - gc_inv_4
+     - inverter in four fingers
+     - 8
+     - sg13g2_inv_4, 6 sites
+     - no, 1.9 s
+   * - gc_nand2_1
+     - nand2
+     - 4
+     - sg13g2_nand2_1, 4 sites
+     - no, 2.2 s
+   * - gc_nor2_1
+     - nor2
+     - 4
+     - sg13g2_nor2_1, 4 sites
+     - no, 2.1 s
+   * - gc_a21oi_1
+     - and-or-invert, Y = !((A1 & A2) | B1)
+     - 6
+     - sg13g2_a21oi_1, 5 sites
+     - no, 2.4 s
+   * - gc_xor2_1
+     - transmission-gate xor2
+     - 6
+     - sg13g2_xor2_1, 8 sites
+     - no, 5.1 s
+   * - gc_mux2_1
+     - pass-transistor mux2 with a keeper
+     - 9
+     - sg13g2_mux2_1, 10 sites
+     - no, 71.6 s
+   * - gc_fa_1
+     - mirror full adder
+     - 28
+     - six kit cells, 27 sites
+     - no, 654.4 s
+
+In gc_xor2_1, with A low a transmission gate passes B to Y, and with A high the pair MPX and MNX
+inverts B between A and ab, so both inputs reach diffusion and B sits in both rows. gc_mux2_1
+passes A0 or A1 through one 0.74 um NMOS onto m, and a restorer with a 0.15 by 0.46 um keeper pulls
+m to VDD before the output inverter. The kit has no full adder. Yosys 0.69 (``synth`` and ``abc``
+on the kit's typical Liberty) maps one onto two sg13g2_nor2_1 and one each of sg13g2_a21oi_1,
+sg13g2_a22oi_1, sg13g2_inv_1 and sg13g2_nand3_1, 27 sites (48.95 um2), and gc_fa_1 is compared
+with that sum.
+
+Each netlist was run through its truth table in ngspice on the schematic, at the typical corner
+(1.2 V, 25 C) and the slow one (1.08 V, 125 C), with every input state entered twice from different
+neighbours, 2 ns per state and 5 fF on each output. No output was on the wrong side of half VDD,
+every 1 was within 0.2 mV of VDD and every 0 within 0.2 mV of ground. In gc_mux2_1 the keeper
+brings m from an NFS high to 1.080 V at the slow corner 3 ns after A1 rises (scratch decks, not
+kept).
+
+The column Drawn gives the result and run time of ``make cases`` with the generator at commit
+50cd11c. No case was drawn, so there is no width of ours to set beside the kit's yet. Every case
+ran out of pin bars or of routes on all four seeds (``signoff/pending`` gives each message), and
+``signoff run`` ended in SIGNOFF PARTIAL with all 35 items open. The target took 740 s, most of it in
+gc_fa_1, against the 400 core-seconds that the budget gives the cases.
