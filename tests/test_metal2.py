@@ -119,8 +119,8 @@ def test_two_layer_rbuf_keeps_every_landing(tmp_path, monkeypatch):
 
     plain = catalog.cell
 
-    def with_metal2(name):
-        entry = dict(plain(name))
+    def with_metal2(name, path=catalog.PATH):
+        entry = dict(plain(name, path))
         entry["layout"] = dict(entry.get("layout", {}), metal2=True)
         return entry
 
