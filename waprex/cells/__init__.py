@@ -201,7 +201,11 @@ def place_columns(slots, columns, site, sites=0, wider=0):
 
 # the generator
 
-def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH):
+# a cell that fails at its least width is drawn up to this many sites wider
+WIDER_SITES = 2
+
+
+def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH, layout=None, wider_sites=WIDER_SITES):
     subckt = read_cdl(cdl or ROOT / "cells" / f"{name}.cdl", name)
     template = load_template(ROOT / "template" / "sg13g2_row.json")
     entry = catalog.cell(name, catalogue)
@@ -213,14 +217,26 @@ def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH):
             raise GeneratorError(f"{device.name}: w={device.w} is over the row limit {MAX_W[device.kind]}; "
                                  "split it into fingers")
     rows = rows_from(template)
-    hint = entry.get("layout", {})
+    hint = entry.get("layout", {}) if layout is None else layout
+    sites = hint.get("sites", 0)
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 0:
+        raise GeneratorError(f"{name}: layout.sites must be a whole number of sites, not {sites!r}")
 
-    # the catalogue's order at the least width and one site wider, then the placer's own on each seed
+    # the catalogue's order at its width and one site wider at a time, then the placer's orders
+    # in the same way, every seed at one width before the next
+    placed = {}
+
+    def placement(seed):
+        if seed not in placed:
+            placed[seed] = place(subckt.devices, seed=seed)
+        return placed[seed]
+
     placements = []
     if "order" in hint:
         placements += [("the catalogue order", wider, lambda: place_in_order(subckt.devices, hint["order"]))
-                       for wider in (0, 1)]
-    placements += [(f"seed {seed}", 0, lambda seed=seed: place(subckt.devices, seed=seed)) for seed in seeds]
+                       for wider in range(wider_sites + 1)]
+    placements += [(f"seed {seed}", wider, lambda seed=seed: placement(seed))
+                   for wider in range(wider_sites + 1) for seed in seeds]
 
     problems = []
     failed = None
@@ -230,12 +246,13 @@ def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH):
         except PlacementError as error:
             raise GeneratorError(f"{name}: {error}") from error
         try:
-            return _draw_placement(name, subckt, entry, template, rows, slots, label, wider, hint.get("sites", 0),
+            return _draw_placement(name, subckt, entry, template, rows, slots, label, wider, sites,
                                    hint.get("metal2", False))
         except RoutingError as error:
-            problems.append(f"{label}{', one site wider' if wider else ''}: {error}")
+            problems.append(f"{label}, {wider} site{'' if wider == 1 else 's'} wider: {error}")
             failed = getattr(error, "context", None)
-    error = GeneratorError(f"{name}: no placement routed\n  " + "\n  ".join(problems))
+    error = GeneratorError(f"{name}: no placement routed at up to {wider_sites} sites over the least width\n  "
+                           + "\n  ".join(problems))
     error.context = failed
     raise error
 
