@@ -1,0 +1,71 @@
+import tomllib
+from pathlib import Path
+
+import waprex.search
+from waprex.cells import WIDER_SITES, GeneratorError
+from waprex.placer import place
+from waprex.search import main
+
+ROOT = Path(__file__).resolve().parents[1]
+CATALOGUE = ROOT / "cells" / "catalog.toml"
+
+
+def quick_place(devices, seed):
+    return place(devices, seed=seed, steps=300)
+
+
+def routing_from(sites_needed):
+    """A stand-in for generate that routes a seed's order from the given width in sites."""
+    calls = []
+
+    def draw(name, cdl, seeds, catalogue, layout, wider_sites):
+        calls.append((layout["order"], layout["sites"]))
+        assert seeds == () and wider_sites == 0
+        if layout["sites"] < sites_needed:
+            raise GeneratorError(f"{name}: no placement routed\n  the catalogue order, 0 sites wider: refused")
+    return draw, calls
+
+
+def test_search_writes_the_first_order_and_width_that_routed(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "catalog.toml"
+    path.write_text(CATALOGUE.read_text())
+    draw, calls = routing_from(7)
+    monkeypatch.setattr(waprex.search, "generate", draw)
+    monkeypatch.setattr(waprex.search, "place", quick_place)
+    monkeypatch.setattr(waprex.search, "SEEDS", (2, 1))
+    assert main(["wa_rbuf_2", "--catalog", str(path), "--write"]) == 0
+    table = capsys.readouterr().out.splitlines()
+    assert [line.split()[4:6] for line in table[1:4]] == [["6", "no"], ["6", "no"], ["7", "yes"]]
+    layout = tomllib.loads(path.read_text())["wa_rbuf_2"]["layout"]
+    assert layout == {"order": calls[2][0], "sites": 7}
+    assert calls[2][0] == calls[0][0]
+
+
+def test_search_without_write_leaves_the_catalogue(tmp_path, monkeypatch):
+    path = tmp_path / "catalog.toml"
+    path.write_text(CATALOGUE.read_text())
+    draw, _ = routing_from(6)
+    monkeypatch.setattr(waprex.search, "generate", draw)
+    monkeypatch.setattr(waprex.search, "place", quick_place)
+    monkeypatch.setattr(waprex.search, "SEEDS", (1,))
+    assert main(["wa_rbuf_2", "--catalog", str(path)]) == 0
+    assert path.read_text() == CATALOGUE.read_text()
+
+
+def test_search_that_routes_nothing_fails(tmp_path, monkeypatch, capsys):
+    draw, calls = routing_from(99)
+    monkeypatch.setattr(waprex.search, "generate", draw)
+    monkeypatch.setattr(waprex.search, "place", quick_place)
+    monkeypatch.setattr(waprex.search, "SEEDS", (1,))
+    assert main(["wa_rbuf_2", "--write"]) == 1
+    assert len(calls) == WIDER_SITES + 1
+    assert f"up to {WIDER_SITES} sites" in capsys.readouterr().err
+
+
+def test_search_of_a_missing_or_garbled_entry_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(waprex.search, "place", quick_place)
+    monkeypatch.setattr(waprex.search, "SEEDS", (1,))
+    assert main(["wa_nothing_1"]) == 1
+    path = tmp_path / "catalog.toml"
+    path.write_text(CATALOGUE.read_text().replace("[wa_rbuf_2.pins]", "[wa_rbuf_2.pins"))
+    assert main(["wa_rbuf_2", "--catalog", str(path)]) == 1

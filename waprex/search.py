@@ -1,0 +1,93 @@
+"""Search over the placer's orders and cell widths for one cell, with the result kept as its layout hints."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import catalog
+from .cells import ROOT, SEEDS, WIDER_SITES, GeneratorError, columns_of, generate, place_columns
+from .devices import read_cdl
+from .placer import PlacementError, order_of, place, place_in_order
+from .template import load as load_template
+
+
+def tries(name, cdl, seeds, wider_sites, site):
+    """(seed, order, slots, sites) of every try: each seed's order at its least width, then one site
+    wider at a time, every seed at one width before the next."""
+    subckt = read_cdl(cdl, name)
+    orders = []
+    for seed in seeds:
+        order = order_of(place(subckt.devices, seed=seed))
+        slots = place_in_order(subckt.devices, order)
+        width, _ = place_columns(slots, columns_of(slots, subckt), site)
+        orders.append((seed, order, slots, round(width / site)))
+    return [(seed, order, slots, least + wider)
+            for wider in range(wider_sites + 1) for seed, order, slots, least in orders]
+
+
+def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=False, out=None):
+    """Draw each try until one routes (or every try); returns the rows as
+    (seed, order, breaks, sites, routed, seconds, problem)."""
+    out = out or sys.stdout
+    site = load_template(ROOT / "template" / "sg13g2_row.json")["site"]["width"]
+    hint = catalog.cell(name, catalogue).get("layout", {})
+    rows = []
+    print(f"{'try':>3}  {'order':<8}  {'breaks':>6}  {'sites':>5}  {'routed':<6}  {'time':>7}", file=out)
+    for number, (seed, order, slots, sites) in enumerate(tries(name, cdl, seeds, wider_sites, site), 1):
+        start = time.monotonic()
+        layout = {key: value for key, value in hint.items() if key not in ("order", "sites")}
+        try:
+            generate(name, cdl, seeds=(), catalogue=catalogue, layout=dict(layout, order=order, sites=sites),
+                     wider_sites=0)
+            problem = None
+        except GeneratorError as error:
+            problem = str(error).splitlines()[-1].strip()
+        seconds = time.monotonic() - start
+        breaks = sum(1 for slot in slots if slot.gate is None)
+        rows.append((seed, order, breaks, sites, problem is None, seconds, problem))
+        print(f"{number:>3}  {'seed ' + str(seed):<8}  {breaks:>6}  {sites:>5}  {'yes' if problem is None else 'no':<6}  "
+              f"{seconds:>5.1f} s", file=out)
+        if problem is None and not every:
+            break
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m waprex.search",
+                                     description="try the placer's orders and widths on one cell")
+    parser.add_argument("cell")
+    parser.add_argument("--catalog", type=Path, default=catalog.PATH, help="catalogue of the cells")
+    parser.add_argument("--netlists", type=Path, default=ROOT / "cells", help="folder of the CDL files")
+    parser.add_argument("--write", action="store_true",
+                        help="record the first order and width that routed as layout.order and layout.sites")
+    parser.add_argument("--all", action="store_true", help="go on through every try after the first that routed")
+    args = parser.parse_args(argv)
+
+    cdl = args.netlists / f"{args.cell}.cdl"
+    try:
+        rows = search(args.cell, cdl, args.catalog, seeds=SEEDS, every=args.all)
+    except (GeneratorError, PlacementError, ValueError, OSError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    routed = [row for row in rows if row[4]]
+    if not routed:
+        print(f"{args.cell}: no order routed at up to {WIDER_SITES} sites over its least width", file=sys.stderr)
+        for seed, _, _, sites, _, _, problem in rows:
+            print(f"  seed {seed}, {sites} sites: {problem}", file=sys.stderr)
+        return 1
+    seed, order, _, sites, _, _, _ = routed[0]
+    print(f"{args.cell}: seed {seed} routed at {sites} sites, order = {catalog.toml_value(order)}")
+    if args.write:
+        try:
+            text = catalog.set_layout(args.catalog.read_text(), args.cell, {"order": order, "sites": sites})
+        except catalog.CatalogError as error:
+            print(error, file=sys.stderr)
+            return 1
+        args.catalog.write_text(text)
+        print(f"{args.cell}: layout.order and layout.sites written to {args.catalog}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
