@@ -39,9 +39,82 @@ Columns alternate between diffusion and gate. The gaps come from the rules:
 
 Only the cell width is rounded up to whole 0.48 um sites, and the slack is shared among the gaps. A
 cell with four contacted gates in one unbroken row is therefore 0.51 + 8 x 0.255 = 2.55 um, or six
-sites. The device order comes from the catalogue's ``layout.order`` where a cell gives one, and
-from the placer otherwise. When a cell cannot be routed at its least width, the generator tries
-one site more, and then the placer's own orders.
+sites.
+
+Placement
+---------
+
+The device order comes from the catalogue's ``layout.order`` where a cell gives one, and from the
+placer otherwise. The placer stacks an NMOS and a PMOS on one gate net in one gate slot, and it
+anneals the pairing, the slot order and the orientation of every device together. Its cost counts 6
+for each slot, the column span of each signal net, and 30 for each net that must cross between the
+rows. A terminal is aligned where its net has a terminal in the other row at the same column, which
+one strap joins. A net crosses when it keeps a terminal that is not aligned in each row and one of
+them is a diffusion. The gate of a paired slot reaches both rows and counts in neither, and the gate
+of a single device counts in its own row.
+
+A crossing weighs as much as five slots, and the placer splits a pair where that saves a crossing.
+In the transmission-gate xor2 of ``tests/cases/xor2_tg.cdl``, pairs formed by gate net put B and bn
+in one row at one column and in the other row at another, and both crossed on every seed. The
+placer now sets the four pass devices side by side as single devices, where B, bn and Y each meet
+themselves across the rows, and gives 8 sites without a crossing on seeds 1 to 6. With the pairs
+kept it gives 7 or 8 sites with both crossings. In the pass mux2 with a keeper of
+``tests/cases/mux2_keeper.cdl``, pairing by gate net gave the select inverter's PMOS to a pass
+device, and m and sn crossed on every seed. Partners that share a signal net are now paired first,
+and the placer gives 10 sites without a crossing.
+
+Each seed runs four anneals of 20000 moves on generators drawn from it, then takes single moves
+while they lower the cost, and keeps the least of the four. The crossing weight grows from a tenth
+to its whole value over the first half of each anneal, because a better pairing is often reached
+only through placements with more crossings. A placement takes 2 to 3 s for the small cases and
+about 13 s for wa_cmp42_1, whose placements on seeds 1 to 6 have 2 to 5 crossings, 5 to 10 breaks
+and 44 to 48 sites, against 11 to 13 crossings and 48 to 50 sites from the placer before.
+
+A cell that cannot be routed at its least width is drawn one site wider at a time, up to
+``WIDER_SITES`` (2) sites over, first in the catalogue's order and then in the placer's orders on
+seeds 3, 1, 2 and 4, every seed at one width before the next. The failure message lists every try.
+Every limit is a count, and the same CDL and catalogue entry give the same drawing on every run.
+
+Order and width search
+----------------------
+
+The search over orders and widths runs when a cell's CDL changes, not in CI.
+``python -m waprex.search CELL`` draws the placer's order on each seed at its least width and then
+one site wider at a time, in the generator's sequence, and prints one row per try:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - try
+     - number of the try
+   * - order
+     - the seed whose placement gave the order
+   * - breaks
+     - diffusion breaks in the order
+   * - sites
+     - width drawn, in 0.48 um sites
+   * - routed
+     - yes where the router completed the cell
+   * - time
+     - run time of the try
+
+The search stops at the first try that routes, or goes through every try with ``--all``. With
+``--write`` it records that try in the cell's catalogue entry as ``layout.order`` and
+``layout.sites``, and CI then draws the cell once from its committed hints. Each try is drawn from
+the order as it will be written, with every turned device marked by ``~``, and the hints give
+exactly the drawing that routed. The entry is edited in the text of the catalogue, which keeps its
+comments and the other entries as they were, and the edited text is read back and must differ from
+the old one in those two keys alone. ``--catalog`` and ``--netlists`` name another catalogue and
+CDL folder.
+
+On wa_rbuf_2 every seed routed at 6, 7 and 8 sites (``--all``), in 6.5 to 6.8 s a try at 6 sites
+and 10.7 to 14.4 s wider. The order of seed 3 draws the same LEF as the committed catalogue order:
+
+.. code-block:: toml
+
+   layout = { order = ["MPK", "~MN2B ~MP2B", "MN2A MP2A", "~MN1 ~MP1"], sites = 6 }
 
 Routing
 -------
@@ -99,6 +172,41 @@ of M1.e beside the rails, which the router keeps.
 ``waprex.pins`` counts the landings on a LEF, and ``tests/test_pins.py`` runs it on every committed
 LEF, with a bar 5 nm short of the limit among its cases. The generator uses the same count when it
 chooses a bar.
+
+Catalogue keys
+--------------
+
+The generator reads these keys of a cell's entry in ``cells/catalog.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Use
+   * - ``pins``
+     - One table per signal pin. Every pin must be a CDL port and is given a pin shape, and the LEF
+       lists the CDL's ports in their own order, where a port that is neither a pin nor a supply
+       is an error.
+   * - ``pins.NAME.direction``
+     - ``input`` or ``output``, the LEF pin's DIRECTION. An input that drives a gate also carries
+       its gate area (ANTENNAGATEAREA).
+   * - ``kit_peers``
+     - Kit cells whose width in sites, read from the kit's LEF, ``python -m waprex.cells`` prints
+       beside the drawn cell's. The characteriser takes its slew and load grid from the first.
+   * - ``layout.order``
+     - Gate slots from left to right, each at most one NMOS and one PMOS on one gate net, named by
+       instance (``"MN1A MP1A"``). A name marked ``~`` turns its device with the source on the
+       left. Where any name is marked, every device stays as written and a diffusion break is
+       placed where neighbours clash, and otherwise the devices are turned for the fewest breaks.
+   * - ``layout.sites``
+     - Width in sites at which the cell is drawn first, a whole number. A value under the least
+       width of an order is raised to it.
+   * - ``layout.metal2``
+     - ``true`` routes the cell on Metal1 and Metal2 together from the start.
+
+The catalogue reader also requires ``footprint``, ``library``, ``function`` and each pin's
+``swing``, and checks an output's ``max_capacitance`` where one is given. The generator does not
+use them, and the characteriser and the Liberty and Verilog writers do.
 
 Drawn cells
 -----------
