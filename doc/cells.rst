@@ -109,8 +109,8 @@ comments and the other entries as they were, and the edited text is read back an
 the old one in those two keys alone. ``--catalog`` and ``--netlists`` name another catalogue and
 CDL folder.
 
-On wa_rbuf_2 every seed routed at 6, 7 and 8 sites (``--all``), in 6.5 to 6.8 s a try at 6 sites
-and 10.7 to 14.4 s wider. The order of seed 3 draws the same LEF as the committed catalogue order:
+On wa_rbuf_2 every seed routed at 6, 7 and 8 sites (``--all``), in 6.8 to 7.1 s a try at 6 sites
+and 11.4 to 14.9 s wider. The order of seed 3 draws the same LEF as the committed catalogue order:
 
 .. code-block:: toml
 
