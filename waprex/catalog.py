@@ -130,8 +130,7 @@ def set_layout(text, name, values):
     elif dotted:
         _keys(lines, entry, "layout.", values)
     else:
-        last = max((i for i in range(*entry) if lines[i].strip() and not lines[i].lstrip().startswith("#")),
-                   default=entry[0] - 1)
+        last = _last_value(lines, entry)
         items = ", ".join(f"{key} = {toml_value(value)}" for key, value in values.items())
         lines.insert(last + 1, _ending(lines, last) + f"layout = {{ {items} }}\n")
     edited = "".join(lines)
@@ -155,6 +154,13 @@ def _table(lines, key):
             end = next((i for i in range(index + 1, len(lines)) if HEADER.match(lines[i])), len(lines))
             return index + 1, end
     return None
+
+
+def _last_value(lines, region):
+    """Index of the last line in a table's body that is neither blank nor a comment, or of its header."""
+    first, end = region
+    return max((i for i in range(first, end) if lines[i].strip() and not lines[i].lstrip().startswith("#")),
+               default=first - 1)
 
 
 def _ending(lines, index):
@@ -233,16 +239,16 @@ def _keys(lines, region, prefix, values):
         pattern = re.compile(r"(\s*)" + re.escape(prefix).replace(r"\.", r"\s*\.\s*") + re.escape(key) + r"\s*=\s*")
         found = [i for i in range(first, end) if pattern.match(lines[i])]
         if found:
+            # a value may run over several lines, which all give way to the one new line
             index = found[0]
             match = pattern.match(lines[index])
             text = "".join(lines[index:end])
             stop = _scan(text, match.end())
-            rest = text[stop:]
+            tail = text[stop:].splitlines(keepends=True)[:1]
             consumed = text[:stop].count("\n")
-            lines[index:index + consumed + 1] = [f"{match.group(0)}{toml_value(value)}{rest.splitlines(keepends=True)[0] if rest else ''}"]
+            lines[index:index + consumed + 1] = [match.group(0) + toml_value(value) + "".join(tail)]
             end -= consumed
         else:
-            last = max((i for i in range(first, end) if lines[i].strip() and not lines[i].lstrip().startswith("#")),
-                       default=first - 1)
+            last = _last_value(lines, (first, end))
             lines.insert(last + 1, _ending(lines, last) + f"{prefix}{key} = {toml_value(value)}\n")
             end += 1

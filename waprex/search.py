@@ -46,8 +46,8 @@ def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=Fal
         seconds = time.monotonic() - start
         breaks = sum(1 for slot in slots if slot.gate is None)
         rows.append((seed, order, breaks, sites, problem is None, seconds, problem))
-        print(f"{number:>3}  {'seed ' + str(seed):<8}  {breaks:>6}  {sites:>5}  {'yes' if problem is None else 'no':<6}  "
-              f"{seconds:>5.1f} s", file=out)
+        routed = "yes" if problem is None else "no"
+        print(f"{number:>3}  {'seed ' + str(seed):<8}  {breaks:>6}  {sites:>5}  {routed:<6}  {seconds:>5.1f} s", file=out)
         if problem is None and not every:
             break
     return rows
