@@ -42,7 +42,8 @@ def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=Fal
                      wider_sites=0)
             problem = None
         except GeneratorError as error:
-            problem = str(error).splitlines()[-1].strip()
+            # the last line names the try as the catalogue order, which here is the seed's
+            problem = str(error).splitlines()[-1].split(": ", 1)[-1].strip()
         seconds = time.monotonic() - start
         breaks = sum(1 for slot in slots if slot.gate is None)
         rows.append((seed, order, breaks, sites, problem is None, seconds, problem))
