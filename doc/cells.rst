@@ -63,6 +63,12 @@ kept it gives 7 or 8 sites with both crossings. In the pass mux2 with a keeper o
 device, and m and sn crossed on every seed. Partners that share a signal net are now paired first,
 and the placer gives 10 sites without a crossing.
 
+Neither case routes with the present router. The search below found no route for xor2_tg at 8 to
+10 sites and for mux2_keeper at 10 to 12 sites on seeds 3, 1, 2 and 4, and the orders that pairing
+by gate net gave did not route at 8 to 10 and 9 to 11 sites either. A net aligned across the rows
+is a Metal1 wall in the channel, and the orders without crossings hold more such columns: five in
+xor2_tg against three, and four in mux2_keeper against two.
+
 Each seed runs four anneals of 20000 moves on generators drawn from it, then takes single moves
 while they lower the cost, and keeps the least of the four. The crossing weight grows from a tenth
 to its whole value over the first half of each anneal, because a better pairing is often reached
