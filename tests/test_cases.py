@@ -125,3 +125,11 @@ def test_missing_or_garbled_netlist_is_not_drawn(tmp_path, netlist):
     assert drawing.cause
     assert not (out / "gds" / "gc_inv_1.gds").exists()
 
+
+
+def test_case_without_committed_hints_is_not_searched_in_ci(tmp_path, capsys):
+    from waprex.cells.__main__ import main as draw
+    folder = Path(__file__).resolve().parent / "cases" / "generator"
+    assert draw(["gc_fa_1", "--netlists", str(folder), "--catalog", str(folder / "catalog.toml"),
+                 "--out", str(tmp_path), "--from-hints"]) == 1
+    assert "no layout.order in the catalogue" in capsys.readouterr().err

@@ -66,8 +66,9 @@ def draw(name, folder=FOLDER, path=CATALOG, out=ROOT / "build" / "cases"):
     layout.unlink(missing_ok=True)
     abstract.unlink(missing_ok=True)
 
+    # CI draws each case once from the order and width that the search committed
     command = [sys.executable, "-m", "waprex.cells", name, "--netlists", str(folder), "--catalog", str(path),
-               "--out", str(out)]
+               "--out", str(out), "--from-hints"]
     start = time.monotonic()
     run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     seconds = time.monotonic() - start

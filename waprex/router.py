@@ -57,6 +57,7 @@ class Layer:
         self.spacing = spacing
         self.shapes = {}          # id -> (rect, owner, extra spacing)
         self.soft = {}            # id -> net
+        self.exact = set()        # ids of areas that another shape may touch but never overlap
         self.buckets = {}
         self.count = 0
 
@@ -79,9 +80,22 @@ class Layer:
             self.buckets.setdefault(key, []).append(index)
         return index
 
+    def add_area(self, rect, owner):
+        """An area kept free of this layer: shapes may touch its edge but not enter it."""
+        index = self.add(rect, owner)
+        self.exact.add(index)
+        return index
+
+    def _blocks(self, index, rect, other, extra, need):
+        if index in self.exact:
+            return min(rect[2], other[2]) - max(rect[0], other[0]) > 1e-9 and \
+                min(rect[3], other[3]) - max(rect[1], other[1]) > 1e-9
+        return distance(rect, other) < max(need, extra) - 1e-9
+
     def remove(self, index):
         rect = self.shapes.pop(index)[0]
         self.soft.pop(index, None)
+        self.exact.discard(index)
         for key in self._keys(rect, 0.0):
             self.buckets[key].remove(index)
 
@@ -95,10 +109,10 @@ class Layer:
 
     def clear(self, rect, owner, spacing=None):
         need = self.spacing if spacing is None else spacing
-        for _, (other, other_owner, extra) in self.near(rect, max(need, 0.25)):
+        for index, (other, other_owner, extra) in self.near(rect, max(need, 0.25)):
             if other_owner == owner:
                 continue
-            if distance(rect, other) < max(need, extra) - 1e-9:
+            if self._blocks(index, rect, other, extra, need):
                 return False
         return True
 
@@ -107,7 +121,7 @@ class Layer:
         need = self.spacing if spacing is None else spacing
         found = set()
         for index, (other, other_owner, extra) in self.near(rect, max(need, 0.25)):
-            if other_owner == owner or distance(rect, other) >= max(need, extra) - 1e-9:
+            if other_owner == owner or not self._blocks(index, rect, other, extra, need):
                 continue
             soft = self.soft.get(index)
             if soft is None or soft == net:
@@ -264,8 +278,16 @@ class Router:
             return False
         if any(distance(cut, c) < RULES["Cnt.b"] - 1e-9 for c in self.contacts):
             return False
-        return not any(distance(rect, a) < RULES["Gat.d"] - 1e-9
-                       for rect in self.poly_rects(group, x, y) for a in self.activ)
+        if any(distance(rect, a) < RULES["Gat.d"] - 1e-9 for rect in self.poly_rects(group, x, y) for a in self.activ):
+            return False
+
+        # the pad must meet a gate of its own group or keep Gat.b from it, because the gap is a notch
+        pad = self.poly_rects(group, x, y)[0]
+        for gx, length, low, high in group.gates:
+            gap = distance(pad, (gx - length / 2, low, gx + length / 2, high))
+            if 1e-9 < gap < RULES["Gat.b"] - 1e-9:
+                return False
+        return True
 
     def commit_contact(self, group, x, y):
         group.contact = (x, y)

@@ -32,6 +32,7 @@ BLAME_REACH = 0.5
 ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
 CROSSING_REACH = HALF + RULES["M1.b"]
 ATTEMPTS = 100
+PICKS = 5000
 TEAR_UPS = 200
 ORDER_TRIES = 2
 SEEDS = (3, 1, 2, 4)
@@ -44,6 +45,10 @@ BREAK = 2 * CONTACT_REACH + RULES["Act.b"]
 
 class GeneratorError(RuntimeError):
     pass
+
+
+class PinGone(RoutingError):
+    """A pin's chosen shape no longer fits beside the pins placed before it."""
 
 
 @dataclass
@@ -448,10 +453,8 @@ def _landing_span(x0, x1):
 
 def _keep_landings_free(router, points):
     """Keep in-cell Metal2 out of the window of every landing that a pin relies on."""
-    space = router.metal2.spacing
     for x, y in points:
-        box = window(x, y)
-        router.metal2.add((box[0] + space, box[1] + space, box[2] - space, box[3] - space), "keep-out")
+        router.metal2.add_area(window(x, y), "window")
 
 
 def _landing_points(context):
@@ -662,7 +665,7 @@ def _still_free(context, router, net, options, k, taken=()):
     live.sort(key=lambda option: (option[0], option[1]))
     live = _spread(live, k + 1)
     if k >= len(live):
-        raise RoutingError(f"{net}: pin bar choice {k} is gone", net)
+        raise PinGone(f"{net}: pin bar choice {k} is gone", net)
     return live[k]
 
 
@@ -672,6 +675,8 @@ def _new_wall(router, bar):
     space = router.metal2.spacing
     covered = sorted((max(low, rect[0] - space), min(high, rect[2] + space))
                      for rect, owner, _ in router.metal2.items if owner == "keep-out")
+    covered += [(max(low, rect[0]), min(high, rect[2])) for rect, owner, _ in router.metal2.items if owner == "window"]
+    covered.sort()
     width = high - low
     reach = low
     for start, end in covered:
@@ -738,12 +743,14 @@ def _route(context):
         choices.append(range(min(PIN_CHOICES, len(_spread(ranked[pin], PIN_CHOICES)))))
     picks = _Picks(choices, guided=context.get("metal2_routing", False))
     attempts = 0
-    for pick in picks:
+
+    # a pick whose pin shapes do not fit together is refused before any net is routed, so it
+    # counts against PICKS and not against the routing attempts
+    for number, pick in enumerate(picks):
+        if number >= PICKS:
+            break
         bars = {}
         for _ in range(ORDER_TRIES):
-            attempts += 1
-            if attempts > ATTEMPTS:
-                raise RoutingError("; ".join(problems[-3:]) or "no attempt left")
             router = _new_router(context)
             bars = {}
             taken = []
@@ -760,9 +767,17 @@ def _route(context):
                         if joined not in (None, "strap") and joined[0].contact is None and \
                                 router.contact_legal(joined[0], joined[1], joined[2], pin):
                             router.commit_contact(*joined)
+            except PinGone as error:
+                problems.append(str(error))
+                break
+            attempts += 1
+            if attempts > ATTEMPTS:
+                raise RoutingError("; ".join(problems[-3:]) or "no attempt left")
+            try:
                 _route_nets(context, router, order, bars)
                 if router.metal2 is not None:
                     _grow_small_metal2(router)
+                context["relied"] = list(taken)
                 return router, bars
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
@@ -864,7 +879,7 @@ def _grow_small_metal2(router):
     """Lengthen each Metal2 island under the area rule along its long side, where it stays clear."""
     by_net = {}
     for rect, net, _ in router.metal2.items:
-        if net != "keep-out":
+        if net not in ("keep-out", "window"):
             by_net.setdefault(net, []).append(rect)
     for net, rects in by_net.items():
         for island in _islands(rects):
@@ -916,10 +931,12 @@ def _draw(context, router, bars, slots, columns):
                 drawing.rect("Via1", *rect)
         routed = {}
         for rect, net, _ in router.metal2.items:
-            if net != "keep-out" and (rect, net) not in context["metal2"]:
+            if net not in ("keep-out", "window") and (rect, net) not in context["metal2"]:
                 routed.setdefault(net, []).append(rect)
+        # a filled notch must stay out of the landing windows as the wires did
+        windows = [window(*point) for point in context.get("relied", ())]
         for net, rects in routed.items():
-            others = [r for other, items in routed.items() if other != net for r in items]
+            others = [r for other, items in routed.items() if other != net for r in items] + windows
             for rect in merge_rects(fill_notches(rects, RULES["M2.b"], others)):
                 drawing.rect("Metal2", *rect, net=net)
     half = CONTACT / 2

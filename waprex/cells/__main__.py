@@ -33,6 +33,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build")
     parser.add_argument("--netlists", type=Path, default=ROOT / "cells", help="folder of the CDL files")
     parser.add_argument("--catalog", type=Path, default=catalog.PATH, help="catalogue of the cells")
+    parser.add_argument("--from-hints", action="store_true",
+                        help="draw only the catalogue's order at its width, with no wider or placer tries")
     args = parser.parse_args(argv)
 
     template = load_template(ROOT / "template" / "sg13g2_row.json")
@@ -44,7 +46,10 @@ def main(argv=None):
         try:
             entry = catalog.cell(name, args.catalog)
             peers = kit_sites(entry.get("kit_peers", []), site)
-            result = generate(name, args.netlists / f"{name}.cdl", catalogue=args.catalog)
+            if args.from_hints and "order" not in entry.get("layout", {}):
+                raise GeneratorError(f"{name}: no layout.order in the catalogue to draw from")
+            limits = {"seeds": (), "wider_sites": 0} if args.from_hints else {}
+            result = generate(name, args.netlists / f"{name}.cdl", catalogue=args.catalog, **limits)
         except (GeneratorError, catalog.CatalogError) as error:
             print(error, file=sys.stderr)
             return 1

@@ -8,6 +8,7 @@ footprint = "gc_inv"
 library = "gc_cases"
 kit_peers = ["sg13g2_inv_4"]
 function = { Y = "!A" }
+layout = { order = ["~MNA ~MPD", "MND MPB", "~MNB ~MPA", "MNC MPC"], sites = 6 }
 
 [gc_inv_4.pins]
 A = { direction = "input", swing = "fs" }
@@ -18,6 +19,7 @@ footprint = "gc_nand2"
 library = "gc_cases"
 kit_peers = ["sg13g2_nand2_1"]
 function = { Y = "!(A & B)" }
+layout = { order = ["MNA MPA", "MNB ~MPB"], sites = 4 }
 
 [gc_nand2_1.pins]
 A = { direction = "input", swing = "fs" }
@@ -29,6 +31,7 @@ footprint = "gc_nor2"
 library = "gc_cases"
 kit_peers = ["sg13g2_nor2_1"]
 function = { Y = "!(A | B)" }
+layout = { order = ["MNB ~MPB", "~MNA ~MPA"], sites = 5 }
 
 [gc_nor2_1.pins]
 A = { direction = "input", swing = "fs" }
@@ -63,6 +66,7 @@ footprint = "gc_mux2"
 library = "gc_cases"
 kit_peers = ["sg13g2_mux2_1"]
 function = { X = "(S & A1) | (!S & A0)" }
+layout = { order = ["MNO MPO", "~MNR ~MPR", "~MN0", "~MPK", "MN1", "MNS MPS"], sites = 12 }
 
 [gc_mux2_1.pins]
 A0 = { direction = "input", swing = "fs" }
