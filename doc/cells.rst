@@ -336,8 +336,10 @@ Generator cases
 The generator is also judged on small netlists that the library does not use. They are kept in
 ``tests/cases/generator`` with a catalogue of their own, written as the library's cells are, and
 every name starts with ``gc_`` so that none is a kit cell's. ``make cases`` draws each one on its own
-into ``build/cases/gds`` and ``build/cases/lef`` and prints the generator's line with the width of
-each kit reference. A case that does not draw is printed with the generator's message, and the
+into ``build/cases/gds`` and ``build/cases/lef`` from the order and width that
+``python3 -m waprex.search`` found and the catalogue holds (``--from-hints``), and prints the
+generator's line with the width of each kit reference. A case with no such hints is not drawn in
+CI. A case that does not draw is printed with the generator's message, and the
 target fails only when that case has no row ``unbuilt:case:NAME`` in ``signoff/pending``. The case
 names are those of the catalogue, and ``signoff/generator_cases.toml`` must list the same ones in
 the same order.
@@ -355,42 +357,42 @@ in SIGNOFF FAIL, because routed finds no ``routed.odb`` and logic, liberty and a
      - Function
      - Transistors
      - Kit reference
-     - Drawn
+     - Result
    * - gc_inv_4
      - inverter in four fingers
      - 8
      - sg13g2_inv_4, 6 sites
-     - no, 1.9 s
+     - 6 sites, drawn
    * - gc_nand2_1
      - nand2
      - 4
      - sg13g2_nand2_1, 4 sites
-     - no, 2.2 s
+     - 4 sites, drawn
    * - gc_nor2_1
      - nor2
      - 4
      - sg13g2_nor2_1, 4 sites
-     - no, 2.1 s
+     - 5 sites, drawn
    * - gc_a21oi_1
      - and-or-invert, Y = !((A1 & A2) | B1)
      - 6
      - sg13g2_a21oi_1, 5 sites
-     - no, 2.4 s
+     - no order found
    * - gc_xor2_1
      - transmission-gate xor2
      - 6
      - sg13g2_xor2_1, 8 sites
-     - no, 5.1 s
+     - no order found
    * - gc_mux2_1
      - pass-transistor mux2 with a keeper
      - 9
      - sg13g2_mux2_1, 10 sites
-     - no, 71.6 s
+     - 12 sites, drawn
    * - gc_fa_1
      - mirror full adder
      - 28
      - six kit cells, 27 sites
-     - no, 654.4 s
+     - no order found
 
 In gc_xor2_1, with A low a transmission gate passes B to Y, and with A high the pair MPX and MNX
 inverts B between A and ab, so both inputs reach diffusion and B sits in both rows. gc_mux2_1
@@ -407,8 +409,12 @@ every 1 was within 0.2 mV of VDD and every 0 within 0.2 mV of ground. In gc_mux2
 brings m from an NFS high to 1.080 V at the slow corner 3 ns after A1 rises (scratch decks, not
 kept).
 
-The column Drawn gives the result and run time of ``make cases`` with the generator at commit
-50cd11c. No case was drawn, so there is no width of ours to set beside the kit's yet. Every case
-ran out of pin bars or of routes on all four seeds (``signoff/pending`` gives each message), and
-``signoff run`` ended in SIGNOFF PARTIAL with all 35 items open. The target took 740 s, most of it in
-gc_fa_1, against the 400 core-seconds that the budget gives the cases.
+The column Result gives what the search found on 2026-12-23 with pins on the track grid. The four
+drawn cases passed signoff's drc, lvs, abutment, lef and original checks in the run of that day.
+gc_inv_4 and gc_nand2_1 take the kit cell's width, gc_nor2_1 one site more and gc_mux2_1 two sites
+more. gc_inv_4 first failed Gat.b, because a gate contact's GatPoly pad sat 0.075 um from its own
+fingers, and the router now keeps such a pad clear of its own gates by Gat.b. The causes of the
+three cases that do not draw are in ``signoff/pending``. At the least widths of gc_a21oi_1 (5 and 6
+sites) only the 1.68 um track of the channel is clear of the straps, and a pad there takes the
+1.26 and 2.10 um points of its column from every other pin, so no choice of pin shapes fits four
+pins. Drawing gc_mux2_1 from its hints takes about 245 s, most of it in two-layer routing.

@@ -207,8 +207,9 @@ plan.
      - medium
      - The search is a command of its own, run when a CDL changes, and its order and width are
        committed in the catalogue, so CI draws each cell once.
-     - ``.ci/run`` stage table.
-     - open until the search command lands
+     - ``python3 -m waprex.search`` and ``tests/test_search.py``; ``make cases`` draws with
+       ``--from-hints``; ``.ci/run`` stage table.
+     - in CI
    * - 25
      - booth8_wa cannot replace rowtest as the routed block, because it picks buffer drives by
        load and may leave one out.
