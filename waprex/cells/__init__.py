@@ -777,7 +777,6 @@ def _route(context):
                 _route_nets(context, router, order, bars)
                 if router.metal2 is not None:
                     _grow_small_metal2(router)
-                context["relied"] = list(taken)
                 return router, bars
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
@@ -933,10 +932,10 @@ def _draw(context, router, bars, slots, columns):
         for rect, net, _ in router.metal2.items:
             if net not in ("keep-out", "window") and (rect, net) not in context["metal2"]:
                 routed.setdefault(net, []).append(rect)
-        # a filled notch must stay out of the landing windows as the wires did
-        windows = [window(*point) for point in context.get("relied", ())]
+        # a notch is filled even where it enters a landing window, because the landing check after
+        # drawing then refuses the drawing instead of leaving an M2.b notch
         for net, rects in routed.items():
-            others = [r for other, items in routed.items() if other != net for r in items] + windows
+            others = [r for other, items in routed.items() if other != net for r in items]
             for rect in merge_rects(fill_notches(rects, RULES["M2.b"], others)):
                 drawing.rect("Metal2", *rect, net=net)
     half = CONTACT / 2
