@@ -1,4 +1,4 @@
-nfs_chain: wa_cmp42_1 COUT and C into CIN and P3 of a second wa_cmp42_1, whose C drives a wa_rbuf_2
+nfs_chain: wa_cmp42_1 COUT and C into CIN and P3 of a second wa_cmp42_1, whose C drives a wa_rbuf_2, and S into P0 of a third
 
 .param tcase=10n tedge=50p tread=2n
 .csparam tcase={tcase}
@@ -42,6 +42,12 @@ Cwire_c2 c2 0 {cwire}
 
 Xbuf c2 x vdd 0 wa_rbuf_2
 Cx x 0 5f
+
+* a second-stage compressor fed on P0 by stage 1's S, as in the block; with P2 high its COUT is S1
+Xstage2s sum1 0 vdd 0 0 sum2s c2s cout2s vdd 0 wa_cmp42_1
+Csum2s sum2s 0 5f
+Cwire_cout2s cout2s 0 {cwire}
+Ccout2s cout2s 0 5f
 
 .control
 let tstop = 9*tcase
@@ -88,6 +94,16 @@ foreach case 4 6
   meas tran level find v(c2) at=$&at
   if level lt c2_chain_level
     let c2_chain_level = level
+  end
+end
+
+* S1 rises in cases 1, 3, 5 and 7, and COUT of the S-fed compressor follows it (not judged)
+let cout2_chain_level = supply
+foreach case 1 3 5 7
+  let at = $case*tcase + tread
+  meas tran level find v(cout2s) at=$&at
+  if level lt cout2_chain_level
+    let cout2_chain_level = level
   end
 end
 
@@ -141,6 +157,7 @@ let cout1_margin = cout1_level - floor_level
 let c1_margin = c1_level - floor_level
 let c2_margin = c2_level - floor_level
 let c2_chain_margin = c2_chain_level - floor_level
+let cout2_chain_margin = cout2_chain_level - floor_level
 print cout1_level cout1_margin c1_level c1_margin c2_level c2_margin x_rose x_fell
-print c2_chain_level c2_chain_margin cout1_low c1_low c2_low
+print c2_chain_level c2_chain_margin cout2_chain_level cout2_chain_margin cout1_low c1_low c2_low
 .endc

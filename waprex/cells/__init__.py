@@ -356,7 +356,12 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
         failed = RoutingError("; ".join(problems), failed.net)
         failed.context = context
         raise failed
-    drawing = _draw(context, router, bars, slots, columns)
+    # a drawing that breaks a Metal1 rule is refused like a net that does not route, so the next
+    # width or order is tried
+    try:
+        drawing = _draw(context, router, bars, slots, columns)
+    except GeneratorError as error:
+        raise RoutingError(str(error)) from error
     metal = _metal(drawing)
     _check_landings(context, metal)
     return Result(drawing, bars, metal, slots, subckt, seed, list(subckt.ports))
