@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from waprex.devices import Device, read_cdl
-from waprex.placer import cost, crossings, least, order_of, pair_devices, place, place_in_order
+from waprex.placer import (PlacementError, Placed, Slot, column_density, cost, crossings, density, least, order_of,
+                           pair_devices, place, place_in_order)
 
 CASES = Path(__file__).resolve().parent / "cases"
 XOR = read_cdl(CASES / "xor2_tg.cdl", "xor2_tg").devices
@@ -52,6 +53,60 @@ def test_least_cost_in_both_orders():
     assert least([(cost(crossed), "crossed"), (cost(apart), "apart")]) == "apart"
     assert least([(cost(apart), "apart"), (cost(crossed), "crossed")]) == "apart"
     assert least([(1.0, "first"), (1.0, "second")]) == "first"
+
+
+def test_density_of_a_hand_made_placement():
+    inverter_n, inverter_p = device("MN1", "x", "a", "VSS"), device("MP1", "x", "a", "VDD")
+    slots = [
+        Slot("a", Placed(inverter_n, "x", "VSS"), Placed(inverter_p, "x", "VDD")),
+        Slot("b", Placed(device("MN2", "y", "b", "VSS"), "VSS", "y"),
+             Placed(device("MP2", "z", "b", "VDD"), "VDD", "z")),
+        Slot(),
+        Slot("x", Placed(device("MN3", "y", "x", "q"), "y", "q"), Placed(device("MP3", "z", "x", "q"), "z", "q")),
+        Slot("a", None, Placed(device("MP4", "q", "a", "VDD"), "q", "VDD")),
+    ]
+    # x: strap at 0, over 1 to 6; a: over 2 to 8; y and z: over 5; q: strap at 8
+    assert column_density(slots) == [1, 1, 2, 2, 2, 4, 2, 1, 2, 0, 0]
+    assert density(slots) == 4
+
+
+def test_strap_inside_its_own_span_counts_once():
+    keeper_n, keeper_p = device("MN1", "y", "y", "VSS"), device("MP1", "y", "y", "VDD")
+    slots = [Slot("y", Placed(keeper_n, "VSS", "y"), Placed(keeper_p, "VDD", "y")),
+             Slot("y", Placed(keeper_n, "y", "VSS"), Placed(keeper_p, "y", "VDD"))]
+    assert column_density(slots) == [0, 0, 1, 0, 0]
+
+
+# an inverter that drives a nand2 whose output drives another inverter
+CHAIN = [device("MNI", "an", "a", "VSS"), device("MPI", "an", "a", "VDD"),
+         device("MN1", "y", "an", "x"), device("MN2", "x", "b", "VSS"),
+         device("MP1", "y", "an", "VDD"), device("MP2", "y", "b", "VDD"),
+         device("MN3", "z", "y", "VSS"), device("MP3", "z", "y", "VDD")]
+
+
+def test_least_density_in_both_orders():
+    sparse = place_in_order(CHAIN, ["MN1 MP1", "MN2 MP2", "MNI MPI", "MN3 MP3"])
+    dense = place_in_order(CHAIN, ["MNI MPI", "MN3 MP3", "MN1 MP1", "MN2 MP2"])
+
+    # same slots, net length and crossings, so density alone decides
+    assert (density(sparse), density(dense)) == (2, 3)
+    assert len(sparse) == len(dense) and crossings(sparse) == crossings(dense) == []
+    assert cost(dense) - cost(sparse) == 6.0
+    assert least([(cost(sparse), "sparse"), (cost(dense), "dense")]) == "sparse"
+    assert least([(cost(dense), "dense"), (cost(sparse), "sparse")]) == "sparse"
+
+
+@pytest.mark.parametrize("slots, message", [
+    ([], "no slots"),
+    ([Slot("a", None, None)], "no device"),
+    ([Slot(None, Placed(None, "x", "VSS"), None)], "no gate"),
+    ([Slot("a", ("MN1", "x", "VSS"), None)], "garbled"),
+    ([Slot("a", Placed(None, None, "VSS"), None)], "garbled"),
+    (["a"], "not a slot"),
+])
+def test_garbled_or_empty_slots_fail(slots, message):
+    with pytest.raises(PlacementError, match=message):
+        density(slots)
 
 
 def test_devices_that_share_a_net_are_paired_first():

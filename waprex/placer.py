@@ -15,6 +15,8 @@ from .devices import SUPPLIES
 SLOT_WEIGHT = 6.0
 # a crossing weighs as much as five slots, so a pair is split where that saves a crossing
 CROSSING_WEIGHT = 30.0
+# one net less over the densest column is worth one slot
+DENSITY_WEIGHT = 6.0
 RAMP_START = 0.1
 START_TEMPERATURE = 20.0
 REPAIR_SHARE = 0.1
@@ -143,18 +145,68 @@ def crossings(slots):
     return found
 
 
-def _length(slots):
-    length = 0
-    for net, columns in net_columns(slots).items():
+def _length(columns):
+    return sum(max(spots) - min(spots) for net, spots in columns.items() if net not in SUPPLIES)
+
+
+def _check(slots):
+    if not slots:
+        raise PlacementError("no slots to measure")
+    for index, slot in enumerate(slots):
+        if not isinstance(slot, Slot):
+            raise PlacementError(f"slot {index} is not a slot: {slot!r}")
+        devices = [placed for placed in (slot.n, slot.p) if placed is not None]
+        if slot.gate is None and devices:
+            raise PlacementError(f"slot {index} holds a device but no gate")
+        if slot.gate is not None and not devices:
+            raise PlacementError(f"slot {index} has gate {slot.gate} but no device")
+        for placed in devices:
+            if not isinstance(placed, Placed) or not isinstance(placed.left, str) or \
+                    not isinstance(placed.right, str):
+                raise PlacementError(f"slot {index} holds a garbled device: {placed!r}")
+
+
+def _column_density(slots, columns):
+    """Signal nets over each column: those with a terminal on either side, and those whose
+    diffusions meet across the rows there, because their strap walls off the channel."""
+    diffusions = ({}, {})
+    for index, slot in enumerate(slots):
+        for row, placed in enumerate((slot.n, slot.p)):
+            if placed:
+                diffusions[row].setdefault(placed.left, set()).add(2 * index)
+                diffusions[row].setdefault(placed.right, set()).add(2 * index + 2)
+
+    steps = [0] * (2 * len(slots) + 2)
+    straps = [0] * (2 * len(slots) + 1)
+    for net, spots in columns.items():
         if net in SUPPLIES:
             continue
-        length += max(columns) - min(columns)
-    return length
+        low, high = min(spots), max(spots)
+        if high - low > 1:
+            steps[low + 1] += 1
+            steps[high] -= 1
+        for column in diffusions[0].get(net, set()) & diffusions[1].get(net, set()):
+            if not low < column < high:
+                straps[column] += 1
+    return [passing + strap for passing, strap in zip(itertools.accumulate(steps), straps)]
+
+
+def column_density(slots):
+    """Signal nets over each column of a placement, slot boundaries and centres alike."""
+    _check(slots)
+    return _column_density(slots, net_columns(slots))
+
+
+def density(slots):
+    """The most signal nets over any one column."""
+    return max(column_density(slots))
 
 
 def _parts(slots):
     """The cost without crossings, and the number of crossings."""
-    return SLOT_WEIGHT * len(slots) + _length(slots), len(crossings(slots))
+    columns = net_columns(slots)
+    plain = SLOT_WEIGHT * len(slots) + _length(columns) + DENSITY_WEIGHT * max(_column_density(slots, columns))
+    return plain, len(crossings(slots))
 
 
 def cost(slots):
