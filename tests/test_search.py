@@ -3,7 +3,8 @@ from pathlib import Path
 
 import waprex.search
 from waprex.cells import WIDER_SITES, GeneratorError
-from waprex.placer import place
+from waprex.devices import read_cdl
+from waprex.placer import density, place, place_in_order
 from waprex.search import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,16 +30,32 @@ def routing_from(sites_needed):
 def test_search_writes_the_first_order_and_width_that_routed(tmp_path, monkeypatch, capsys):
     path = tmp_path / "catalog.toml"
     path.write_text(CATALOGUE.read_text())
-    draw, calls = routing_from(7)
+    draw, calls = routing_from(8)
     monkeypatch.setattr(waprex.search, "generate", draw)
     monkeypatch.setattr(waprex.search, "place", quick_place)
     monkeypatch.setattr(waprex.search, "SEEDS", (2, 1))
     assert main(["wa_rbuf_2", "--catalog", str(path), "--write"]) == 0
     table = capsys.readouterr().out.splitlines()
-    assert [line.split()[4:6] for line in table[1:4]] == [["6", "no"], ["6", "no"], ["7", "yes"]]
+    assert table[0].split()[2:5] == ["breaks", "density", "sites"]
+    assert [line.split()[5:7] for line in table[1:4]] == [["7", "no"], ["7", "no"], ["8", "yes"]]
     layout = tomllib.loads(path.read_text())["wa_rbuf_2"]["layout"]
-    assert layout == {"order": calls[2][0], "sites": 7}
+    assert layout == {"order": calls[2][0], "sites": 8}
     assert calls[2][0] == calls[0][0]
+
+
+def test_search_prints_breaks_and_density_of_each_order(monkeypatch):
+    draw, calls = routing_from(99)
+    monkeypatch.setattr(waprex.search, "generate", draw)
+    monkeypatch.setattr(waprex.search, "place", quick_place)
+    rows = waprex.search.search("wa_rbuf_2", ROOT / "cells" / "wa_rbuf_2.cdl", CATALOGUE, seeds=(2, 1),
+                                wider_sites=0, every=True)
+    devices = read_cdl(ROOT / "cells" / "wa_rbuf_2.cdl", "wa_rbuf_2").devices
+    for (seed, order, breaks, nets, _, _, _, _), (drawn, _) in zip(rows, calls):
+        slots = place_in_order(devices, order)
+        assert drawn == order
+        assert breaks == sum(1 for slot in slots if slot.gate is None)
+        assert nets == density(slots) > 0
+    assert [row[0] for row in rows] == [2, 1]
 
 
 def test_search_without_write_leaves_the_catalogue(tmp_path, monkeypatch):

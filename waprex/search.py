@@ -8,7 +8,7 @@ from pathlib import Path
 from . import catalog
 from .cells import ROOT, SEEDS, WIDER_SITES, GeneratorError, columns_of, generate, place_columns
 from .devices import read_cdl
-from .placer import PlacementError, order_of, place, place_in_order
+from .placer import PlacementError, density, order_of, place, place_in_order
 from .template import load as load_template
 
 
@@ -28,12 +28,13 @@ def tries(name, cdl, seeds, wider_sites, site):
 
 def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=False, out=None):
     """Draw each try until one routes (or every try); returns the rows as
-    (seed, order, breaks, sites, routed, seconds, problem)."""
+    (seed, order, breaks, density, sites, routed, seconds, problem)."""
     out = out or sys.stdout
     site = load_template(ROOT / "template" / "sg13g2_row.json")["site"]["width"]
     hint = catalog.cell(name, catalogue).get("layout", {})
     rows = []
-    print(f"{'try':>3}  {'order':<8}  {'breaks':>6}  {'sites':>5}  {'routed':<6}  {'time':>7}", file=out)
+    print(f"{'try':>3}  {'order':<8}  {'breaks':>6}  {'density':>7}  {'sites':>5}  {'routed':<6}  {'time':>7}",
+          file=out)
     for number, (seed, order, slots, sites) in enumerate(tries(name, cdl, seeds, wider_sites, site), 1):
         start = time.monotonic()
         layout = {key: value for key, value in hint.items() if key not in ("order", "sites")}
@@ -46,9 +47,11 @@ def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=Fal
             problem = str(error).splitlines()[-1].split(": ", 1)[-1].strip()
         seconds = time.monotonic() - start
         breaks = sum(1 for slot in slots if slot.gate is None)
-        rows.append((seed, order, breaks, sites, problem is None, seconds, problem))
+        nets = density(slots)
+        rows.append((seed, order, breaks, nets, sites, problem is None, seconds, problem))
         routed = "yes" if problem is None else "no"
-        print(f"{number:>3}  {'seed ' + str(seed):<8}  {breaks:>6}  {sites:>5}  {routed:<6}  {seconds:>5.1f} s", file=out)
+        print(f"{number:>3}  {'seed ' + str(seed):<8}  {breaks:>6}  {nets:>7}  {sites:>5}  {routed:<6}  "
+              f"{seconds:>5.1f} s", file=out)
         if problem is None and not every:
             break
     return rows
@@ -71,13 +74,13 @@ def main(argv=None):
     except (GeneratorError, PlacementError, ValueError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
-    routed = [row for row in rows if row[4]]
+    routed = [row for row in rows if row[5]]
     if not routed:
         print(f"{args.cell}: no order routed at up to {WIDER_SITES} sites over its least width", file=sys.stderr)
-        for seed, _, _, sites, _, _, problem in rows:
+        for seed, _, _, _, sites, _, _, problem in rows:
             print(f"  seed {seed}, {sites} sites: {problem}", file=sys.stderr)
         return 1
-    seed, order, _, sites, _, _, _ = routed[0]
+    seed, order, _, _, sites, _, _, _ = routed[0]
     print(f"{args.cell}: seed {seed} routed at {sites} sites, order = {catalog.toml_value(order)}")
     if args.write:
         try:
