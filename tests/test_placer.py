@@ -103,6 +103,7 @@ def test_least_density_in_both_orders():
     ([Slot("a", ("MN1", "x", "VSS"), None)], "garbled"),
     ([Slot("a", Placed(None, None, "VSS"), None)], "garbled"),
     (["a"], "not a slot"),
+    ([Slot("a", Placed(None, "x", "VSS"), None), Slot("b", Placed(None, "y", "VSS"), None)], "share"),
 ])
 def test_garbled_or_empty_slots_fail(slots, message):
     with pytest.raises(PlacementError, match=message):

@@ -165,28 +165,33 @@ def _check(slots):
                     not isinstance(placed.right, str):
                 raise PlacementError(f"slot {index} holds a garbled device: {placed!r}")
 
+    # a row that changes net at a slot boundary is two diffusions drawn over each other
+    for index, (left, right) in enumerate(zip(slots, slots[1:]), 1):
+        for row in ("n", "p"):
+            before, after = getattr(left, row), getattr(right, row)
+            if before and after and before.right != after.left:
+                raise PlacementError(f"slot {index} does not share its {row} diffusion with slot {index - 1}")
+
 
 def _column_density(slots, columns):
     """Signal nets over each column: those with a terminal on either side, and those whose
     diffusions meet across the rows there, because their strap walls off the channel."""
-    diffusions = ({}, {})
+    size = 2 * len(slots) + 1
+    lower, upper = [None] * size, [None] * size
     for index, slot in enumerate(slots):
-        for row, placed in enumerate((slot.n, slot.p)):
-            if placed:
-                diffusions[row].setdefault(placed.left, set()).add(2 * index)
-                diffusions[row].setdefault(placed.right, set()).add(2 * index + 2)
+        if slot.n:
+            lower[2 * index], lower[2 * index + 2] = slot.n.left, slot.n.right
+        if slot.p:
+            upper[2 * index], upper[2 * index + 2] = slot.p.left, slot.p.right
 
-    steps = [0] * (2 * len(slots) + 2)
-    straps = [0] * (2 * len(slots) + 1)
+    steps, straps = [0] * (size + 1), [0] * size
     for net, spots in columns.items():
-        if net in SUPPLIES:
-            continue
-        low, high = min(spots), max(spots)
-        if high - low > 1:
-            steps[low + 1] += 1
-            steps[high] -= 1
-        for column in diffusions[0].get(net, set()) & diffusions[1].get(net, set()):
-            if not low < column < high:
+        if net not in SUPPLIES and max(spots) - min(spots) > 1:
+            steps[min(spots) + 1] += 1
+            steps[max(spots)] -= 1
+    for column, net in enumerate(lower):
+        if net is not None and net == upper[column] and net not in SUPPLIES:
+            if not min(columns[net]) < column < max(columns[net]):
                 straps[column] += 1
     return [passing + strap for passing, strap in zip(itertools.accumulate(steps), straps)]
 
