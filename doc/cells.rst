@@ -53,6 +53,17 @@ one strap joins. A net crosses when it keeps a terminal that is not aligned in e
 them is a diffusion. The gate of a paired slot reaches both rows and counts in neither, and the gate
 of a single device counts in its own row.
 
+The cost also counts the channel density, the most signal nets over any one column, at 6 for each
+net, so that one net less over the densest column is worth one slot. The columns are the slot
+boundaries and slot centres. A net is over a column where it has a terminal on each side of it, and
+a net whose diffusions meet across the rows at a column is counted there as well, because its
+Metal1 strap closes the channel to every other net. On seeds 3, 1, 2 and 4 the placer gives
+wa_cmp42_1 densities of 5, 6, 6 and 6 at 46, 46, 45 and 44 sites, against 6, 7, 8 and 6 at 44, 44,
+45 and 46 sites without the term. It gives wa_rbuf_2 five slots (7 sites) at density 2 on seeds 1
+to 3, where it gave four slots (6 sites) at density 3. A placement of wa_cmp42_1 takes about 21 s
+with the term, against 16 s without it on the same machine. The search prints the density of each
+order beside its breaks.
+
 A crossing weighs as much as five slots, and the placer splits a pair where that saves a crossing.
 In the transmission-gate xor2 of ``tests/cases/xor2_tg.cdl``, pairs formed by gate net put B and bn
 in one row at one column and in the other row at another, and both crossed on every seed. The
