@@ -15,6 +15,8 @@ from .devices import SUPPLIES
 SLOT_WEIGHT = 6.0
 # a crossing weighs as much as five slots, so a pair is split where that saves a crossing
 CROSSING_WEIGHT = 30.0
+# one net less over the densest column is worth one slot
+DENSITY_WEIGHT = 6.0
 RAMP_START = 0.1
 START_TEMPERATURE = 20.0
 REPAIR_SHARE = 0.1
@@ -143,18 +145,73 @@ def crossings(slots):
     return found
 
 
-def _length(slots):
-    length = 0
-    for net, columns in net_columns(slots).items():
-        if net in SUPPLIES:
-            continue
-        length += max(columns) - min(columns)
-    return length
+def _length(columns):
+    return sum(max(spots) - min(spots) for net, spots in columns.items() if net not in SUPPLIES)
+
+
+def _check(slots):
+    if not slots:
+        raise PlacementError("no slots to measure")
+    for index, slot in enumerate(slots):
+        if not isinstance(slot, Slot):
+            raise PlacementError(f"slot {index} is not a slot: {slot!r}")
+        devices = [placed for placed in (slot.n, slot.p) if placed is not None]
+        if slot.gate is None and devices:
+            raise PlacementError(f"slot {index} holds a device but no gate")
+        if slot.gate is not None and not devices:
+            raise PlacementError(f"slot {index} has gate {slot.gate} but no device")
+        for placed in devices:
+            if not isinstance(placed, Placed) or not isinstance(placed.left, str) or \
+                    not isinstance(placed.right, str):
+                raise PlacementError(f"slot {index} holds a garbled device: {placed!r}")
+
+    # a row that changes net at a slot boundary is two diffusions drawn over each other
+    for index, (left, right) in enumerate(zip(slots, slots[1:]), 1):
+        for row in ("n", "p"):
+            before, after = getattr(left, row), getattr(right, row)
+            if before and after and before.right != after.left:
+                raise PlacementError(f"slot {index} does not share its {row} diffusion with slot {index - 1}")
+
+
+def _column_density(slots, columns):
+    """Signal nets over each column: those with a terminal on either side, and those whose
+    diffusions meet across the rows there, because their strap walls off the channel."""
+    size = 2 * len(slots) + 1
+    lower, upper = [None] * size, [None] * size
+    for index, slot in enumerate(slots):
+        if slot.n:
+            lower[2 * index], lower[2 * index + 2] = slot.n.left, slot.n.right
+        if slot.p:
+            upper[2 * index], upper[2 * index + 2] = slot.p.left, slot.p.right
+
+    steps, straps = [0] * (size + 1), [0] * size
+    for net, spots in columns.items():
+        if net not in SUPPLIES and max(spots) - min(spots) > 1:
+            steps[min(spots) + 1] += 1
+            steps[max(spots)] -= 1
+    for column, net in enumerate(lower):
+        if net is not None and net == upper[column] and net not in SUPPLIES:
+            if not min(columns[net]) < column < max(columns[net]):
+                straps[column] += 1
+    return [passing + strap for passing, strap in zip(itertools.accumulate(steps), straps)]
+
+
+def column_density(slots):
+    """Signal nets over each column of a placement, slot boundaries and centres alike."""
+    _check(slots)
+    return _column_density(slots, net_columns(slots))
+
+
+def density(slots):
+    """The most signal nets over any one column."""
+    return max(column_density(slots))
 
 
 def _parts(slots):
     """The cost without crossings, and the number of crossings."""
-    return SLOT_WEIGHT * len(slots) + _length(slots), len(crossings(slots))
+    columns = net_columns(slots)
+    plain = SLOT_WEIGHT * len(slots) + _length(columns) + DENSITY_WEIGHT * max(_column_density(slots, columns))
+    return plain, len(crossings(slots))
 
 
 def cost(slots):
