@@ -84,8 +84,9 @@ Each seed runs four anneals of 20000 moves on generators drawn from it, then tak
 while they lower the cost, and keeps the least of the four. The crossing weight grows from a tenth
 to its whole value over the first half of each anneal, because a better pairing is often reached
 only through placements with more crossings. A placement takes 2 to 3 s for the small cases and
-about 13 s for wa_cmp42_1, whose placements on seeds 1 to 6 have 2 to 5 crossings, 5 to 10 breaks
-and 44 to 48 sites, against 11 to 13 crossings and 48 to 50 sites from the placer before.
+about 13 s for wa_cmp42_1 without the density term. With it, wa_cmp42_1's placements on seeds 1 to
+6 had 2 to 5 crossings, 5 to 10 breaks and 44 to 48 sites, against 11 to 13 crossings and 48 to 50
+sites from the placer before pairing was revised.
 
 A cell that cannot be routed at its least width is drawn one site wider at a time, up to
 ``WIDER_SITES`` (2) sites over, first in the catalogue's order and then in the placer's orders on
@@ -110,6 +111,8 @@ one site wider at a time, in the generator's sequence, and prints one row per tr
      - the seed whose placement gave the order
    * - breaks
      - diffusion breaks in the order
+   * - density
+     - most signal nets over any one column
    * - sites
      - width drawn, in 0.48 um sites
    * - routed
@@ -388,7 +391,7 @@ in SIGNOFF FAIL, because routed finds no ``routed.odb`` and logic, liberty and a
      - and-or-invert, Y = !((A1 & A2) | B1)
      - 6
      - sg13g2_a21oi_1, 5 sites
-     - no order found
+     - 7 sites in a search, not committed
    * - gc_xor2_1
      - transmission-gate xor2
      - 6
@@ -428,4 +431,6 @@ fingers, and the router now keeps such a pad clear of its own gates by Gat.b. Th
 three cases that do not draw are in ``signoff/pending``. At the least widths of gc_a21oi_1 (5 and 6
 sites) only the 1.68 um track of the channel is clear of the straps, and a pad there takes the
 1.26 and 2.10 um points of its column from every other pin, so no choice of pin shapes fits four
-pins. Drawing gc_mux2_1 from its hints takes about 245 s, most of it in two-layer routing.
+pins. A search with the code of that afternoon routed it at 7 sites in 1,103 s, and the order was not
+committed, because drawing it would add about 18 minutes to CI. Drawing gc_mux2_1 from its hints
+takes about 245 s, most of it in two-layer routing.

@@ -157,34 +157,16 @@ def test_def_without_metal1_tracks_in_y_fails(tmp_path):
         check(read_def(path), MACROS)
 
 
-def test_garbled_track_statement_fails(tmp_path):
-    path = cut_case(tmp_path, "TRACKS Y 420 DO 8 STEP 420 LAYER Metal1 ;", "TRACKS Y 420 DO 8 STEP LAYER Metal1 ;")
-    with pytest.raises(AccessError, match="unparsed track statement"):
-        read_def(path)
-
-
-def test_track_statement_with_a_mask_fails(tmp_path):
-    path = cut_case(tmp_path, "STEP 480 LAYER Metal2 ;", "STEP 480 MASK 1 LAYER Metal2 ;")
-    with pytest.raises(AccessError, match="unparsed track statement"):
-        read_def(path)
-
-
-def test_unparsed_routing_fails(tmp_path):
-    path = cut_case(tmp_path, "NEW Metal1 ( 8160 1680 ) Via1_YY", "NEW Metal1 ( 8160 ) Via1_YY")
-    with pytest.raises(AccessError, match="unparsed point"):
-        read_def(path)
-    path = cut_case(tmp_path, "RECT ( -100 -360 100 360 )", "RECT ( -100 -360 100 )")
-    with pytest.raises(AccessError, match="unparsed RECT"):
-        read_def(path)
-    path = cut_case(tmp_path, "( * 3360 0 )", "( * 3360 0 ) 12")
-    with pytest.raises(AccessError, match="unparsed '12'"):
-        read_def(path)
-
-
-def test_wire_without_a_start_fails(tmp_path):
-    path = cut_case(tmp_path, "NEW Metal1 ( 8160 1680 ) Via1_YY", "NEW Metal1 ( * 1680 ) Via1_YY")
-    with pytest.raises(AccessError, match="a wire starts at"):
-        read_def(path)
+@pytest.mark.parametrize("old, new, message", [
+    ("TRACKS Y 420 DO 8 STEP 420 LAYER Metal1 ;", "TRACKS Y 420 DO 8 STEP LAYER Metal1 ;", "unparsed track statement"),
+    ("STEP 480 LAYER Metal2 ;", "STEP 480 MASK 1 LAYER Metal2 ;", "unparsed track statement"),
+    ("NEW Metal1 ( 8160 1680 ) Via1_YY", "NEW Metal1 ( 8160 ) Via1_YY", "unparsed point"),
+    ("RECT ( -100 -360 100 360 )", "RECT ( -100 -360 100 )", "unparsed RECT"),
+    ("( * 3360 0 )", "( * 3360 0 ) 12", "unparsed '12'"),
+    ("NEW Metal1 ( 8160 1680 ) Via1_YY", "NEW Metal1 ( * 1680 ) Via1_YY", "a wire starts at")])
+def test_garbled_def_fails(tmp_path, old, new, message):
+    with pytest.raises(AccessError, match=message):
+        read_def(cut_case(tmp_path, old, new))
 
 
 def test_unknown_master_of_ours_fails():

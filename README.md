@@ -34,11 +34,14 @@ come from the project's characteriser and pass the logic, liberty and arcs check
 items of wa_rbuf_2 (A's capacitance, the leakage in state A and the energy of A to X at both
 corners). signoff drives A from an ideal source at `vdd - 0.55`, which the keeper fights, so those
 rows in `signoff/pending` start with `tool:`, and the bench `rbuf2_inuse` compares the three figures
-with A fed through a pass device, as in use. `doc/cells.rst` describes the generator, the pin bars and the
-drawn cells, and `doc/characterisation.rst` the characteriser and its figures. The three cells are
-placed and routed in the small block `rowtest` with the flow configuration in `flow/`, which
-`doc/rowtest.rst` describes, and signoff's DRC and LVS of the routed block pass. The schematic of
-wa_cmp42_1 (`cells/wa_cmp42_1.cdl`) and its benches (`cmp42_sum`, `cmp42_static`, `cmp42_level`,
-`nfs_chain`) are in place and pass on the schematic at both corners. Its layout is not drawn yet,
-because the two-layer router does not complete it (`doc/cells.rst`). `signoff/pending` gives every
-open item and its reason.
+with A fed through a pass device, as in use. Pins sit on the track grid that every block of ours
+is routed with (`flow/scripts/make_tracks.tcl`), and `doc/cells.rst` describes the generator, the
+pins, the placer and search, the drawn cells and the generator's own test cases
+(`tests/cases/generator`), four of seven of which draw and pass the drawn checks of
+`signoff/generator_cases.toml`. `doc/characterisation.rst` describes the characteriser and its
+figures. The three cells are placed and routed in the small block `rowtest` with the flow
+configuration in `flow/`, which `doc/rowtest.rst` describes, with no Via1 off the tracks, and
+signoff's DRC and LVS of the routed block pass. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`)
+and its benches (`cmp42_sum`, `cmp42_static`, `cmp42_level`, `nfs_chain`) are in place and pass on
+the schematic at both corners. Its layout is not drawn yet, because the two-layer router does not
+complete it (`doc/cells.rst`). `signoff/pending` gives every open item and its reason.
