@@ -226,7 +226,8 @@ The generator reads these keys of a cell's entry in ``cells/catalog.toml``:
 
 The catalogue reader also requires ``footprint``, ``library``, ``function`` and each pin's
 ``swing``, and checks an output's ``max_capacitance`` where one is given. The generator does not
-use them, and the characteriser and the Liberty and Verilog writers do.
+use them, and the characteriser and the Liberty and Verilog writers do. ``rowtest_driver`` is read by
+the rowtest generator alone (``doc/rowtest.rst``).
 
 Drawn cells
 -----------

@@ -118,6 +118,11 @@ site boundary is a Metal2 track. The flip-flops are placed freely. The clock rea
 the tree of wa_ckbuf_4 that CTS builds. wa_rbuf_2 takes its input from full-swing nets, because the
 kit has no NMOS pass device to drive it as in use.
 
+Each group has a slot of 44 sites in a row of 228, and ``fixed.tcl`` stops when the cell, its two
+kit buffers (4 sites each) and one spare site do not fit in it. A cell can therefore be at most 35
+sites wide. wa_cmp42_1, for which the placer gives 48 to 50 sites (``signoff/pending``), needs wider
+slots or a row for each group before it can join.
+
 After routing, ``python3 -m waprex.access`` reads the routed DEF and our LEF, and fails the build if
 any Via1 on a pin of ours lies off the tracks, because the router falls back to off-track access
 without an error. A Via1 centre must lie on a Metal2 track in x and on a Metal1 track in y, both
@@ -129,6 +134,55 @@ gives only totals), so the report gives, for each master, pin and orientation, t
 instances, the landings of the pin, the Via1 the router used and how many of them are off the
 tracks. A landing is a grid point of the cell (x on a site boundary strictly inside the cell, y a
 multiple of 0.42 um) where the pin's Metal1 holds a whole 0.21 by 0.29 um Via1 landing.
+
+Cells with several pins
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator reads each pin's direction and swing from ``cells/catalog.toml``, so a cell can have
+any number of inputs and outputs. A cell with one input and one output is wired as in the table
+above. Any other cell gets more flip-flops in both paths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+   * - ``free_CELL``
+     - ``u_CELL_0`` and ``u_CELL_1``. Every input of ``u_CELL_0`` is fed from a flip-flop of its own
+       through a kit buffer. The NFS outputs of ``u_CELL_0`` feed the NFS-accepting inputs of
+       ``u_CELL_1``, and its full-swing outputs feed the inputs left over, each in catalogue order.
+       The other inputs of ``u_CELL_1`` are fed like those of ``u_CELL_0``.
+   * - ``chain_CELL``
+     - the four fixed instances, chained through ``..._left`` into the first full-swing input and
+       out of the first full-swing output into ``..._right``. The other inputs are fed from
+       flip-flops of their own through kit buffers.
+
+Every output that feeds no instance of the cell goes to a capture flip-flop through a buffer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Buffer before the capture flip-flop
+   * - NFS
+     - wa_rbuf_2
+   * - full swing
+     - sg13g2_buf_1, or the cell named by the entry's ``rowtest_driver`` key, which is to be
+       wa_clbuf_8 for wa_boothenc_1
+
+In the free path of wa_cmp42_1, C and COUT of ``u_wa_cmp42_1_0`` feed P1 and P3 of
+``u_wa_cmp42_1_1`` and S feeds P0, while P2 and CIN come from flip-flops. A cell without a
+full-swing output is refused, because the kit buffer on the right of a fixed instance can't take an
+NFS output. A cell without a full-swing input has its first input driven by the kit buffer on the
+left, as wa_rbuf_2 has. The added flip-flops and buffers are named after their path, instance or
+fixed group, and pin (``free_wa_cmp42_1_launch_1_P2``, ``chain_wa_cmp42_1_wa_out_R0_even_C``), and
+``fixed.tcl`` looks up only ``fixed_CELL_ORIENT_SITE`` and its two neighbours.
+
+An NFS output may meet only NFS-accepting inputs of ours, which are the inputs of swing ``nfs`` in
+the catalogue. A kit cell, a full-swing input of ours, a second NFS output or a port on the net is
+an error. The generator checks its own netlist with ``nfs_violations`` in ``waprex/rowtest.py``,
+which reads any structural netlist of one module with connections by name and fails on one it
+can't read.
 
 Result
 ------

@@ -1,7 +1,10 @@
 """The rowtest block: every drawn cell between kit flip-flops, placed freely and fixed beside kit buffers."""
 
 import argparse
+import re
 import sys
+from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import catalog
@@ -9,58 +12,313 @@ from . import catalog
 ROOT = Path(__file__).resolve().parents[1]
 FLOP = "sg13g2_dfrbpq_1"
 KIT_BUFFER = "sg13g2_buf_1"
+RESTORER = "wa_rbuf_2"
+DRIVER_KEY = "rowtest_driver"
 ORIENTS = ("R0", "MY")
 SITES = ("even", "odd")
+DECLARATIONS = ("input", "output", "inout", "wire")
+IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
+CONNECTION = re.compile(r"\s*\.(\w+)\s*\(\s*([A-Za-z_]\w*(?:\s*\[\s*\d+\s*\])?)?\s*\)\s*")
 
 
-def pins_of(name):
-    entry = catalog.cell(name)
+class RowtestError(ValueError):
+    pass
+
+
+@dataclass
+class Pins:
+    name: str
+    inputs: list
+    outputs: list
+    swing: dict
+    driver: str
+
+    def nfs(self, pins):
+        return [pin for pin in pins if self.swing[pin] == "nfs"]
+
+    def full_swing(self, pins):
+        return [pin for pin in pins if self.swing[pin] == "fs"]
+
+
+def pins_of(name, path=catalog.PATH):
+    """A catalogued cell's inputs and outputs in catalogue order, their swings, and the master that takes
+    each full-swing output to its capture flop."""
+    entry = catalog.cell(name, path)
     inputs = [pin for pin, info in entry["pins"].items() if info["direction"] == "input"]
     outputs = [pin for pin, info in entry["pins"].items() if info["direction"] == "output"]
-    if len(inputs) != 1 or len(outputs) != 1:
-        raise ValueError(f"{name}: rowtest chains cells with one input and one output")
-    return inputs[0], outputs[0]
+    if not inputs or not outputs:
+        raise RowtestError(f"{name}: rowtest needs at least one input and one output")
+    swing = {pin: info["swing"] for pin, info in entry["pins"].items()}
+    driver = entry.get(DRIVER_KEY, KIT_BUFFER)
+    if not isinstance(driver, str):
+        raise RowtestError(f"{name}: {DRIVER_KEY} must name a cell, not {driver!r}")
+    return Pins(name, inputs, outputs, swing, driver)
+
+
+def buffer_of(name, path, restoring=False):
+    """Input and output of a catalogued buffer that can load an output of ours and drive a flop."""
+    pins = pins_of(name, path)
+    if len(pins.inputs) != 1 or len(pins.outputs) != 1 or pins.swing[pins.outputs[0]] != "fs":
+        raise RowtestError(f"{name}: a rowtest driver needs one input and one full-swing output")
+    if restoring and pins.swing[pins.inputs[0]] != "nfs":
+        raise RowtestError(f"{name}: its input does not accept NFS, so it can't take an NFS output")
+    return pins.inputs[0], pins.outputs[0]
 
 
 def fixed_name(cell, orient, site):
     return f"fixed_{cell}_{orient}_{site}"
 
 
-def verilog(cells):
+def second_inputs(pins):
+    """The output of the first free instance that feeds each input of the second: NFS outputs go to
+    NFS-accepting inputs, then full-swing outputs to the inputs left, each in catalogue order."""
+    fed = {}
+    open_inputs = list(pins.inputs)
+    for output in pins.nfs(pins.outputs):
+        accepting = pins.nfs(open_inputs)
+        if accepting:
+            fed[accepting[0]] = output
+            open_inputs.remove(accepting[0])
+    for output in pins.full_swing(pins.outputs):
+        if open_inputs:
+            fed[open_inputs.pop(0)] = output
+    return fed
+
+
+class Block:
+    def __init__(self, path):
+        self.path = path
+        self.launches = 0
+        self.captures = 0
+        self.drivers = {KIT_BUFFER: ("A", "X")}
+
+    def driver(self, pins, output):
+        """Master, input and output of the buffer between an output of ours and its capture flop."""
+        master = RESTORER if pins.swing[output] == "nfs" else pins.driver
+        if master not in self.drivers:
+            self.drivers[master] = buffer_of(master, self.path, restoring=master == RESTORER)
+        return (master, *self.drivers[master])
+
+
+class Section:
+    def __init__(self, block, label):
+        self.block = block
+        self.label = label
+        self.nets = []
+        self.lines = []
+
+    def net(self):
+        self.nets.append(f"{self.label}_{len(self.nets)}")
+        return self.nets[-1]
+
+    def place(self, master, name, inputs, outputs):
+        """An instance with its inputs on the given nets, and a new net on each output."""
+        made = {pin: self.net() for pin in outputs}
+        pins = ", ".join(f".{pin}({net})" for pin, net in [*inputs.items(), *made.items()])
+        self.lines.append(f"  {master} {name} ({pins});")
+        return made
+
+    def launch(self, name):
+        net = self.net()
+        index = self.block.launches
+        self.block.launches += 1
+        self.lines.append(f"  {FLOP} {name} (.Q({net}), .CLK(clk), .D(din[{index}]), .RESET_B(rst_n));")
+        return net
+
+    def capture(self, name, net):
+        index = self.block.captures
+        self.block.captures += 1
+        self.lines.append(f"  {FLOP} {name} (.Q(dout[{index}]), .CLK(clk), .D({net}), .RESET_B(rst_n));")
+
+    def feed(self, launch, buffer):
+        """A launch flop through a kit buffer, and the buffer's output net."""
+        return self.place(KIT_BUFFER, buffer, {"A": self.launch(launch)}, ["X"])["X"]
+
+    def drain(self, pins, output, net, prefix, suffix, capture):
+        """An output of ours through its driver to a capture flop."""
+        master, pin_in, pin_out = self.block.driver(pins, output)
+        role = "kit" if master == KIT_BUFFER else "wa"
+        driven = self.place(master, f"{prefix}_{role}_out{suffix}", {pin_in: net}, [pin_out])
+        self.capture(capture, driven[pin_out])
+
+
+def free_path(block, pins):
+    """The cell twice, the second fed from the first where it can be, every other input from a flop of
+    its own through a kit buffer, and every output left over to a capture flop."""
+    section = Section(block, f"free_{pins.name}")
+    single = len(pins.inputs) == 1 and len(pins.outputs) == 1
+    fed = second_inputs(pins)
+
+    def suffix(index, pin):
+        return "" if single else f"_{index}_{pin}"
+
+    # launches
+    sources = {}
+    for index in range(2):
+        for pin in pins.inputs:
+            if index == 0 or pin not in fed:
+                sources[index, pin] = section.feed(f"{section.label}_launch{suffix(index, pin)}",
+                                                   f"u_{pins.name}_kit_in{suffix(index, pin)}")
+
+    # the cell twice
+    inputs = {pin: sources[0, pin] for pin in pins.inputs}
+    first = section.place(pins.name, f"u_{pins.name}_0", inputs, pins.outputs)
+    inputs = {pin: first[fed[pin]] if pin in fed else sources[1, pin] for pin in pins.inputs}
+    second = section.place(pins.name, f"u_{pins.name}_1", inputs, pins.outputs)
+
+    # captures
+    ends = [(0, pin, first[pin]) for pin in pins.outputs if pin not in fed.values()]
+    ends += [(1, pin, second[pin]) for pin in pins.outputs]
+    for index, pin, net in ends:
+        section.drain(pins, pin, net, f"u_{pins.name}", suffix(index, pin),
+                      f"{section.label}_capture{suffix(index, pin)}")
+    return section
+
+
+def fixed_chain(block, pins):
+    """Four fixed instances chained through their first full-swing input and output, each between two
+    kit buffers, with their other inputs and outputs on flops of their own."""
+    full_outputs = pins.full_swing(pins.outputs)
+    if not full_outputs:
+        raise RowtestError(f"{pins.name}: no full-swing output to drive the kit buffer on the right of its "
+                           "fixed instances")
+    pin_out = full_outputs[0]
+
+    # wa_rbuf_2 has only an NFS-accepting input, which a kit buffer can drive like any other
+    pin_in = (pins.full_swing(pins.inputs) or pins.inputs)[0]
+
+    section = Section(block, f"chain_{pins.name}")
+    net = section.launch(f"{section.label}_launch")
+    for orient in ORIENTS:
+        for site in SITES:
+            name = fixed_name(pins.name, orient, site)
+            inputs = {}
+            for pin in pins.inputs:
+                if pin != pin_in:
+                    inputs[pin] = section.feed(f"{section.label}_launch_{orient}_{site}_{pin}",
+                                               f"{section.label}_kit_in_{orient}_{site}_{pin}")
+            inputs[pin_in] = section.place(KIT_BUFFER, f"{name}_left", {"A": net}, ["X"])["X"]
+            outputs = section.place(pins.name, name, {pin: inputs[pin] for pin in pins.inputs}, pins.outputs)
+            net = section.place(KIT_BUFFER, f"{name}_right", {"A": outputs[pin_out]}, ["X"])["X"]
+            for pin in pins.outputs:
+                if pin != pin_out:
+                    section.drain(pins, pin, outputs[pin], section.label, f"_{orient}_{site}_{pin}",
+                                  f"{section.label}_capture_{orient}_{site}_{pin}")
+    section.capture(f"{section.label}_capture", net)
+    return section
+
+
+def verilog(cells, path=catalog.PATH):
     """Structural Verilog: one free path and one fixed chain for each cell, each between flip-flops."""
-    paths = []
+    if not cells:
+        raise RowtestError("rowtest needs at least one cell")
+    block = Block(path)
+    sections = []
     for cell in cells:
-        pin_in, pin_out = pins_of(cell)
+        pins = pins_of(cell, path)
+        sections += [free_path(block, pins), fixed_chain(block, pins)]
 
-        # free: kit buffer, the cell twice, kit buffer
-        stages = [(KIT_BUFFER, "A", "X", f"u_{cell}_kit_in")]
-        stages += [(cell, pin_in, pin_out, f"u_{cell}_{k}") for k in range(2)]
-        stages += [(KIT_BUFFER, "A", "X", f"u_{cell}_kit_out")]
-        paths.append((f"free_{cell}", stages))
-
-        # fixed unmirrored and mirrored, at an even and an odd site, each with a kit buffer on either side
-        chain = []
-        for orient in ORIENTS:
-            for site in SITES:
-                name = fixed_name(cell, orient, site)
-                chain += [(KIT_BUFFER, "A", "X", f"{name}_left"), (cell, pin_in, pin_out, name),
-                          (KIT_BUFFER, "A", "X", f"{name}_right")]
-        paths.append((f"chain_{cell}", chain))
-
-    width = len(paths)
     lines = ["// generated by python3 -m waprex.rowtest; regenerate it rather than editing it",
              "module rowtest (clk, rst_n, din, dout);",
-             "  input clk;", "  input rst_n;", f"  input [{width - 1}:0] din;", f"  output [{width - 1}:0] dout;", ""]
-    for index, (label, stages) in enumerate(paths):
-        nets = [f"{label}_{k}" for k in range(len(stages) + 1)]
-        lines.append(f"  wire {', '.join(nets)};")
-        lines.append(f"  {FLOP} {label}_launch (.Q({nets[0]}), .CLK(clk), .D(din[{index}]), .RESET_B(rst_n));")
-        for k, (master, pin_in, pin_out, name) in enumerate(stages):
-            lines.append(f"  {master} {name} (.{pin_in}({nets[k]}), .{pin_out}({nets[k + 1]}));")
-        lines.append(f"  {FLOP} {label}_capture (.Q(dout[{index}]), .CLK(clk), .D({nets[-1]}), .RESET_B(rst_n));")
+             "  input clk;", "  input rst_n;", f"  input [{block.launches - 1}:0] din;",
+             f"  output [{block.captures - 1}:0] dout;", ""]
+    for section in sections:
+        lines.append(f"  wire {', '.join(section.nets)};")
+        lines += section.lines
         lines.append("")
     lines.append("endmodule")
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+
+    problems = nfs_violations(text, path)
+    if problems:
+        raise RowtestError("rowtest breaks the NFS rule: " + "; ".join(problems))
+    return text
+
+
+def connections(text):
+    """Port names, and (master, instance, {pin: net}) of every instance, of a structural Verilog text
+    with one module and connections by name."""
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    if len(re.findall(r"\bmodule\b", body)) != 1 or len(re.findall(r"\bendmodule\b", body)) != 1:
+        raise RowtestError("the netlist must hold exactly one module")
+    statements = re.sub(r"\bendmodule\b", " ", body).split(";")
+    if statements[-1].strip():
+        raise RowtestError(f"the netlist ends without a semicolon at '{statements[-1].strip()[:40]}'")
+
+    ports = set()
+    placed = []
+    for statement in statements[:-1]:
+        words = statement.split()
+        if not words:
+            continue
+        if words[0] == "module":
+            header = re.fullmatch(r"\s*module\s+\w+\s*(\((.*)\))?\s*", statement, re.S)
+            if not header:
+                raise RowtestError(f"can't read the module header '{statement.strip()[:60]}'")
+            ports |= set(IDENTIFIER.findall(re.sub(r"\[[^]]*\]", " ", header.group(2) or ""))) - set(DECLARATIONS)
+            continue
+        if words[0] in DECLARATIONS:
+            names = re.sub(r"\[\s*\d+\s*:\s*\d+\s*\]", " ", statement.split(None, 1)[1] if len(words) > 1 else "")
+            names = [name.strip() for name in names.split(",")]
+            if not all(IDENTIFIER.fullmatch(name) for name in names):
+                raise RowtestError(f"can't read the declaration '{statement.strip()[:60]}'")
+            if words[0] != "wire":
+                ports |= set(names)
+            continue
+        instance = re.fullmatch(r"\s*(\w+)\s+(\w+)\s*\((.*)\)\s*", statement, re.S)
+        if not instance:
+            raise RowtestError(f"can't read the statement '{statement.strip()[:60]}'")
+        master, name, listed = instance.groups()
+        if any(name == other for _, other, _ in placed):
+            raise RowtestError(f"{name} is placed twice")
+        pins = {}
+        for item in listed.split(",") if listed.strip() else []:
+            match = CONNECTION.fullmatch(item)
+            if not match or match.group(1) in pins:
+                raise RowtestError(f"{name}: can't read the connection '{item.strip()}'")
+            pins[match.group(1)] = re.sub(r"\s", "", match.group(2)) if match.group(2) else None
+        placed.append((master, name, pins))
+    if not placed:
+        raise RowtestError("the netlist has no instance")
+    return ports, placed
+
+
+def nfs_violations(text, path=catalog.PATH):
+    """Each net on which an NFS output of ours meets anything but NFS-accepting inputs of ours, as a line
+    naming the net, the output and what it meets. A kit cell, a port, a full-swing input and a second
+    NFS output are all refused."""
+    ports, placed = connections(text)
+    cells = {name: entry for name, entry in catalog.read(path).items() if name != "levels"}
+    ends = defaultdict(list)
+    for master, name, pins in placed:
+        if master.startswith("wa_") and master not in cells:
+            raise RowtestError(f"{name}: {master} is not in the catalogue")
+        for pin, net in pins.items():
+            if master in cells and pin not in cells[master]["pins"]:
+                raise RowtestError(f"{name}: {master} has no pin {pin}")
+            if net is not None:
+                ends[net].append((master, name, pin))
+
+    def nfs(end, direction):
+        master, _, pin = end
+        info = cells[master]["pins"][pin] if master in cells else {}
+        return info.get("direction") == direction and info.get("swing") == "nfs"
+
+    problems = []
+    for net, found in sorted(ends.items()):
+        sources = [end for end in found if nfs(end, "output")]
+        if not sources:
+            continue
+        refused = [end for end in found if not nfs(end, "input")]
+        if len(sources) == 1:
+            refused.remove(sources[0])
+        named = [f"{name}.{pin} ({master})" for master, name, pin in refused]
+        if net.split("[")[0] in ports:
+            named.append(f"port {net}")
+        if named:
+            outputs = ", ".join(f"{name}.{pin}" for _, name, pin in sources)
+            problems.append(f"{net}: NFS output {outputs} meets {', '.join(named)}")
+    return problems
 
 
 def instances(text):
