@@ -86,3 +86,30 @@ def test_search_of_a_missing_or_garbled_entry_fails(tmp_path, monkeypatch):
     path = tmp_path / "catalog.toml"
     path.write_text(CATALOGUE.read_text().replace("[wa_rbuf_2.pins]", "[wa_rbuf_2.pins"))
     assert main(["wa_rbuf_2", "--catalog", str(path)]) == 1
+
+
+def test_search_prints_the_nets_joined_by_a_failed_try(monkeypatch, capsys):
+    tries = iter([{"joined": 14, "signal_nets": 24}, {"joined": 9, "signal_nets": 24}, None])
+
+    def draw(name, cdl, seeds, catalogue, layout, wider_sites):
+        context = next(tries)
+        error = GeneratorError(f"{name}: no placement routed\n  the catalogue order, 0 sites wider: refused")
+        if context is not None:
+            error.context = context
+        raise error
+
+    monkeypatch.setattr(waprex.search, "generate", draw)
+    monkeypatch.setattr(waprex.search, "place", quick_place)
+    waprex.search.search("wa_rbuf_2", ROOT / "cells" / "wa_rbuf_2.cdl", CATALOGUE, seeds=(2, 1, 3),
+                         wider_sites=0, every=True)
+    table = capsys.readouterr().out.splitlines()
+    assert table[0].split()[6] == "joined"
+    assert [line.split()[7] for line in table[1:4]] == ["14/24", "9/24", "-"]
+
+
+def test_a_routed_try_joined_all(monkeypatch, capsys):
+    draw, _ = routing_from(0)
+    monkeypatch.setattr(waprex.search, "generate", draw)
+    monkeypatch.setattr(waprex.search, "place", quick_place)
+    waprex.search.search("wa_rbuf_2", ROOT / "cells" / "wa_rbuf_2.cdl", CATALOGUE, seeds=(2,), wider_sites=0)
+    assert capsys.readouterr().out.splitlines()[1].split()[7] == "all"

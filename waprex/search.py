@@ -26,6 +26,15 @@ def tries(name, cdl, seeds, wider_sites, site):
             for wider in range(wider_sites + 1) for seed, order, slots, least in orders]
 
 
+def _joined(error):
+    """Most signal nets that one routing attempt of a failed try joined, as "n/total", or "-" where
+    the try failed before any net was routed."""
+    context = getattr(error, "context", None) or {}
+    if "joined" not in context:
+        return "-"
+    return f"{context['joined']}/{context['signal_nets']}"
+
+
 def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=False, out=None):
     """Draw each try until one routes (or every try); returns the rows as
     (seed, order, breaks, density, sites, routed, seconds, problem)."""
@@ -33,8 +42,8 @@ def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=Fal
     site = load_template(ROOT / "template" / "sg13g2_row.json")["site"]["width"]
     hint = catalog.cell(name, catalogue).get("layout", {})
     rows = []
-    print(f"{'try':>3}  {'order':<8}  {'breaks':>6}  {'density':>7}  {'sites':>5}  {'routed':<6}  {'time':>7}",
-          file=out)
+    print(f"{'try':>3}  {'order':<8}  {'breaks':>6}  {'density':>7}  {'sites':>5}  {'routed':<6}  {'joined':>6}  "
+          f"{'time':>7}", file=out)
     for number, (seed, order, slots, sites) in enumerate(tries(name, cdl, seeds, wider_sites, site), 1):
         start = time.monotonic()
         layout = {key: value for key, value in hint.items() if key not in ("order", "sites")}
@@ -42,15 +51,17 @@ def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=Fal
             generate(name, cdl, seeds=(), catalogue=catalogue, layout=dict(layout, order=order, sites=sites),
                      wider_sites=0)
             problem = None
+            joined = "all"
         except GeneratorError as error:
             # the last line names the try as the catalogue order, which here is the seed's
             problem = str(error).splitlines()[-1].split(": ", 1)[-1].strip()
+            joined = _joined(error)
         seconds = time.monotonic() - start
         breaks = sum(1 for slot in slots if slot.gate is None)
         nets = density(slots)
         rows.append((seed, order, breaks, nets, sites, problem is None, seconds, problem))
         routed = "yes" if problem is None else "no"
-        print(f"{number:>3}  {'seed ' + str(seed):<8}  {breaks:>6}  {nets:>7}  {sites:>5}  {routed:<6}  "
+        print(f"{number:>3}  {'seed ' + str(seed):<8}  {breaks:>6}  {nets:>7}  {sites:>5}  {routed:<6}  {joined:>6}  "
               f"{seconds:>5.1f} s", file=out)
         if problem is None and not every:
             break

@@ -785,6 +785,10 @@ def _route(context):
                 return router, bars
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
+                signal = [net for net in nets if net not in SUPPLIES]
+                joined = sum(1 for net in signal if net in router.routed)
+                context["joined"] = max(context.get("joined", 0), joined)
+                context["signal_nets"] = len(signal)
                 problems.append(str(error))
                 picks.blame(pick, _blamed(pins, bars, spans, error.net))
                 if error.net not in order or error.net == order[0]:
