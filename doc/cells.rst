@@ -117,6 +117,8 @@ one site wider at a time, in the generator's sequence, and prints one row per tr
      - width drawn, in 0.48 um sites
    * - routed
      - yes where the router completed the cell
+   * - joined
+     - for a try that failed, the most signal nets that one routing attempt joined without overlapping another
    * - time
      - run time of the try
 
@@ -155,10 +157,21 @@ A cell whose catalogue entry sets ``layout.metal2`` is routed on Metal1 and Meta
 the start. The search then moves on either layer and changes layer through a Via1 with a 0.21 by
 0.29 um Metal1 pad and a 0.29 by 0.20 um Metal2 pad, and a Metal2 step costs 1.5 times a Metal1
 step and a via 1 um, so Metal1 is used where it serves. Metal2 keeps M2.b to other nets, half of
-M2.b from the cell sides, and stays out of the window of every landing a pin relies on. Metal2
+M2.b from the cell sides and from the top and bottom edges, where the mirrored row above or below
+has its own, and stays out of the window of every landing a pin relies on. Metal2
 islands under the area rule (M2.d) are lengthened along their long side. When a net fails, the pins
 whose shapes lie over its stretch are moved to their next choice first, nearest first, before the
 remaining combinations are tried.
+
+On two layers the nets are negotiated. Every net is first routed in order, and a net that finds no
+free path is routed over the wires of the others, which stay where they are. Then each net that
+overlaps another is torn up and routed again, pass after pass. An overlap costs 0.5 a grid step,
+times a pressure that rises by 1.4 each pass and times one more than the number of passes in which
+the other net overlapped, and the grid nodes under every overlapping shape gather a history cost of
+0.3 a pass. The attempt ends when no two nets overlap. It fails after 40 passes, or after three
+passes that leave the same nets and shapes overlapping, since such an overlap sits at a pin or a
+contact that no route can move, and the next choice of pin shapes is then tried. A path never
+crosses a fixed shape (rails, straps, pins and their contacts, windows).
 
 The mode was first tried on wa_rbuf_2, the smallest cell that needs Metal2, and
 ``tests/test_metal2.py`` draws it so and checks its pin landings on every run.

@@ -115,3 +115,22 @@ def test_two_layer_rbuf_keeps_every_landing(tmp_path, monkeypatch):
     path = tmp_path / "wa_rbuf_2.lef"
     write_lef(result, with_metal2("wa_rbuf_2"), load(ROOT / "template" / "sg13g2_row.json"), path)
     assert check_macro(read_lef(path)["macros"]["wa_rbuf_2"]) == []
+
+
+@pytest.mark.parametrize("edge", ["bottom", "top", "left", "right"])
+def test_metal2_keeps_half_the_spacing_from_every_edge(edge):
+    from waprex.cells import _new_router
+    width, height = 2.88, 3.78
+    context = dict(rails={"vss_y": 0.0, "vdd_y": height, "width": 0.44}, width=width, height=height,
+                   straps={}, pads=[], groups=[], metal2_routing=True, metal2=[], vias=[],
+                   xs=[0.5, 1.0], ys=[1.0, 2.0], activ=[], contacts=[])
+    router = _new_router(context)
+    margin = RULES["M2.b"] / 2
+    wire = RULES["M2.a"]
+
+    def rect(gap):
+        return {"bottom": (1.0, gap, 1.5, gap + wire), "top": (1.0, height - gap - wire, 1.5, height - gap),
+                "left": (gap, 1.0, gap + wire, 1.5), "right": (width - gap - wire, 1.0, width - gap, 1.5)}[edge]
+
+    assert router.metal2.clear(rect(margin), "n")
+    assert not router.metal2.clear(rect(margin - 0.005), "n")

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from waprex import tech
@@ -53,17 +55,83 @@ def wall_router():
     return router
 
 
-def test_net_is_torn_up_only_in_soft_mode():
+def test_net_overlaps_only_in_soft_mode():
     router = wall_router()
     ends = [Terminal("strap", {(5, 2)}), Terminal("strap", {(5, 50)})]
     with pytest.raises(RoutingError):
         router.route_net("b", ends)
     router.tear_up("b", count=False)
     router.soft = True
-    assert router.route_net("b", ends) == ["a"]
-    assert router.metal.of("a") == [] and router.metal2.of("a") == []
-    assert router.torn == {"a": 1}
+    router.route_net("b", ends)
+    assert router.metal.of("a") and router.metal2.of("a")
+    assert router.overlaps("b") == {"a"} and router.overlaps("a") == {"b"}
     assert router.history
+
+
+def test_soft_path_refuses_a_fixed_wall():
+    router = two_layer_router()
+    router.metal.add((0.0, 1.0, 2.0, 1.16), "wall")
+    router.metal2.add((0.0, 1.0, 2.0, 1.2), "keep-out")
+    router.soft = True
+    with pytest.raises(RoutingError):
+        router.route_net("b", [Terminal("strap", {(5, 2)}), Terminal("strap", {(5, 50)})])
+
+
+def test_overlap_cost_follows_pressure_and_passes():
+    router = wall_router()
+    router.soft = True
+    crossing = router.node_rect(5, 22)
+    first = router.price(router.metal, crossing, "b", "b")
+    router.pressure = 2.0
+    assert router.price(router.metal, crossing, "b", "b") == pytest.approx(2 * first)
+    router.torn["a"] = 1
+    assert router.price(router.metal, crossing, "b", "b") == pytest.approx(4 * first)
+    assert router.price(router.metal, router.node_rect(5, 50), "b", "b") == 0.0
+
+
+def test_overlapping_shapes_are_listed_for_each_net():
+    router = wall_router()
+    router.routing = "b"
+    router.add_metal("b", (0.5, 1.2, 0.66, 2.0))
+    router.add_metal("b", (1.5, 3.0, 1.66, 3.5))
+    router.routing = None
+    shapes = []
+    assert router.overlaps("b", shapes) == {"a"}
+    assert [rect for _, rect in shapes] == [(0.5, 1.2, 0.66, 2.0)]
+    shapes = []
+    assert router.overlaps("a", shapes) == {"b"}
+    assert all(layer is router.metal for layer, _ in shapes)
+    assert router.overlaps("c") == set()
+
+
+def test_history_only_under_the_given_shapes():
+    router = two_layer_router()
+    router.mark_shapes([(router.metal2, (0.2, 0.2, 0.28, 0.2))], 0.3)
+    assert router.history == {(0, 0, 1): 0.3, (1, 0, 1): 0.3, (2, 0, 1): 0.3}
+    router.mark_shapes([(router.vias, (0.2, 0.2, 0.4, 0.4))], 0.3)
+    assert len(router.history) == 3
+
+
+def test_negotiation_gives_up_on_an_overlap_no_pass_can_move(monkeypatch):
+    import waprex.cells as cells
+    router = two_layer_router()
+    ends = {"a": [Terminal("strap", {(5, 2)}), Terminal("strap", {(5, 50)})],
+            "b": [Terminal("strap", {(5, 10)}), Terminal("strap", {(5, 30)})]}
+    monkeypatch.setattr(cells, "_terminals", lambda context, router, net, bars: ends[net])
+    with pytest.raises(RoutingError, match="still overlap"):
+        cells._route_nets({}, router, ["a", "b"], {})
+    passes = round(math.log(router.pressure) / math.log(cells.PRESSURE_STEP))
+    assert cells.STALL <= passes < cells.PASSES
+
+
+def test_negotiation_ends_when_nothing_overlaps(monkeypatch):
+    import waprex.cells as cells
+    router = two_layer_router()
+    ends = {"a": [Terminal("strap", {(5, 2)}), Terminal("strap", {(5, 50)})],
+            "b": [Terminal("strap", {(30, 2)}), Terminal("strap", {(30, 50)})]}
+    monkeypatch.setattr(cells, "_terminals", lambda context, router, net, bars: ends[net])
+    cells._route_nets({}, router, ["a", "b"], {})
+    assert router.pressure == 1.0 and not router.overlaps("a") and not router.overlaps("b")
 
 
 def test_tear_up_keeps_fixed_shapes():

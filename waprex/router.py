@@ -5,6 +5,7 @@ and a move is legal only when its rectangle keeps the rule spacing to every shap
 of another owner, neighbouring columns and rows included.
 """
 
+import bisect
 import heapq
 import math
 from dataclasses import dataclass, field
@@ -21,9 +22,9 @@ BEND = 0.1
 METAL2_COST = 1.5
 VIA_COST = 1.0
 WINDOW = 1.0
-# a move over another net's wire, while that net may be torn up, costs this much a step, times
-# one more than the number of times that net was torn up already
-TEAR_COST = 0.5
+# a move over another net's wire costs this much a step, times the pressure of the pass and one
+# more than the number of passes in which that net overlapped another
+OVERLAP_COST = 0.5
 HISTORY_COST = 0.2
 
 
@@ -161,12 +162,13 @@ class Router:
         self.contacts = contacts  # list of diffusion contact rects
         self.metal2 = metal2      # Layer for Metal2, or None for Metal1 alone
         self.vias = vias          # Layer for Via1 cuts, each its own owner
-        self.soft = False         # moves may cross torn-up-able wires at a cost
+        self.soft = False         # moves may overlap the wires of routed nets at a cost
         self.routing = None       # net whose shapes are being added
         self.routed = {}          # net -> [(layer, shape id)] added by route_net
         self.contacts_of = {}     # net -> [gate group] contacted by route_net
-        self.torn = {}            # net -> times torn up
-        self.history = {}         # node -> cost added where nets were torn up
+        self.torn = {}            # net -> passes in which it overlapped another net
+        self.pressure = 1.0       # factor on the cost of an overlap, raised by each pass
+        self.history = {}         # node -> cost added where nets overlapped
         self.prices = {}          # node -> node_price, for the net being routed
 
     # geometry of moves; a node (i, j) is on Metal1 and (i, j, 1) on Metal2
@@ -181,13 +183,13 @@ class Router:
         return (min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
 
     def price(self, layer, rect, owner, net):
-        """Cost of the nets a shape would tear up, or None where it is blocked."""
+        """Cost of the routed nets a shape would overlap, or None where it is blocked."""
         if not self.soft:
             return 0.0 if layer.clear(rect, owner) else None
         nets = layer.clash(rect, owner, net)
         if nets is None:
             return None
-        return sum(TEAR_COST * (1 + self.torn.get(other, 0)) for other in nets)
+        return sum(self.pressure * OVERLAP_COST * (1 + self.torn.get(other, 0)) for other in nets)
 
     def node_free(self, node, net):
         return self.price(self.metal, self.node_rect(*node), net, net) is not None
@@ -438,7 +440,7 @@ class Router:
 
     def route_net(self, net, terminals):
         """Join the terminals of one net; gate contacts are fixed where the tree reaches them.
-        In soft mode the nets in the way are torn up, and they are returned."""
+        In soft mode the path may overlap routed nets, which stay in place."""
         self.routing = net
         self.prices = {}
         try:
@@ -448,9 +450,8 @@ class Router:
             self.prices = {}
 
     def _route_net(self, net, terminals):
-        evicted = []
         if not terminals:
-            return evicted
+            return
         tree = None
         waiting = []
         for terminal in terminals:
@@ -466,7 +467,7 @@ class Router:
             if not first.nodes:
                 raise RoutingError(f"{net}: gate {group.name} has no legal contact", net)
             node = min(first.nodes, key=lambda n: (abs(self.ys[n[1]] - sum(self.ys) / len(self.ys)), n))
-            evicted += self._evict(net, self._contact_shapes(group, *index[node]))
+            self._check_fixed(net, self._contact_shapes(group, *index[node]))
             self.commit_contact(group, *index[node])
             tree = {node}
 
@@ -493,7 +494,7 @@ class Router:
                 shapes += self._contact_shapes(group, *index[end])
             if self.soft:
                 self.mark(path, net)
-            evicted += self._evict(net, shapes)
+            self._check_fixed(net, shapes)
             for a, b in zip(path, path[1:]):
                 if len(a) != len(b):
                     self.add_via(net, *a[:2])
@@ -511,7 +512,6 @@ class Router:
                 self.commit_contact(group, *index[end])
             else:
                 tree |= terminal.nodes
-        return evicted
 
     def _path_shapes(self, net, path):
         """(layer, rect, owner) of every shape a path adds."""
@@ -532,19 +532,41 @@ class Router:
         return [(self.poly, rect, group.name) for rect in self.poly_rects(group, x, y)] + \
             [(self.metal, rect, group.net) for rect in self.pad_rects(x, y)]
 
-    def _evict(self, net, shapes):
-        """In soft mode, tear up the nets whose wires the shapes would touch."""
+    def _check_fixed(self, net, shapes):
+        """In soft mode, refuse a path whose shapes meet a fixed shape, which no pass can move."""
         if not self.soft:
-            return []
-        found = set()
+            return
         for layer, rect, owner in shapes:
-            nets = layer.clash(rect, owner, net)
-            if nets is None:
+            if layer.clash(rect, owner, net) is None:
                 raise RoutingError(f"{net}: a shape of its path is blocked", net)
-            found |= nets
-        for other in sorted(found):
-            self.tear_up(other)
-        return sorted(found)
+
+    def overlaps(self, net, shapes=None):
+        """Routed nets that the shapes of a routed net come too close to; those shapes are added
+        to the list given."""
+        found = set()
+        for layer, index in self.routed.get(net, []):
+            rect, owner, _ = layer.shapes[index]
+            for other_index, (other, other_owner, extra) in layer.near(rect, max(layer.spacing, 0.25)):
+                soft = layer.soft.get(other_index)
+                if soft is None or soft == net or other_owner == owner:
+                    continue
+                if layer._blocks(other_index, rect, other, extra, layer.spacing):
+                    found.add(soft)
+                    if shapes is not None:
+                        shapes.append((layer, rect))
+        return found
+
+    def mark_shapes(self, shapes, amount):
+        """Add history cost to the grid nodes under the given Metal1 and Metal2 shapes."""
+        for layer, rect in shapes:
+            if layer is not self.metal and layer is not self.metal2:
+                continue
+            columns = range(bisect.bisect_left(self.xs, rect[0] - 1e-9), bisect.bisect_right(self.xs, rect[2] + 1e-9))
+            rows = range(bisect.bisect_left(self.ys, rect[1] - 1e-9), bisect.bisect_right(self.ys, rect[3] + 1e-9))
+            for i in columns:
+                for j in rows:
+                    node = (i, j, 1) if layer is self.metal2 else (i, j)
+                    self.history[node] = self.history.get(node, 0.0) + amount
 
     def mark(self, path, net):
         """Add history cost to the nodes of a soft path that lay over another net's wire."""

@@ -33,7 +33,12 @@ ESCAPE = 2 * RULES["M1.b"] + RULES["M1.a"]
 CROSSING_REACH = HALF + RULES["M1.b"]
 ATTEMPTS = 100
 PICKS = 5000
-TEAR_UPS = 200
+# negotiation on two layers: passes, the rise of the overlap cost a pass, the history cost added
+# where nets overlapped, and passes without change before an attempt is given up
+PASSES = 40
+PRESSURE_STEP = 1.4
+PASS_HISTORY = 0.3
+STALL = 3
 ORDER_TRIES = 2
 SEEDS = (3, 1, 2, 4)
 
@@ -434,21 +439,25 @@ def _new_router(context):
             metal2.add(rect, net)
         for index, rect in enumerate(context["vias"]):
             vias.add(rect, ("jumper", index))
-        # half the spacing from each side, for the neighbour's Metal2
+        # half the spacing from each edge, for the Metal2 of the neighbour beside and of the
+        # mirrored row above or below
         margin = RULES["M2.b"] / 2
-        _keep_out(metal2, -1.0, margin, context["height"])
-        _keep_out(metal2, context["width"] - margin, context["width"] + 1.0, context["height"])
+        width, height = context["width"], context["height"]
+        _keep_out(metal2, (-1.0, -1.0, margin, height + 1.0))
+        _keep_out(metal2, (width - margin, -1.0, width + 1.0, height + 1.0))
+        _keep_out(metal2, (-1.0, -1.0, width + 1.0, margin), "edge")
+        _keep_out(metal2, (-1.0, height - margin, width + 1.0, height + 1.0), "edge")
     router = Router(context["xs"], context["ys"], metal, poly, context["activ"], context["contacts"], metal2, vias)
     for group in context["groups"]:
         group.contact = None
     return router
 
 
-def _keep_out(layer, x0, x1, height):
-    """No Metal2 may overlap x0 to x1 at any height; the rect is drawn in by the spacing that
-    Layer.clear keeps, so that touching its edge stays legal."""
+def _keep_out(layer, area, owner="keep-out"):
+    """No Metal2 may overlap the area; the rect is drawn in by the spacing that Layer.clear keeps,
+    so that touching its edge stays legal."""
     space = layer.spacing
-    layer.add((x0 + space, -1.0 + space, x1 - space, height + 1.0 - space), "keep-out")
+    layer.add((area[0] + space, area[1] + space, area[2] - space, area[3] - space), owner)
 
 
 def _landing_span(x0, x1):
@@ -786,7 +795,7 @@ def _route(context):
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
                 signal = [net for net in nets if net not in SUPPLIES]
-                joined = sum(1 for net in signal if net in router.routed)
+                joined = sum(1 for net in signal if net in router.routed and not router.overlaps(net))
                 context["joined"] = max(context.get("joined", 0), joined)
                 context["signal_nets"] = len(signal)
                 problems.append(str(error))
@@ -801,26 +810,47 @@ def _route(context):
 
 
 def _route_nets(context, router, order, bars):
-    """Every net in order. On two layers a net that fails is routed again over the wires of
-    others, which are torn up and routed after it, up to TEAR_UPS times in all."""
-    queue = list(order)
-    torn = 0
-    while queue:
-        net = queue.pop(0)
+    """Every net in order. On two layers a net that finds no free path is routed over the others,
+    and then each net that overlaps another is routed again in passes, at a cost that rises with
+    each pass and with the history of the places where nets met, until no two nets overlap."""
+    for net in order:
         try:
             router.route_net(net, _terminals(context, router, net, bars))
-            continue
         except RoutingError:
-            if router.metal2 is None or torn >= TEAR_UPS:
+            if router.metal2 is None:
                 raise
-        router.tear_up(net, count=False)
-        router.soft = True
-        try:
-            evicted = router.route_net(net, _terminals(context, router, net, bars))
-        finally:
-            router.soft = False
-        torn += len(evicted)
-        queue = evicted + queue
+            _route_soft(context, router, net, bars)
+
+    last = None
+    stalled = 0
+    for _ in range(PASSES):
+        shapes = []
+        clashing = [net for net in order if router.overlaps(net, shapes)]
+        if not clashing:
+            return
+        # passes that leave the same overlaps have met a pin or contact that no route can pass
+        stalled = stalled + 1 if (clashing, len(shapes)) == last else 0
+        if stalled >= STALL:
+            break
+        last = (clashing, len(shapes))
+        for net in clashing:
+            router.torn[net] = router.torn.get(net, 0) + 1
+        router.mark_shapes(shapes, PASS_HISTORY)
+        router.pressure *= PRESSURE_STEP
+        for net in clashing:
+            if router.overlaps(net):
+                _route_soft(context, router, net, bars)
+    raise RoutingError(f"{clashing[0]}: {len(clashing)} nets still overlap after the passes ({' '.join(clashing)})",
+                       clashing[0])
+
+
+def _route_soft(context, router, net, bars):
+    router.tear_up(net, count=False)
+    router.soft = True
+    try:
+        router.route_net(net, _terminals(context, router, net, bars))
+    finally:
+        router.soft = False
 
 
 class _Picks:
@@ -887,7 +917,7 @@ def _grow_small_metal2(router):
     """Lengthen each Metal2 island under the area rule along its long side, where it stays clear."""
     by_net = {}
     for rect, net, _ in router.metal2.items:
-        if net not in ("keep-out", "window"):
+        if net not in ("keep-out", "edge", "window"):
             by_net.setdefault(net, []).append(rect)
     for net, rects in by_net.items():
         for island in _islands(rects):
@@ -939,7 +969,7 @@ def _draw(context, router, bars, slots, columns):
                 drawing.rect("Via1", *rect)
         routed = {}
         for rect, net, _ in router.metal2.items:
-            if net not in ("keep-out", "window") and (rect, net) not in context["metal2"]:
+            if net not in ("keep-out", "edge", "window") and (rect, net) not in context["metal2"]:
                 routed.setdefault(net, []).append(rect)
         # a notch is filled even where it enters a landing window, because the landing check after
         # drawing then refuses the drawing instead of leaving an M2.b notch

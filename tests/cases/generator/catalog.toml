@@ -43,6 +43,7 @@ footprint = "gc_a21oi"
 library = "gc_cases"
 kit_peers = ["sg13g2_a21oi_1"]
 function = { Y = "!((A1 & A2) | B1)" }
+layout = { order = ["MNA1 MPA1", "MNA2 ~MPA2", "~MNB1 ~MPB1"], sites = 7 }
 
 [gc_a21oi_1.pins]
 A1 = { direction = "input", swing = "fs" }
