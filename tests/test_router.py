@@ -159,3 +159,12 @@ def test_walls_on_both_layers_cut_the_net():
 def test_metal1_alone_without_metal2_layer():
     router = grid_router(Layer(SPACE))
     assert all(len(node) == 2 for node, _ in router._neighbours((5, 5), "a"))
+
+
+def test_a_path_is_drawn_as_one_rectangle_a_straight_run():
+    from waprex.router import Router
+    path = [(0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (2, 2, 1), (3, 2, 1), (4, 2, 1), (4, 2), (3, 2)]
+    assert Router._runs(path) == [
+        ("metal", (0, 0), (2, 0)), ("metal", (2, 0), (2, 2)), ("via", (2, 2), (2, 2, 1)),
+        ("metal2", (2, 2, 1), (4, 2, 1)), ("via", (4, 2, 1), (4, 2)), ("metal", (4, 2), (3, 2))]
+    assert Router._runs([(5, 5)]) == []

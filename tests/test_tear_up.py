@@ -208,3 +208,13 @@ def test_bar_over_the_only_contacts_starves_the_gate():
     assert _starves_gate(context, router, "pin", (0.8, 1.5, 1.79, 1.79))
     assert not _starves_gate(context, router, "pin", (0.8, 0.4, 1.79, 0.69))
     assert not _starves_gate(context, router, "n", (0.8, 1.5, 1.79, 1.79))
+
+
+def test_fixed_shape_added_after_a_question_blocks():
+    layer = Layer(SPACE)
+    probe = (0.0, 0.2, 1.0, 0.36)
+    assert layer.clear(probe, "b") and layer.clash(probe, "b", "b") == set()
+    layer.add((0.0, 0.0, 1.0, 0.16), "a")
+    assert not layer.clear(probe, "b") and layer.clash(probe, "b", "b") is None
+    layer.add((0.0, 0.5, 1.0, 0.66), "c", soft="c")
+    assert layer.clash((0.0, 0.8, 1.0, 0.96), "b", "b") == {"c"}

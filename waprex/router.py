@@ -52,14 +52,18 @@ def touches(a, b):
 
 class Layer:
     """Rectangles of one layer with their owners, in buckets for quick look-up. A shape that a
-    routed net may give up is soft, and names that net."""
+    routed net may give up is soft, and names that net. Fixed and soft shapes are bucketed apart,
+    and what the fixed ones block is remembered until one of them comes or goes, because routing
+    asks the same question of the same rectangle many times."""
 
     def __init__(self, spacing):
         self.spacing = spacing
         self.shapes = {}          # id -> (rect, owner, extra spacing)
         self.soft = {}            # id -> net
         self.exact = set()        # ids of areas that another shape may touch but never overlap
-        self.buckets = {}
+        self.buckets = {}         # fixed shapes
+        self.soft_buckets = {}
+        self.fixed = {}           # (rect, owner, spacing) -> blocked by a fixed shape
         self.count = 0
 
     @property
@@ -77,15 +81,19 @@ class Layer:
         self.shapes[index] = (rect, owner, extra)
         if soft is not None:
             self.soft[index] = soft
+            buckets = self.soft_buckets
+        else:
+            buckets = self.buckets
+            self.fixed.clear()
         for key in self._keys(rect, 0.0):
-            self.buckets.setdefault(key, []).append(index)
+            buckets.setdefault(key, []).append(index)
         return index
 
     def add_area(self, rect, owner):
         """An area kept free of this layer: shapes may touch its edge but not enter it."""
-        index = self.add(rect, owner)
+        index = self.count
         self.exact.add(index)
-        return index
+        return self.add(rect, owner)
 
     def _blocks(self, index, rect, other, extra, need):
         if index in self.exact:
@@ -95,22 +103,41 @@ class Layer:
 
     def remove(self, index):
         rect = self.shapes.pop(index)[0]
-        self.soft.pop(index, None)
+        if self.soft.pop(index, None) is None:
+            buckets = self.buckets
+            self.fixed.clear()
+        else:
+            buckets = self.soft_buckets
         self.exact.discard(index)
         for key in self._keys(rect, 0.0):
-            self.buckets[key].remove(index)
+            buckets[key].remove(index)
 
-    def near(self, rect, margin):
+    def _near(self, buckets, rect, margin):
         seen = set()
         for key in self._keys(rect, margin):
-            for index in self.buckets.get(key, ()):
+            for index in buckets.get(key, ()):
                 if index not in seen:
                     seen.add(index)
                     yield index, self.shapes[index]
 
+    def near(self, rect, margin, soft_only=False):
+        yield from self._near(self.soft_buckets, rect, margin)
+        if not soft_only:
+            yield from self._near(self.buckets, rect, margin)
+
+    def _fixed_blocks(self, rect, owner, need):
+        key = (rect, owner, need)
+        if key not in self.fixed:
+            self.fixed[key] = any(other_owner != owner and self._blocks(index, rect, other, extra, need)
+                                  for index, (other, other_owner, extra)
+                                  in self._near(self.buckets, rect, max(need, 0.25)))
+        return self.fixed[key]
+
     def clear(self, rect, owner, spacing=None):
         need = self.spacing if spacing is None else spacing
-        for index, (other, other_owner, extra) in self.near(rect, max(need, 0.25)):
+        if self._fixed_blocks(rect, owner, need):
+            return False
+        for index, (other, other_owner, extra) in self._near(self.soft_buckets, rect, max(need, 0.25)):
             if other_owner == owner:
                 continue
             if self._blocks(index, rect, other, extra, need):
@@ -120,12 +147,14 @@ class Layer:
     def clash(self, rect, owner, net, spacing=None):
         """Nets whose soft shapes are too close, or None where a fixed shape or the net's own is."""
         need = self.spacing if spacing is None else spacing
+        if self._fixed_blocks(rect, owner, need):
+            return None
         found = set()
-        for index, (other, other_owner, extra) in self.near(rect, max(need, 0.25)):
+        for index, (other, other_owner, extra) in self._near(self.soft_buckets, rect, max(need, 0.25)):
             if other_owner == owner or not self._blocks(index, rect, other, extra, need):
                 continue
-            soft = self.soft.get(index)
-            if soft is None or soft == net:
+            soft = self.soft[index]
+            if soft == net:
                 return None
             found.add(soft)
         return found
@@ -495,13 +524,13 @@ class Router:
             if self.soft:
                 self.mark(path, net)
             self._check_fixed(net, shapes)
-            for a, b in zip(path, path[1:]):
-                if len(a) != len(b):
-                    self.add_via(net, *a[:2])
-                elif len(a) > 2:
-                    self.add_metal2(net, self.edge_rect(a, b))
+            for kind, start, end in self._runs(path):
+                if kind == "via":
+                    self.add_via(net, *start[:2])
+                elif kind == "metal2":
+                    self.add_metal2(net, self.edge_rect(start, end))
                 else:
-                    self.add_metal(net, self.edge_rect(a, b))
+                    self.add_metal(net, self.edge_rect(start, end))
             if len(path) == 1:
                 self.add_metal(net, self.node_rect(*path[0]))
             self.prices = {}
@@ -512,6 +541,23 @@ class Router:
                 self.commit_contact(group, *index[end])
             else:
                 tree |= terminal.nodes
+
+    @staticmethod
+    def _runs(path):
+        """(kind, first node, last node) of each straight run of a path and of each via; a run is
+        one rectangle rather than one for each grid step, which keeps the layers small."""
+        runs = []
+        for a, b in zip(path, path[1:]):
+            if len(a) != len(b):
+                runs.append(("via", a, b))
+                continue
+            kind = "metal2" if len(a) > 2 else "metal"
+            heading = (b[0] - a[0], b[1] - a[1])
+            if runs and runs[-1][0] == kind and runs[-1][2] == a and runs[-1][3] == heading:
+                runs[-1] = (kind, runs[-1][1], b, heading)
+            else:
+                runs.append((kind, a, b, heading))
+        return [run[:3] for run in runs]
 
     def _path_shapes(self, net, path):
         """(layer, rect, owner) of every shape a path adds."""
@@ -546,9 +592,9 @@ class Router:
         found = set()
         for layer, index in self.routed.get(net, []):
             rect, owner, _ = layer.shapes[index]
-            for other_index, (other, other_owner, extra) in layer.near(rect, max(layer.spacing, 0.25)):
-                soft = layer.soft.get(other_index)
-                if soft is None or soft == net or other_owner == owner:
+            for other_index, (other, other_owner, extra) in layer.near(rect, max(layer.spacing, 0.25), True):
+                soft = layer.soft[other_index]
+                if soft == net or other_owner == owner:
                     continue
                 if layer._blocks(other_index, rect, other, extra, layer.spacing):
                     found.add(soft)
