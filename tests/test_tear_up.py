@@ -45,14 +45,20 @@ def test_soft_shape_of_the_routed_net_blocks_it():
     assert layer.clash((0.3, 0.0, 0.49, 0.19), None, "d") == {"b"}
 
 
-def wall_router():
-    """Net a crosses the grid on both layers, so b can only pass over it."""
-    router = two_layer_router()
-    router.routing = "a"
-    router.add_metal("a", (0.0, 1.0, 2.0, 1.16))
-    router.add_metal2("a", (0.0, 1.0, 2.0, 1.2))
+def lay(router, net, metal=(), metal2=()):
+    """Shapes of a net as route_net adds them, soft and recorded."""
+    router.routing = net
+    for rect in metal:
+        router.add_metal(net, rect)
+    for rect in metal2:
+        router.add_metal2(net, rect)
     router.routing = None
     return router
+
+
+def wall_router():
+    """Net a crosses the grid on both layers, so b can only pass over it."""
+    return lay(two_layer_router(), "a", [(0.0, 1.0, 2.0, 1.16)], [(0.0, 1.0, 2.0, 1.2)])
 
 
 def test_net_overlaps_only_in_soft_mode():
@@ -90,11 +96,7 @@ def test_overlap_cost_follows_pressure_and_passes():
 
 
 def test_overlapping_shapes_are_listed_for_each_net():
-    router = wall_router()
-    router.routing = "b"
-    router.add_metal("b", (0.5, 1.2, 0.66, 2.0))
-    router.add_metal("b", (1.5, 3.0, 1.66, 3.5))
-    router.routing = None
+    router = lay(wall_router(), "b", [(0.5, 1.2, 0.66, 2.0), (1.5, 3.0, 1.66, 3.5)])
     shapes = []
     assert router.overlaps("b", shapes) == {"a"}
     assert [rect for _, rect in shapes] == [(0.5, 1.2, 0.66, 2.0)]
