@@ -328,7 +328,7 @@ nets, in runs of 120 to 150 attempts on each seed. Each net that joins the two r
 (10 to 13 of them) walls the channel on Metal1, and each of the eight pin bars closes a column of
 about 1.4 um to Metal2, so the two kinds of wall leave little room.
 
-The two-layer router now tears up and re-routes, and it has not finished the cell either. A net that
+The two-layer router then tore up and re-routed, and it did not finish the cell either. A net that
 fails is routed again over the wires of other nets, which are torn up and routed after it, with a
 cost that grows each time a net is torn up and a history cost on the nodes where it happened. Pin
 bars are also ranked by the nets that have to pass their Metal2 keep-out on Metal1, kept off gate
@@ -356,6 +356,20 @@ limit too. A drawing that passes the landing rule in 94 um2 needs quieter places
 as single-row stretches over the NMOS-only pass devices and the PMOS-only keepers, or a leaner
 netlist with fewer nets in the middle of the cell, and a router that can give up a pin bar's place
 as it tears up nets.
+
+On the track-grid pins the tear-up router, given one attempt and 200 tear-ups, joined 18 of the 24
+nets on seed 3 at 46 sites in 564 s and 13 on seed 1 at 52 sites, where sb found no path past the
+pin shapes. Costing each layer's wrong direction three times over, or routing the longest nets
+first, joined 4 to 17 in runs of 17 to 22 minutes. The router now negotiates instead (see Routing).
+On seeds 1, 2 and 3 at the least width and seed 3 three sites wider, 10 to 16 nets still
+overlapped after 19 to 30 passes, and the count no longer fell. Giving the slack of 6 to 34 more
+sites to the diffusion breaks, which opens lanes of 0.4 to 2.8 um across the rows there, left 18 to
+22 nets overlapping after the first passes on seed 3 (13 on seed 2), and the first pass at 20 and
+at 34 more sites gave the same overlaps shape for shape. With the pins taken out of the catalogue
+entry, which no drawing may do, 18 to 21 nets overlapped after three passes at 46 and 58 sites. The
+overlaps therefore lie inside the unbroken diffusion runs, where every gate needs a contact in the
+channel and most nets cross it, and not between the runs or at the pins alone. These runs used
+scripts outside the repository to set the limits and print each pass, and CI does not repeat them.
 
 
 Generator cases
@@ -405,7 +419,7 @@ in SIGNOFF FAIL, because routed finds no ``routed.odb`` and logic, liberty and a
      - and-or-invert, Y = !((A1 & A2) | B1)
      - 6
      - sg13g2_a21oi_1, 5 sites
-     - 7 sites in a search, not committed
+     - 7 sites, drawn
    * - gc_xor2_1
      - transmission-gate xor2
      - 6
@@ -447,4 +461,14 @@ sites) only the 1.68 um track of the channel is clear of the straps, and a pad t
 1.26 and 2.10 um points of its column from every other pin, so no choice of pin shapes fits four
 pins. A search with the code of that afternoon routed it at 7 sites in 1,103 s, and the order was not
 committed, because drawing it would add about 18 minutes to CI. Drawing gc_mux2_1 from its hints
-takes about 245 s, most of it in two-layer routing.
+took about 245 s, most of it in two-layer routing.
+
+With negotiated routing the search of the same evening routed gc_a21oi_1 at 7 sites in 72 s (seed
+3), and its order is committed. Keeping Metal2 half its spacing from the top and bottom edges, which
+the first drawing broke when a row met its mirror in signoff's abutment check, made its routing
+longer. ``make cases`` on the final code drew it in 345 s and gc_mux2_1 in 366 s, while other
+searches shared the machine, and all five drawn cases then passed drc, lvs, abutment, lef and
+original. gc_nand2_1 and the one-layer cases draw exactly as before. For gc_fa_1 the search routed
+none of its first seven tries (seeds 3, 1, 2 and 4 at 16 to 18 sites) before its one-hour limit, and
+at best every net was in place with some still overlapping (seed 2, 17 and 18 sites, 771 and
+1,161 s a try). The search for gc_xor2_1 did not finish its first try (seed 3, 8 sites) in an hour.
