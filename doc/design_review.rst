@@ -251,3 +251,12 @@ These rows come from the project's own benches, not from a review.
      - ``benches/cmp42_level.sp`` at max_capacitance and 10 % above, on the schematic now and on
        the extracted cell once it is drawn.
      - open
+   * - 27
+     - In-cell Metal2 was kept half its spacing from the cell sides only. The first drawing of
+       gc_a21oi_1 on two layers put Metal2 near the top and bottom edges, and signoff's abutment
+       check found four M2.b violations where a row met its mirror above or below.
+     - medium
+     - Metal2 keeps half of M2.b from the top and bottom edges as well as from the sides.
+     - ``tests/test_metal2.py`` places Metal2 at the margin and 5 nm past it at each of the four
+       edges; the cases stage runs the abutment check on every drawn case.
+     - test in CI
