@@ -1,7 +1,7 @@
 import pytest
 
 from waprex import tech
-from waprex.cells import _blamed, _grow_small_metal2, _keep_landings_free, _Picks
+from waprex.cells import _blamed, _grow_small_metal1, _grow_small_metal2, _keep_landings_free, _Picks
 from waprex.pins import WINDOW_HALF_X, WINDOW_HALF_Y, landing, landings
 from waprex.router import GateGroup, Layer, Router, RoutingError
 from waprex.tech import RULES
@@ -79,6 +79,37 @@ def test_hemmed_metal2_island_fails():
     router.metal2.add((0.79, 0.5, 1.5, 0.79), "e")
     with pytest.raises(RoutingError):
         _grow_small_metal2(router)
+
+
+def via_pad_on_a_contact(router):
+    """The Metal1 of a Via1 dropped straight onto a gate contact: 0.21 by 0.29 um, 0.061 um2."""
+    router.add_metal("a", (1.0, 1.0, 1.21, 1.29))
+    router.add_metal("a", (1.025, 1.015, 1.185, 1.275))
+    return router
+
+
+def test_via_pad_on_a_contact_grows_to_the_metal1_area_rule():
+    router = via_pad_on_a_contact(router_with_metal2())
+    _grow_small_metal1(router)
+    rects = [rect for rect, net, _ in router.metal.items if net == "a"]
+    height = max(r[3] for r in rects) - min(r[1] for r in rects)
+    assert 0.21 * height >= RULES["M1.d"] - 1e-9
+    assert 0.21 * (height - 0.01) < RULES["M1.d"]
+
+
+def test_metal1_island_at_the_area_rule_is_left_alone():
+    router = router_with_metal2()
+    router.add_metal("a", (1.0, 1.0, 1.2, 1.45))
+    _grow_small_metal1(router)
+    assert [rect for rect, net, _ in router.metal.items if net == "a"] == [(1.0, 1.0, 1.2, 1.45)]
+
+
+def test_hemmed_metal1_island_fails():
+    router = via_pad_on_a_contact(router_with_metal2())
+    router.metal.add((0.5, 1.47, 1.7, 1.7), "b")
+    router.metal.add((0.5, 0.6, 1.7, 0.82), "c")
+    with pytest.raises(RoutingError, match="Metal1 island"):
+        _grow_small_metal1(router)
 
 
 def test_keep_out_is_the_window_of_each_landing():

@@ -791,6 +791,7 @@ def _route(context):
                 _route_nets(context, router, order, bars)
                 if router.metal2 is not None:
                     _grow_small_metal2(router)
+                    _grow_small_metal1(router)
                 return router, bars
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
@@ -914,16 +915,25 @@ def _blamed(pins, bars, spans, net):
 
 
 def _grow_small_metal2(router):
-    """Lengthen each Metal2 island under the area rule along its long side, where it stays clear."""
+    _grow_small_islands(router, router.metal2, "Metal2", RULES["M2.d"], router.add_metal2)
+
+
+def _grow_small_metal1(router):
+    """A Via1 pad on a gate contact with no other Metal1 of its net is an island under M1.d."""
+    _grow_small_islands(router, router.metal, "Metal1", RULES["M1.d"], router.add_metal)
+
+
+def _grow_small_islands(router, layer, name, least, add):
+    """Lengthen each island of a layer under its area rule along its long side, where it stays clear."""
     by_net = {}
-    for rect, net, _ in router.metal2.items:
-        if net not in ("keep-out", "edge", "window"):
+    for rect, net, _ in layer.items:
+        if isinstance(net, str) and net not in ("keep-out", "edge", "window"):
             by_net.setdefault(net, []).append(rect)
     for net, rects in by_net.items():
         for island in _islands(rects):
             merged = merge_rects(island)
             area = sum((r[2] - r[0]) * (r[3] - r[1]) for r in merged)
-            if area >= RULES["M2.d"] - 1e-9:
+            if area >= least - 1e-9:
                 continue
             box = (min(r[0] for r in merged), min(r[1] for r in merged),
                    max(r[2] for r in merged), max(r[3] for r in merged))
@@ -931,20 +941,20 @@ def _grow_small_metal2(router):
             for extra in (0.0, 0.02, 0.05, 0.1, 0.2):
                 wide = box[2] - box[0] >= box[3] - box[1]
                 across = box[3] - box[1] if wide else box[2] - box[0]
-                need = max(0.0, (RULES["M2.d"] - area) / across) + extra
+                need = max(0.0, (least - area) / across) + extra
                 need = snap(math.ceil(need / 0.01 - 1e-9) * 0.01)
                 for share in (0.5, 0.0, 1.0):
                     low, high = snap(need * share), snap(need * (1 - share))
                     candidate = (box[0] - low, box[1], box[2] + high, box[3]) if wide else \
                         (box[0], box[1] - low, box[2], box[3] + high)
-                    if router.metal2.clear(candidate, net):
+                    if layer.clear(candidate, net):
                         grown = candidate
                         break
                 if grown:
                     break
             if grown is None:
-                raise RoutingError(f"{net}: a Metal2 island of {area:.3f} um2 can't grow to the area rule", net)
-            router.add_metal2(net, grown)
+                raise RoutingError(f"{net}: a {name} island of {area:.3f} um2 can't grow to the area rule", net)
+            add(net, grown)
 
 
 def _draw(context, router, bars, slots, columns):
