@@ -377,8 +377,8 @@ Generator cases
 
 The generator is also judged on small netlists that the library does not use. They are kept in
 ``tests/cases/generator`` with a catalogue of their own, written as the library's cells are, and
-every name starts with ``gc_`` so that none is a kit cell's. ``make cases`` draws each one on its own
-into ``build/cases/gds`` and ``build/cases/lef`` from the order and width that
+every name starts with ``gc_`` so that none is a kit cell's. ``make cases`` draws each one in its own
+process into ``build/cases/gds`` and ``build/cases/lef`` from the order and width that
 ``python3 -m waprex.search`` found and the catalogue holds (``--from-hints``), and prints the
 generator's line with the width of each kit reference. A case with no such hints is not drawn in
 CI. A case that does not draw is printed with the generator's message, and the
@@ -424,7 +424,7 @@ in SIGNOFF FAIL, because routed finds no ``routed.odb`` and logic, liberty and a
      - transmission-gate xor2
      - 6
      - sg13g2_xor2_1, 8 sites
-     - no order found
+     - 8 sites, drawn
    * - gc_mux2_1
      - pass-transistor mux2 with a keeper
      - 9
@@ -472,3 +472,11 @@ original. gc_nand2_1 and the one-layer cases draw exactly as before. For gc_fa_1
 none of its first seven tries (seeds 3, 1, 2 and 4 at 16 to 18 sites) before its one-hour limit, and
 at best every net was in place with some still overlapping (seed 2, 17 and 18 sites, 771 and
 1,161 s a try). The search for gc_xor2_1 did not finish its first try (seed 3, 8 sites) in an hour.
+Seed 3's order at 9 and 10 sites routed, but each drawing was refused for a Metal1 island of
+0.061 um2 on ab, a Via1 pad dropped onto a gate contact with no other Metal1 of the net. Such an
+island is now lengthened like a small Metal2 one, and the order then drew at 9 sites in 349 s and
+at 8 sites, the kit's width, in 852 s, on a shared machine. The 8-site hints are committed.
+
+``make cases`` draws four cases at a time (``--jobs``), each in its own generator process, and
+reports them in catalogue order. With gc_a21oi_1, gc_mux2_1 and gc_xor2_1 drawn from hints the
+stage takes more than the 400 core-seconds of its budget row, and ``signoff/pending`` lists that.

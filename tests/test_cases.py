@@ -133,3 +133,29 @@ def test_case_without_committed_hints_is_not_searched_in_ci(tmp_path, capsys):
     assert draw(["gc_fa_1", "--netlists", str(folder), "--catalog", str(folder / "catalog.toml"),
                  "--out", str(tmp_path), "--from-hints"]) == 1
     assert "no layout.order in the catalogue" in capsys.readouterr().err
+
+
+def test_cases_drawn_side_by_side_are_reported_in_catalogue_order(monkeypatch, capsys):
+    import time
+    import waprex.cases as cases
+    started = []
+
+    def draw(name, out):
+        started.append(name)
+        time.sleep({"first": 0.3, "second": 0.1, "third": 0.0}[name])
+        return cases.Drawing(name, True, f"{name}: drawn", "", 0.0)
+
+    monkeypatch.setattr(cases, "names", lambda: ["first", "second", "third"])
+    monkeypatch.setattr(cases, "pending_rows", lambda path: {})
+    monkeypatch.setattr(cases, "draw", draw)
+    assert cases.main(["--jobs", "3"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.endswith(": drawn")]
+    assert lines == ["first: drawn", "second: drawn", "third: drawn"]
+    assert sorted(started) == ["first", "second", "third"]
+
+
+def test_cases_need_one_job_at_least(capsys):
+    import pytest
+    import waprex.cases as cases
+    with pytest.raises(SystemExit):
+        cases.main(["--jobs", "0"])

@@ -2,6 +2,7 @@
 
 import argparse
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 import tomllib
@@ -16,6 +17,7 @@ CATALOG = FOLDER / "catalog.toml"
 CONFIG = ROOT / "signoff" / "generator_cases.toml"
 PENDING = ROOT / "signoff" / "pending"
 KEY = "unbuilt:case:"
+JOBS = 4
 
 
 class CasesError(RuntimeError):
@@ -105,7 +107,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m waprex.cases", description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cases")
     parser.add_argument("--pending", type=Path, default=PENDING)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="cases drawn at once, each in its own process")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     try:
         cases = names()
@@ -114,11 +119,12 @@ def main(argv=None):
         print(f"cases: {error}", file=sys.stderr)
         return 1
 
+    # each case is its own generator process, so they are drawn side by side and reported in order
     drawings = []
-    for name in cases:
-        drawing = draw(name, out=args.out)
-        print(report(drawing), flush=True)
-        drawings.append(drawing)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for drawing in pool.map(lambda name: draw(name, out=args.out), cases):
+            print(report(drawing), flush=True)
+            drawings.append(drawing)
 
     drawn = sum(drawing.drawn for drawing in drawings)
     print(f"cases: {drawn} of {len(drawings)} drawn")

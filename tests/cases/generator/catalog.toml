@@ -56,6 +56,7 @@ footprint = "gc_xor2"
 library = "gc_cases"
 kit_peers = ["sg13g2_xor2_1"]
 function = { Y = "A ^ B" }
+layout = { order = ["~MNI ~MPI", "~MNX ~MPX", "MPT", "~MNT"], sites = 8 }
 
 [gc_xor2_1.pins]
 A = { direction = "input", swing = "fs" }
