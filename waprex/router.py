@@ -120,10 +120,8 @@ class Layer:
                     seen.add(index)
                     yield index, self.shapes[index]
 
-    def near(self, rect, margin, soft_only=False):
-        yield from self._near(self.soft_buckets, rect, margin)
-        if not soft_only:
-            yield from self._near(self.buckets, rect, margin)
+    def near_soft(self, rect, margin):
+        return self._near(self.soft_buckets, rect, margin)
 
     def _fixed_blocks(self, rect, owner, need):
         key = (rect, owner, need)
@@ -592,7 +590,7 @@ class Router:
         found = set()
         for layer, index in self.routed.get(net, []):
             rect, owner, _ = layer.shapes[index]
-            for other_index, (other, other_owner, extra) in layer.near(rect, max(layer.spacing, 0.25), True):
+            for other_index, (other, other_owner, extra) in layer.near_soft(rect, max(layer.spacing, 0.25)):
                 soft = layer.soft[other_index]
                 if soft == net or other_owner == owner:
                     continue

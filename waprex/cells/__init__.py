@@ -915,15 +915,15 @@ def _blamed(pins, bars, spans, net):
 
 
 def _grow_small_metal2(router):
-    _grow_small_islands(router, router.metal2, "Metal2", RULES["M2.d"], router.add_metal2)
+    _grow_small_islands(router.metal2, "Metal2", RULES["M2.d"], router.add_metal2)
 
 
 def _grow_small_metal1(router):
     """A Via1 pad on a gate contact with no other Metal1 of its net is an island under M1.d."""
-    _grow_small_islands(router, router.metal, "Metal1", RULES["M1.d"], router.add_metal)
+    _grow_small_islands(router.metal, "Metal1", RULES["M1.d"], router.add_metal)
 
 
-def _grow_small_islands(router, layer, name, least, add):
+def _grow_small_islands(layer, name, least, add):
     """Lengthen each island of a layer under its area rule along its long side, where it stays clear."""
     by_net = {}
     for rect, net, _ in layer.items:
