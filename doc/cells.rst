@@ -366,10 +366,12 @@ overlapped after 19 to 30 passes, and the count no longer fell. Giving the slack
 sites to the diffusion breaks, which opens lanes of 0.4 to 2.8 um across the rows there, left 18 to
 22 nets overlapping after the first passes on seed 3 (13 on seed 2), and the first pass at 20 and
 at 34 more sites gave the same overlaps shape for shape. With the pins taken out of the catalogue
-entry, which no drawing may do, 18 to 21 nets overlapped after three passes at 46 and 58 sites. The
-overlaps therefore lie inside the unbroken diffusion runs, where every gate needs a contact in the
-channel and most nets cross it, and not between the runs or at the pins alone. These runs used
-scripts outside the repository to set the limits and print each pass, and CI does not repeat them.
+entry, which no drawing may do, 18 to 21 nets overlapped in the first four passes at 45, 46 and 58
+sites. The overlaps therefore lie inside the unbroken diffusion runs, where every gate needs a
+contact in the channel and most nets cross it, and not between the runs or at the pins alone. With
+the final code and up to 100 attempts, seeds 3 and 2 finished no attempt clean in about 50 minutes.
+These runs used scripts outside the repository to set the limits and print each pass, and CI does
+not repeat them.
 
 
 Generator cases
