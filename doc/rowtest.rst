@@ -180,7 +180,7 @@ fixed group, and pin (``free_wa_cmp42_1_launch_1_P2``, ``chain_wa_cmp42_1_wa_out
 
 An NFS output may meet only NFS-accepting inputs of ours, which are the inputs of swing ``nfs`` in
 the catalogue. A kit cell, a full-swing input of ours, a second NFS output or a port on the net is
-an error. The generator checks its own netlist with ``nfs_violations`` in ``waprex/rowtest.py``,
+an error. The generator checks its own netlist with ``nfs_violations`` in ``waprex/nfs.py``,
 which reads any structural netlist of one module with connections by name and fails on one it
 can't read.
 

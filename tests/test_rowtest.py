@@ -6,8 +6,8 @@ import pytest
 
 from waprex import catalog, rowtest
 from waprex.catalog import CatalogError
-from waprex.rowtest import (FLOP, KIT_BUFFER, RowtestError, connections, instances, nfs_violations,
-                            pins_of, verilog)
+from waprex.nfs import NetlistError, connections, nfs_violations
+from waprex.rowtest import FLOP, KIT_BUFFER, RowtestError, instances, pins_of, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -277,12 +277,12 @@ def test_garbled_netlist_fails(old, new):
     else:
         assert old in text
         text = text.replace(old, new, 1)
-    with pytest.raises(RowtestError):
+    with pytest.raises(NetlistError):
         nfs_violations(text)
 
 
 def test_netlist_without_instances_fails():
-    with pytest.raises(RowtestError, match="no instance"):
+    with pytest.raises(NetlistError, match="no instance"):
         nfs_violations("module empty (a);\n  input a;\nendmodule\n")
 
 

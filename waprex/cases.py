@@ -2,10 +2,10 @@
 
 import argparse
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 

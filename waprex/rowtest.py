@@ -1,13 +1,12 @@
 """The rowtest block: every drawn cell between kit flip-flops, placed freely and fixed beside kit buffers."""
 
 import argparse
-import re
 import sys
-from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import catalog
+from .nfs import nfs_violations
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOP = "sg13g2_dfrbpq_1"
@@ -16,9 +15,6 @@ RESTORER = "wa_rbuf_2"
 DRIVER_KEY = "rowtest_driver"
 ORIENTS = ("R0", "MY")
 SITES = ("even", "odd")
-DECLARATIONS = ("input", "output", "inout", "wire")
-IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
-CONNECTION = re.compile(r"\s*\.(\w+)\s*\(\s*([A-Za-z_]\w*(?:\s*\[\s*\d+\s*\])?)?\s*\)\s*")
 
 
 class RowtestError(ValueError):
@@ -233,92 +229,6 @@ def verilog(cells, path=catalog.PATH):
     if problems:
         raise RowtestError("rowtest breaks the NFS rule: " + "; ".join(problems))
     return text
-
-
-def connections(text):
-    """Port names, and (master, instance, {pin: net}) of every instance, of a structural Verilog text
-    with one module and connections by name."""
-    body = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    if len(re.findall(r"\bmodule\b", body)) != 1 or len(re.findall(r"\bendmodule\b", body)) != 1:
-        raise RowtestError("the netlist must hold exactly one module")
-    statements = re.sub(r"\bendmodule\b", " ", body).split(";")
-    if statements[-1].strip():
-        raise RowtestError(f"the netlist ends without a semicolon at '{statements[-1].strip()[:40]}'")
-
-    ports = set()
-    placed = []
-    for statement in statements[:-1]:
-        words = statement.split()
-        if not words:
-            continue
-        if words[0] == "module":
-            header = re.fullmatch(r"\s*module\s+\w+\s*(\((.*)\))?\s*", statement, re.S)
-            if not header:
-                raise RowtestError(f"can't read the module header '{statement.strip()[:60]}'")
-            ports |= set(IDENTIFIER.findall(re.sub(r"\[[^]]*\]", " ", header.group(2) or ""))) - set(DECLARATIONS)
-            continue
-        if words[0] in DECLARATIONS:
-            names = re.sub(r"\[\s*\d+\s*:\s*\d+\s*\]", " ", statement.split(None, 1)[1] if len(words) > 1 else "")
-            names = [name.strip() for name in names.split(",")]
-            if not all(IDENTIFIER.fullmatch(name) for name in names):
-                raise RowtestError(f"can't read the declaration '{statement.strip()[:60]}'")
-            if words[0] != "wire":
-                ports |= set(names)
-            continue
-        instance = re.fullmatch(r"\s*(\w+)\s+(\w+)\s*\((.*)\)\s*", statement, re.S)
-        if not instance:
-            raise RowtestError(f"can't read the statement '{statement.strip()[:60]}'")
-        master, name, listed = instance.groups()
-        if any(name == other for _, other, _ in placed):
-            raise RowtestError(f"{name} is placed twice")
-        pins = {}
-        for item in listed.split(",") if listed.strip() else []:
-            match = CONNECTION.fullmatch(item)
-            if not match or match.group(1) in pins:
-                raise RowtestError(f"{name}: can't read the connection '{item.strip()}'")
-            pins[match.group(1)] = re.sub(r"\s", "", match.group(2)) if match.group(2) else None
-        placed.append((master, name, pins))
-    if not placed:
-        raise RowtestError("the netlist has no instance")
-    return ports, placed
-
-
-def nfs_violations(text, path=catalog.PATH):
-    """Each net on which an NFS output of ours meets anything but NFS-accepting inputs of ours, as a line
-    naming the net, the output and what it meets. A kit cell, a port, a full-swing input and a second
-    NFS output are all refused."""
-    ports, placed = connections(text)
-    cells = {name: entry for name, entry in catalog.read(path).items() if name != "levels"}
-    ends = defaultdict(list)
-    for master, name, pins in placed:
-        if master.startswith("wa_") and master not in cells:
-            raise RowtestError(f"{name}: {master} is not in the catalogue")
-        for pin, net in pins.items():
-            if master in cells and pin not in cells[master]["pins"]:
-                raise RowtestError(f"{name}: {master} has no pin {pin}")
-            if net is not None:
-                ends[net].append((master, name, pin))
-
-    def nfs(end, direction):
-        master, _, pin = end
-        info = cells[master]["pins"][pin] if master in cells else {}
-        return info.get("direction") == direction and info.get("swing") == "nfs"
-
-    problems = []
-    for net, found in sorted(ends.items()):
-        sources = [end for end in found if nfs(end, "output")]
-        if not sources:
-            continue
-        refused = [end for end in found if not nfs(end, "input")]
-        if len(sources) == 1:
-            refused.remove(sources[0])
-        named = [f"{name}.{pin} ({master})" for master, name, pin in refused]
-        if net.split("[")[0] in ports:
-            named.append(f"port {net}")
-        if named:
-            outputs = ", ".join(f"{name}.{pin}" for _, name, pin in sources)
-            problems.append(f"{net}: NFS output {outputs} meets {', '.join(named)}")
-    return problems
 
 
 def instances(text):
