@@ -1,12 +1,12 @@
 PYTHON ?= python3
-DRAWN ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8
+DRAWN ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8 wa_cmp42_1
 TYPICAL = build/lib/typ_1p20V_25C
 
 KIT_REFERENCE = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
 FLOW_WORK = build/flow
 
-.PHONY: all template cells views reference rowtest cases test clean
+.PHONY: all template cells views reference rowtest cases cases-channel test clean
 
 all: template cells views reference rowtest
 
@@ -14,7 +14,6 @@ template:
 	$(PYTHON) -m waprex.template --out build/template/sg13g2_row.json
 	cmp build/template/sg13g2_row.json template/sg13g2_row.json
 
-# wa_cmp42_1 joins DRAWN when it is drawn again (signoff/pending)
 cells:
 	$(PYTHON) -m waprex.cells $(DRAWN)
 	$(PYTHON) -m waprex.aims
@@ -38,6 +37,7 @@ rowtest:
 	$(PYTHON) -m waprex.rowtest $(DRAWN) --out build/rtl/rowtest.v
 	cmp build/rtl/rowtest.v rtl/rowtest.v
 	$(PYTHON) -m waprex.rowtest --count rtl/rowtest.v > $(FLOW_WORK)/rowtest.masters
+	$(PYTHON) -m waprex.rowtest --nfs-nets rtl/rowtest.v > $(FLOW_WORK)/rowtest.nfs
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/rowtest/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK)
 	$(PYTHON) -m waprex.access $(FLOW_WORK)/results/ihp-sg13g2/rowtest/base/6_final.def \
 		--lef $(foreach cell,$(DRAWN),lef/$(cell).lef) --report build/rowtest_pin_access.txt
@@ -46,6 +46,10 @@ rowtest:
 # a case that does not draw fails the target unless signoff/pending lists it
 cases:
 	$(PYTHON) -m waprex.cases --out build/cases
+
+# every case again in the channel style, whatever its catalogue entry asks for, into build/cases-channel
+cases-channel:
+	$(PYTHON) -m waprex.cases --channel
 
 test:
 	$(PYTHON) -m pytest -q

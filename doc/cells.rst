@@ -176,6 +176,42 @@ crosses a fixed shape (rails, straps, pins and their contacts, windows).
 The mode was first tried on wa_rbuf_2, the smallest cell that needs Metal2, and
 ``tests/test_metal2.py`` draws it so and checks its pin landings on every run.
 
+Channel style
+-------------
+
+A cell whose catalogue entry sets ``layout.style = "channel"`` is drawn by
+``waprex/cells/channel.py`` instead of the router. It gives up width for a routing that is decided,
+not searched: every gap between a diffusion column and a gate is at least 0.39 um, a Via1 landing
+(0.21 um) beside a landing in the next column at M1.b, so no two columns meet on Metal1. Each
+column carries the Metal1 of its own terminals only, as one vertical wire: a strap, or a gate
+contact and its pad, run up or down to the Metal2 tracks that its net uses there. Each signal net
+that has more than one column runs on horizontal Metal2 between them, one segment between each two
+neighbouring columns of the net, and a segment may take another track than the one before it, the
+net's wire on their shared column joining the two. Seven tracks at a 0.41 um pitch (M2.a plus M2.b)
+lie between the rails, the lowest with its Metal1 landing M1.e from the VSS rail, so four of them
+pass under the landing windows of a pin that holds the two highest grid points (2.52 and 2.94 um).
+
+What is left is a channel routing in the sense of the left-edge algorithm, and a search chooses a
+track for every segment and the pair of landings of every pin. Two segments share a track only
+where they keep M2.b; on a column, the wires of two nets keep M1.b (a diffusion column with one net
+in the NMOS row and another in the PMOS row thus puts the first net's tracks below the second's);
+and no Metal2 enters a pin's landing windows. The choice with fewest values left goes first, and
+the search either finds all or fails after 200,000 steps; an undecided search fails the drawing.
+
+Two nets that swap rows between two columns (one under the other at the first, over it at the
+second) can't be served by single tracks, so the placement gets a free column between such pairs,
+0.39 um from both neighbours, where a net may change track. A pin is put on one of its net's
+columns, moved right onto a site boundary with 0.455 um on each side (the window's half width plus
+a Via1's Metal2 end cap), the columns with fewest other nets passing first. The pins are placed
+one at a time, those with fewest columns first; a pin whose columns leave no tracks is tried again
+with a free column on either side, and at most 60 plans are built. Gates in a slot of an NMOS and a
+PMOS of different lengths (a keeper) keep each its own length over its row, meeting halfway across
+the channel, and a gate contact's poly keeps Gat.b from the narrower part.
+
+The style was proven on wa_rbuf_2 (11 sites against the router's 6), then on every generator case
+(``make cases-channel``) and on wa_cmp42_1. ``tests/test_channel.py`` covers the gaps, the tracks,
+the free columns, the area growth of short wires, the search's refusals and its step limit.
+
 Pins
 ----
 
@@ -236,6 +272,9 @@ The generator reads these keys of a cell's entry in ``cells/catalog.toml``:
        width of an order is raised to it.
    * - ``layout.metal2``
      - ``true`` routes the cell on Metal1 and Metal2 together from the start.
+   * - ``layout.style``
+     - ``"router"`` (the default) or ``"channel"`` (see Channel style). A channel cell is drawn
+       at the width that its order needs, and ``layout.sites`` then only widens it.
 
 The catalogue reader also requires ``footprint``, ``library``, ``function`` and each pin's
 ``swing``, and checks an output's ``max_capacitance`` where one is given. The generator does not
@@ -320,7 +359,36 @@ cmp42_static_level (``signoff sim ... cmp42_static --schematic``, the netlist wi
 scratch copy). Driven from the other side, P0 now reaches the sources of the first XOR, so its pin
 capacitance depends on the state of P1.
 
-The cell is not drawn yet. For the present netlist the placer gives 41 to 43 slots with 13 to 15
+The cell is drawn in the channel style (see Channel style) from seed 7's order, committed in the
+catalogue: 71 sites, 128.82 um2, 49 transistors, against the row of 51 sites (92.53 um2) and the
+94 um2 of the same function in kit cells, so ``aim:area:wa_cmp42_1`` is listed. What holds the
+width is the style's rule that every gap holds two Via1 landings (0.39 um), where the router's
+least gaps are 0.255 to 0.285 um: 30 gate slots with 12 breaks, two free columns for the nets that
+swap rows (cinb and cinr at the sum stage, x2 and x2b at the third XOR), and the eight pins moved onto site
+boundaries with 0.455 um either side. The density (5 nets over the busiest column) was never the
+limit, since seven tracks serve it; the pins' landing windows, each closing three of the seven
+tracks for about 0.9 um, are what failed the other seeds. ``python3 -m waprex.search wa_cmp42_1
+--seeds 7`` drew it in 39 s, and ``make cells`` draws it from the hints in about 30 s. Its first
+drawing at 71 sites passed signoff's drc, abutment, lef and original in a scratch copy and failed
+lvs, because a keeper (0.46 um) shares a slot with a 0.13 um NMOS and the gate was drawn at the
+NMOS's length; each device now keeps its own length over its row.
+
+Signoff on the extracted cell (``signoff run signoff/wa_sg13g2.toml``, 2026-12-24): drc, lvs,
+pex, abutment, lef, original, logic and liberty pass, and rowtest routes with six of them (see
+``doc/rowtest.rst``). cmp42_sum finds 0 wrong sums of the 32 cases at both corners; cmp42_static
+reads 1.152 (typical) and 1.005 (slow) and cmp42_static_level 0.67 uV and 0.25 uV. cmp42_level,
+with 10 fF on C and COUT, leaves C 10.6 mV and COUT 24.8 mV over vdd - 0.50 at 2 ns at the typical
+corner, and misses at the slow one by 0.601 V (C) and 0.141 V (COUT): with P0 high, P3 rising to
+0.53 V leaves p3b at 0.241 V 2.5 ns later on the extracted cell against 0.041 V on the schematic,
+so x2, x3 and x3b switch late and C stands at -0.021 V at the read and 0.660 V by 6 ns. A restorer
+PMOS of 0.26 or 0.35 um length instead of 0.13 left p3b at 0.207 and 0.189 V (scratch decks), so
+its strength is not what holds it. nfs_chain, into 20 um of Metal2, leaves the first COUT 0.438 and
+0.012 V, the first C 0.482 and 0.123 V and the second C 0.500 and 0.470 V over the floor (typical
+and slow), and wa_rbuf_2 restores both edges within 2 ns; the chained stretch rows, timed from the
+first stage's edge, read 0.500 and -0.391 V (second C) and 0.002 and -0.539 V (COUT fed on P0 by
+the first S).
+
+Before the channel style the cell was not drawn. For the present netlist the placer gives 41 to 43 slots with 13 to 15
 breaks, 48 to 50 sites (87 to 91 um2, under the 94 um2 limit), on seeds 1 to 6. Turning the XOR
 wiring round cost diffusion sharing, since the netlist before it placed in 43 or 44 sites with 8 or
 9 breaks. Before it could tear up nets, the two-layer router joined at most 17 of the 24 signal
@@ -436,7 +504,7 @@ in SIGNOFF FAIL, because routed finds no ``routed.odb`` and logic, liberty and a
      - mirror full adder
      - 28
      - six kit cells, 27 sites
-     - no order found
+     - 31 sites, drawn in the channel style
 
 In gc_xor2_1, with A low a transmission gate passes B to Y, and with A high the pair MPX and MNX
 inverts B between A and ab, so both inputs reach diffusion and B sits in both rows. gc_mux2_1
@@ -478,6 +546,16 @@ Seed 3's order at 9 and 10 sites routed, but each drawing was refused for a Meta
 0.061 um2 on ab, a Via1 pad dropped onto a gate contact with no other Metal1 of the net. Such an
 island is now lengthened like a small Metal2 one, and the order then drew at 9 sites in 349 s and
 at 8 sites, the kit's width, in 852 s, on a shared machine. The 8-site hints are committed.
+
+On 2026-12-24 the channel style (see Channel style) drew every case from seed 3's order at its
+first try, and signoff's drc, lvs, abutment, lef and original passed on all seven in a scratch
+configuration: gc_inv_4 10 sites, gc_nand2_1 6, gc_nor2_1 6, gc_a21oi_1 8, gc_xor2_1 11, gc_mux2_1
+17 and gc_fa_1 31, in 3 to 31 s each. gc_fa_1's catalogue entry now asks for the channel style
+with that order, so ``make cases`` draws it and its listed miss is gone; the other cases keep the
+router's narrower drawings. ``make cases-channel`` draws all seven again in the channel style into
+``build/cases-channel``, whatever their entries ask for, and CI runs the same five checks on them
+with ``signoff/generator_cases_channel.toml``, so the style is judged on netlists beyond the
+library's on every run. A case that does not draw there needs a row ``unbuilt:channel-case:NAME``.
 
 ``make cases`` draws four cases at a time (``--jobs``), each in its own generator process, and
 reports them in catalogue order. With gc_a21oi_1, gc_mux2_1 and gc_xor2_1 drawn from hints the

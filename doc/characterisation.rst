@@ -81,7 +81,10 @@ would never reach 50 %.
 
 An NFS output is pulled high through one NMOS pass device, so after a rising edge it stops near
 VDD - VT and then creeps up for tens of nanoseconds. Every arc to or from an NFS pin is therefore
-run 6 ns past the input ramp instead of 2 ns. A rising NFS output is accepted when it ends at or
+run 6 ns past the input ramp instead of 2 ns, and so is an arc whose side state holds an NFS input
+high: on the extracted wa_cmp42_1 at the slow corner, P0 to S with P3 and CIN high left S still
+rising 8.5 mV in the last 0.5 ns of the shorter run, behind restorers whose inputs stand at
+0.53 V (2026-12-24). A rising NFS output is accepted when it ends at or
 above the catalogue's ``nfs_output`` level (0.70 V typical, 0.58 V slow) and falls by no more than
 0.5 % of VDD over the last 0.5 ns. It may still be rising there. A falling NFS output must end
 within 10 % of VDD of ground and settle as a full-swing output does. The floor must lie above the
@@ -298,3 +301,17 @@ output has switched.
      - 1.13
 
 The table gives the ratio of rise plus fall internal energy, ours over the kit's.
+
+wa_cmp42_1
+----------
+
+``make views`` characterised the extracted wa_cmp42_1 (71 sites, channel style) into
+``wa_sg13g2_nfs`` on 2026-12-24 on eight cores: 6,220 transients in 3,377 core-seconds (471 s wall)
+at the typical corner and 5,617 in 3,285 core-seconds (457 s wall) at the slow one, thirteen arcs
+from five inputs to three outputs, with every side state that lets an input through ranked and the
+slowest of each output edge swept. C and COUT carry ``max_capacitance`` 10 fF, the schematic's
+figure, because on the extracted cell their levels miss vdd - 0.50 at 2 ns at the slow corner at
+any load (``signoff/pending``, spec:cmp42_level_c). The Verilog model in ``verilog/wa_cmp42_1.v`` is
+written from the typical Liberty, with 13 specify paths. In signoff's arcs check of the same day
+every delay, slew and energy item of the cell passed at both corners; leakage in states with P1,
+P3 or CIN high and the capacitance of those three pins are open as tool rows, as for wa_rbuf_2.

@@ -51,9 +51,10 @@ from x = y = 0. The die origin must therefore be a multiple of 0.48 um in x and 
 track file stops the floorplan with the offending origins named when the die or any row starts off
 that grid, and ``tests/test_tracks.py`` runs it in OpenROAD on a small design.
 
-rowtest's die is 150 by 100 um from the origin. Its core is given already snapped, at (20.16,
-22.68) to (129.6, 79.38) um, which is 42 sites and six rows from the origin, so the floorplan holds
-15 rows of 228 sites that start at x = 20.16 um and y = 22.68 + n x 3.78 um.
+rowtest's die is 150 by 130 um from the origin. Its core is given already snapped, at (20.16,
+22.68) to (129.6, 109.62) um, which is 42 sites and six rows from the origin, so the floorplan holds
+23 rows of 228 sites that start at x = 20.16 um and y = 22.68 + n x 3.78 um. The die was 100 um
+high until wa_cmp42_1 joined, whose four fixed groups take two unmirrored rows.
 
 Keeping our cells intact
 ------------------------
@@ -79,8 +80,9 @@ Keeping our cells intact
        Verilog that went in (``python3 -m waprex.rowtest --count``); any other wa_* instance must be a
        clock buffer that CTS inserted from ``CTS_BUF_LIST``, fed from a port or another such buffer,
        and every net in ``WA_NFS_NETS`` must still be there and dont_touch. Any other change stops the
-       build with the stage named. rowtest has no NFS net, so that part runs only in the unit tests
-       until booth8_wa.
+       build with the stage named. ``make rowtest`` writes the nets that an NFS output drives
+       (``python3 -m waprex.rowtest --nfs-nets``, the C and COUT nets of wa_cmp42_1) for the flow's
+       ``WA_NFS_NETS``.
 
 The supplies are joined before dont_touch is set, because ``global_connect`` leaves a dont_touch
 instance alone. A first run without that left VDD and VSS of every wa_* instance unconnected, and
@@ -108,20 +110,20 @@ paths, each between two kit flip-flops (sg13g2_dfrbpq_1):
        (``fixed_CELL_ORIENT_SITE``, ``..._left``, ``..._right``)
      - fixed by ``flow/rowtest/fixed.tcl``
 
-After the floorplan, ``flow/rowtest/fixed.tcl`` places each chain in an unmirrored row of its own
-(the second, fourth and sixth from the bottom for the first three cells). The cell is placed R0 and
-MY, each at an even and an odd site index counted from the row's first site, and each instance has a
-kit buffer abutting it on both sides. In a row of 228 sites the four instances start on sites 44,
-89, 132 and 177. All of them are FIRM, and the kit buffers are also marked dont_touch so that the
+After the floorplan, ``flow/rowtest/fixed.tcl`` places each chain in unmirrored rows of its own,
+every other one from the second. The cell is placed R0 and MY, each at an even and an odd site index
+counted from the row's first site, and each instance has a kit buffer abutting it on both sides.
+The groups go side by side with 10 free sites before, between and after them, and a group that does
+not fit in what is left of its row starts the next one. In the run of 2026-12-24 wa_rbuf_2 started
+on sites 14, 39, 64 and 89 of its row, and wa_cmp42_1 (71 sites) took two rows, two groups each. All of them are FIRM, and the kit buffers are also marked dont_touch so that the
 resizer neither sizes nor removes them. Two positions in each mirror state are enough, because every
 site boundary is a Metal2 track. The flip-flops are placed freely. The clock reaches them through
 the tree of wa_ckbuf_4 that CTS builds. wa_rbuf_2 takes its input from full-swing nets, because the
 kit has no NMOS pass device to drive it as in use.
 
-Each group has a slot of 44 sites in a row of 228, and ``fixed.tcl`` stops when the cell, its two
-kit buffers (4 sites each) and one spare site do not fit in it. A cell can therefore be at most 35
-sites wide. wa_cmp42_1, for which the placer gives 48 to 50 sites (``signoff/pending``), needs wider
-slots or a row for each group before it can join.
+``fixed.tcl`` stops when a group does not fit in a row of its own, so a cell can be at most 200
+sites wide (228 less 20 free sites and its two 4-site kit buffers), and when the core runs out of
+rows.
 
 After routing, ``python3 -m waprex.access`` reads the routed DEF and our LEF, and fails the build if
 any Via1 on a pin of ours lies off the tracks, because the router falls back to off-track access
@@ -196,23 +198,24 @@ with pins on the track grid, then ``make rowtest`` with ``NUM_CORES=4``) gave:
    * - Figure
      - Value
    * - die and core
-     - 150 x 100 um, core from (20.16, 22.68) um, 109.44 x 56.7 um in 15 rows, no snapping
+     - 150 x 130 um, core from (20.16, 22.68) um, 109.44 x 86.94 um in 23 rows, no snapping
    * - tracks in the routed DEF
-     - Metal2 ``X 480 DO 312 STEP 480``, Metal1 ``Y 420 DO 237 STEP 420``, and the rest as in the
+     - Metal2 ``X 480 DO 312 STEP 480``, Metal1 ``Y 420 DO 309 STEP 420``, and the rest as in the
        table above
    * - cells
-     - 74 logic cells (12 sg13g2_dfrbpq_1, 41 sg13g2_buf_1, 6 wa_rbuf_2, 6 wa_clbuf_8, 6 wa_ckbuf_4
-       and 3 wa_ckbuf_4 in the clock tree)
+     - 723 cells of 9,514.71 um2 in the final report, 520 of them fill; 48 flip-flops, 6
+       wa_cmp42_1, 16 wa_rbuf_2, 6 wa_clbuf_8, 6 wa_ckbuf_4 and 5 clock buffers, 56 timing-repair
+       buffers, none on an NFS net
    * - detailed routing
-     - 0 violations, 1,131 um of wire
+     - 0 violations (18 after the first pass), 4,377 um of wire
    * - pins of ours
-     - 42, each with 2 landings, with 42 Via1 on them, none off the tracks
-       (``doc/rowtest_pin_access.txt``)
+     - 114, with 114 Via1 on them, none off the tracks (``doc/rowtest_pin_access.txt``)
    * - signoff's routed item
-     - DRC and LVS of the routed block pass for the three drawn cells. The item stays open on
-       wa_cmp42_1, which is not drawn (``signoff/pending``).
+     - see ``signoff/pending`` and the closing note of the run
    * - flow time
-     - 35 s wall for ``make rowtest``
+     - 77 s wall for ``make rowtest``
+
+The figures are those of ``make rowtest`` on 2026-12-24 with wa_cmp42_1 at 71 sites.
 
 A run the same day with the earlier pin bars, drawn for the platform's tracks, put 21 of 42 Via1
 off the tracks, every one on an A pin, whose bar lay between two Metal1 tracks.

@@ -2,7 +2,7 @@
 export PLATFORM = ihp-sg13g2
 PROJECT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-WA_CELLS ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8
+WA_CELLS ?= wa_rbuf_2 wa_ckbuf_4 wa_clbuf_8 wa_cmp42_1
 export ADDITIONAL_LEFS = $(foreach cell,$(WA_CELLS),$(PROJECT)/lef/$(cell).lef)
 export ADDITIONAL_TYP_LIBS = $(PROJECT)/lib/typ_1p20V_25C/wa_sg13g2.lib $(PROJECT)/lib/typ_1p20V_25C/wa_sg13g2_nfs.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT)/lib/slow_1p08V_125C/wa_sg13g2.lib $(PROJECT)/lib/slow_1p08V_125C/wa_sg13g2_nfs.lib

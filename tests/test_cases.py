@@ -130,9 +130,40 @@ def test_missing_or_garbled_netlist_is_not_drawn(tmp_path, netlist):
 def test_case_without_committed_hints_is_not_searched_in_ci(tmp_path, capsys):
     from waprex.cells.__main__ import main as draw
     folder = Path(__file__).resolve().parent / "cases" / "generator"
-    assert draw(["gc_fa_1", "--netlists", str(folder), "--catalog", str(folder / "catalog.toml"),
+    lines = (folder / "catalog.toml").read_text().splitlines(keepends=True)
+    start = lines.index("[gc_fa_1]\n")
+    hint = next(i for i in range(start, len(lines)) if lines[i].startswith("layout ="))
+    catalogue = tmp_path / "catalog.toml"
+    catalogue.write_text("".join(lines[:hint] + lines[hint + 1:]))
+    assert draw(["gc_fa_1", "--netlists", str(folder), "--catalog", str(catalogue),
                  "--out", str(tmp_path), "--from-hints"]) == 1
     assert "no layout.order in the catalogue" in capsys.readouterr().err
+
+
+def test_channel_cases_are_drawn_in_the_channel_style_from_the_placer(monkeypatch, tmp_path):
+    import subprocess
+    commands = []
+
+    def run(command, **_):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 1, "", "stopped here")
+
+    monkeypatch.setattr(cases.subprocess, "run", run)
+    cases.draw("gc_inv_4", out=tmp_path, style="channel")
+    cases.draw("gc_inv_4", out=tmp_path)
+    assert commands[0][-2:] == ["--style", "channel"] and "--from-hints" not in commands[0]
+    assert commands[1][-1] == "--from-hints" and "--style" not in commands[1]
+
+
+def test_channel_configuration_lists_the_catalogue_cases():
+    assert cases.names(config=cases.CHANNEL["config"]) == catalog.names(cases.CATALOG)
+
+
+def test_channel_rows_have_their_own_key(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:case:gc_a  router reason\nunbuilt:channel-case:gc_b  channel reason\n")
+    assert cases.pending_rows(path) == {"gc_a": "router reason"}
+    assert cases.pending_rows(path, cases.CHANNEL["key"]) == {"gc_b": "channel reason"}
 
 
 def test_cases_drawn_side_by_side_are_reported_in_catalogue_order(monkeypatch, capsys):
@@ -140,13 +171,13 @@ def test_cases_drawn_side_by_side_are_reported_in_catalogue_order(monkeypatch, c
     import waprex.cases as cases
     started = []
 
-    def draw(name, out):
+    def draw(name, out, style=None):
         started.append(name)
         time.sleep({"first": 0.3, "second": 0.1, "third": 0.0}[name])
         return cases.Drawing(name, True, f"{name}: drawn", "", 0.0)
 
-    monkeypatch.setattr(cases, "names", lambda: ["first", "second", "third"])
-    monkeypatch.setattr(cases, "pending_rows", lambda path: {})
+    monkeypatch.setattr(cases, "names", lambda config=None: ["first", "second", "third"])
+    monkeypatch.setattr(cases, "pending_rows", lambda path, key=None: {})
     monkeypatch.setattr(cases, "draw", draw)
     assert cases.main(["--jobs", "3"]) == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if line.endswith(": drawn")]

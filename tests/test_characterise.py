@@ -287,6 +287,10 @@ def test_nfs_output_or_input_gets_the_long_run():
     assert long_tail(Arc("P0", "C", "non_unate", [{}]), levels)
     assert long_tail(Arc("P1", "S", "non_unate", [{}]), levels)
     assert not long_tail(Arc("P0", "S", "non_unate", [{}]), levels)
+    # a side state with an NFS input high takes the longer run too, and one with it low does not
+    assert long_tail(Arc("P0", "S", "non_unate", [{"P2": 0, "P1": 1}]), levels)
+    assert long_tail(Arc("P0", "S", "non_unate", [{"P1": 0}, {"P1": 1}]), levels)
+    assert not long_tail(Arc("P0", "S", "non_unate", [{"P2": 1, "P1": 0}]), levels)
     assert not long_tail(Arc("A", "X", "positive_unate", [{}]), {"thresholds": NFS_THRESHOLDS})
 
 

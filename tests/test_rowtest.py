@@ -6,14 +6,14 @@ import pytest
 
 from waprex import catalog, rowtest
 from waprex.catalog import CatalogError
-from waprex.nfs import NetlistError, connections, nfs_violations
+from waprex.nfs import NetlistError, connections, nfs_nets, nfs_violations
 from waprex.rowtest import FLOP, KIT_BUFFER, RowtestError, instances, pins_of, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 CATALOGUE = CASES / "rowtest_catalog.toml"
 NETLIST = CASES / "rowtest_nfs.v"
-DRAWN = ["wa_rbuf_2", "wa_ckbuf_4", "wa_clbuf_8"]
+DRAWN = ["wa_rbuf_2", "wa_ckbuf_4", "wa_clbuf_8", "wa_cmp42_1"]
 
 
 class Netlist:
@@ -82,7 +82,9 @@ def test_command_writes_the_committed_netlist(tmp_path, capsys):
     assert out.read_text() == (ROOT / "rtl" / "rowtest.v").read_text()
     capsys.readouterr()
     assert rowtest.main(["--count", str(out)]) == 0
-    assert len(capsys.readouterr().out.splitlines()) == 3 * 6
+    # six of each buffer (two free, four fixed); wa_cmp42_1 two free and four fixed, with two wa_rbuf_2
+    # restoring C and COUT after the free pair and eight after the fixed chain
+    assert len(capsys.readouterr().out.splitlines()) == 3 * 6 + 6 + 10
 
 
 def test_free_path_kept():
@@ -289,3 +291,29 @@ def test_netlist_without_instances_fails():
 def test_nfs_check_without_its_catalogue_fails(tmp_path):
     with pytest.raises(OSError):
         nfs_violations(NETLIST.read_text(), tmp_path / "none.toml")
+
+
+# the nets that the flow keeps untouched
+
+def test_nfs_nets_are_those_an_nfs_output_drives():
+    assert nfs_nets(NETLIST.read_text()) == ["c1", "c2", "cout1", "cout2"]
+
+
+def test_nfs_nets_of_a_netlist_with_an_unknown_cell_fail():
+    text = NETLIST.read_text().replace("wa_rbuf_2 restore_cout", "wa_rbuf_5 restore_cout", 1)
+    with pytest.raises(NetlistError, match="wa_rbuf_5"):
+        nfs_nets(text)
+
+
+def test_nfs_nets_command(tmp_path, capsys):
+    assert rowtest.main(["--nfs-nets", str(NETLIST)]) == 0
+    assert capsys.readouterr().out.split() == ["c1", "c2", "cout1", "cout2"]
+    assert rowtest.main(["--nfs-nets", str(tmp_path / "none.v")]) == 1
+    garbled = tmp_path / "garbled.v"
+    garbled.write_text(NETLIST.read_text().replace("endmodule", ""))
+    assert rowtest.main(["--nfs-nets", str(garbled)]) == 1
+
+
+def test_committed_rowtest_names_the_compressors_nfs_nets():
+    found = nfs_nets((ROOT / "rtl" / "rowtest.v").read_text())
+    assert found and all("wa_cmp42_1" in net for net in found)

@@ -113,3 +113,16 @@ def test_a_routed_try_joined_all(monkeypatch, capsys):
     monkeypatch.setattr(waprex.search, "place", quick_place)
     waprex.search.search("wa_rbuf_2", ROOT / "cells" / "wa_rbuf_2.cdl", CATALOGUE, seeds=(2,), wider_sites=0)
     assert capsys.readouterr().out.splitlines()[1].split()[7] == "all"
+
+
+def test_channel_search_writes_the_width_it_drew(tmp_path, capsys):
+    cases = ROOT / "tests" / "cases" / "generator"
+    text = (cases / "catalog.toml").read_text()
+    start = text.index("layout =", text.index("[gc_nor2_1]"))
+    end = text.index("\n", start)
+    path = tmp_path / "catalog.toml"
+    path.write_text(text[:start] + 'layout = { style = "channel" }' + text[end:])
+    assert main(["gc_nor2_1", "--catalog", str(path), "--netlists", str(cases), "--seeds", "3", "--write"]) == 0
+    layout = tomllib.loads(path.read_text())["gc_nor2_1"]["layout"]
+    assert layout["style"] == "channel" and layout["sites"] == 6
+    assert "seed 3 routed at 6 sites" in capsys.readouterr().out

@@ -17,6 +17,9 @@ CATALOG = FOLDER / "catalog.toml"
 CONFIG = ROOT / "signoff" / "generator_cases.toml"
 PENDING = ROOT / "signoff" / "pending"
 KEY = "unbuilt:case:"
+# every case drawn again in the channel style, judged in a configuration of its own
+CHANNEL = {"config": ROOT / "signoff" / "generator_cases_channel.toml", "key": "unbuilt:channel-case:",
+           "out": ROOT / "build" / "cases-channel"}
 JOBS = 4
 
 
@@ -45,21 +48,21 @@ def names(path=CATALOG, config=CONFIG):
     return found
 
 
-def pending_rows(path=PENDING):
-    """Rows under the project's own key unbuilt:case:NAME, each with its reason."""
+def pending_rows(path=PENDING, key=KEY):
+    """Rows under the project's own key unbuilt:case:NAME (or the key given), each with its reason."""
     rows = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split(maxsplit=1)
-        if not words or not words[0].startswith(KEY):
+        if not words or not words[0].startswith(key):
             continue
-        name = words[0][len(KEY):]
+        name = words[0][len(key):]
         if not name or len(words) < 2:
             raise CasesError(f"{path}:{number}: a case row needs a name and a reason")
         rows[name] = words[1].strip()
     return rows
 
 
-def draw(name, folder=FOLDER, path=CATALOG, out=ROOT / "build" / "cases"):
+def draw(name, folder=FOLDER, path=CATALOG, out=ROOT / "build" / "cases", style=None):
     """One run of the generator in its own process, so that a crash is a case that did not draw."""
     layout = out / "gds" / f"{name}.gds"
     abstract = out / "lef" / f"{name}.lef"
@@ -70,7 +73,8 @@ def draw(name, folder=FOLDER, path=CATALOG, out=ROOT / "build" / "cases"):
 
     # CI draws each case once from the order and width that the search committed
     command = [sys.executable, "-m", "waprex.cells", name, "--netlists", str(folder), "--catalog", str(path),
-               "--out", str(out), "--from-hints"]
+               "--out", str(out)]
+    command += ["--style", style] if style else ["--from-hints"]
     start = time.monotonic()
     run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     seconds = time.monotonic() - start
@@ -81,18 +85,18 @@ def draw(name, folder=FOLDER, path=CATALOG, out=ROOT / "build" / "cases"):
     return Drawing(name, drawn, run.stdout.strip(), cause, seconds)
 
 
-def judge(drawings, rows):
+def judge(drawings, rows, key=KEY):
     """Misses that are not listed, which fail the run, and rows that no longer hold, which are only noted."""
     problems, notes = [], []
     for drawing in drawings:
         if not drawing.drawn and drawing.name not in rows:
-            problems.append(f"{drawing.name}: not drawn and not listed as {KEY}{drawing.name} in signoff/pending")
+            problems.append(f"{drawing.name}: not drawn and not listed as {key}{drawing.name} in signoff/pending")
         if drawing.drawn and drawing.name in rows:
-            notes.append(f"{drawing.name}: drawn, so its row {KEY}{drawing.name} is to be removed")
+            notes.append(f"{drawing.name}: drawn, so its row {key}{drawing.name} is to be removed")
     listed = {drawing.name for drawing in drawings}
     for name in rows:
         if name not in listed:
-            notes.append(f"{KEY}{name}: no such case")
+            notes.append(f"{key}{name}: no such case")
     return problems, notes
 
 
@@ -105,16 +109,23 @@ def report(drawing):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m waprex.cases", description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "cases")
+    parser.add_argument("--out", type=Path)
     parser.add_argument("--pending", type=Path, default=PENDING)
     parser.add_argument("--jobs", type=int, default=JOBS, help="cases drawn at once, each in its own process")
+    parser.add_argument("--channel", action="store_true",
+                        help="draw every case in the channel style into build/cases-channel, judged by "
+                             "signoff/generator_cases_channel.toml and its own pending rows")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    config, key, out, style = CONFIG, KEY, ROOT / "build" / "cases", None
+    if args.channel:
+        config, key, out, style = CHANNEL["config"], CHANNEL["key"], CHANNEL["out"], "channel"
+    out = args.out or out
 
     try:
-        cases = names()
-        rows = pending_rows(args.pending)
+        cases = names(config=config)
+        rows = pending_rows(args.pending, key)
     except (OSError, tomllib.TOMLDecodeError, catalog.CatalogError, CasesError) as error:
         print(f"cases: {error}", file=sys.stderr)
         return 1
@@ -122,13 +133,13 @@ def main(argv=None):
     # each case is its own generator process, so they are drawn side by side and reported in order
     drawings = []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for drawing in pool.map(lambda name: draw(name, out=args.out), cases):
+        for drawing in pool.map(lambda name: draw(name, out=out, style=style), cases):
             print(report(drawing), flush=True)
             drawings.append(drawing)
 
     drawn = sum(drawing.drawn for drawing in drawings)
     print(f"cases: {drawn} of {len(drawings)} drawn")
-    problems, notes = judge(drawings, rows)
+    problems, notes = judge(drawings, rows, key)
     for line in notes:
         print(f"cases: note: {line}")
     for line in problems:

@@ -326,8 +326,12 @@ def run_ngspice(deck, folder, label):
 # one arc
 
 def long_tail(arc, levels):
-    """Whether an arc needs the longer run: an NFS input or an NFS output."""
-    return arc.pin in levels or arc.output in levels.get("floors", {})
+    """Whether an arc needs the longer run: an NFS input or an NFS output, or a side state that holds an
+    NFS input high, below VDD, behind its restorer (wa_cmp42_1's P0 to S at the slow corner was still
+    moving 8.5 mV in the last 0.5 ns of the shorter run, 2026-12-24)."""
+    nfs_inputs = [pin for pin in levels if pin not in ("thresholds", "floors")]
+    held_high = any(side.get(pin) for side in arc.sides for pin in nfs_inputs)
+    return arc.pin in levels or arc.output in levels.get("floors", {}) or held_high
 
 
 def stop_time(slew, load, ramp_share, nfs=False, per_pf=LOAD_TIME):

@@ -98,3 +98,20 @@ def nfs_violations(text, path=catalog.PATH):
             outputs = ", ".join(f"{name}.{pin}" for _, name, pin in sources)
             problems.append(f"{net}: NFS output {outputs} meets {', '.join(named)}")
     return problems
+
+
+def nfs_nets(text, path=catalog.PATH):
+    """Nets driven by an NFS output of ours, in name order, which the flow must neither buffer nor resize."""
+    _, placed = connections(text)
+    cells = {name: entry for name, entry in catalog.read(path).items() if name != "levels"}
+    found = set()
+    for master, name, pins in placed:
+        if master.startswith("wa_") and master not in cells:
+            raise NetlistError(f"{name}: {master} is not in the catalogue")
+        for pin, net in pins.items():
+            info = cells.get(master, {}).get("pins", {}).get(pin)
+            if master in cells and info is None:
+                raise NetlistError(f"{name}: {master} has no pin {pin}")
+            if net is not None and info and info.get("direction") == "output" and info.get("swing") == "nfs":
+                found.add(net)
+    return sorted(found)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import catalog
-from .nfs import nfs_violations
+from .nfs import NetlistError, nfs_nets, nfs_violations
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOP = "sg13g2_dfrbpq_1"
@@ -247,7 +247,19 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", type=Path, default=ROOT / "rtl" / "rowtest.v")
     parser.add_argument("--count", type=Path, help="list the wa_* instances of a netlist instead")
+    parser.add_argument("--nfs-nets", type=Path, help="list the nets that an NFS output of a netlist drives instead")
     args = parser.parse_args(argv)
+    if args.nfs_nets:
+        if not args.nfs_nets.is_file():
+            print(f"waprex.rowtest: {args.nfs_nets}: no such netlist", file=sys.stderr)
+            return 1
+        try:
+            found = nfs_nets(args.nfs_nets.read_text())
+        except NetlistError as error:
+            print(f"waprex.rowtest: {args.nfs_nets}: {error}", file=sys.stderr)
+            return 1
+        print(" ".join(found))
+        return 0
     if args.count:
         if not args.count.is_file():
             print(f"waprex.rowtest: {args.count}: no such netlist", file=sys.stderr)

@@ -41,6 +41,10 @@ def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=Fal
     out = out or sys.stdout
     site = load_template(ROOT / "template" / "sg13g2_row.json")["site"]["width"]
     hint = catalog.cell(name, catalogue).get("layout", {})
+    channel = hint.get("style") == "channel"
+    if channel:
+        # the channel style draws each order at the width it needs
+        wider_sites = 0
     rows = []
     print(f"{'try':>3}  {'order':<8}  {'breaks':>6}  {'density':>7}  {'sites':>5}  {'routed':<6}  {'joined':>6}  "
           f"{'time':>7}", file=out)
@@ -48,14 +52,18 @@ def search(name, cdl, catalogue, seeds=SEEDS, wider_sites=WIDER_SITES, every=Fal
         start = time.monotonic()
         layout = {key: value for key, value in hint.items() if key not in ("order", "sites")}
         try:
-            generate(name, cdl, seeds=(), catalogue=catalogue, layout=dict(layout, order=order, sites=sites),
-                     wider_sites=0)
+            result = generate(name, cdl, seeds=(), catalogue=catalogue,
+                              layout=dict(layout, order=order, sites=0 if channel else sites), wider_sites=0)
+            if channel:
+                sites = round(result.drawing.width / site)
             problem = None
             joined = "all"
         except GeneratorError as error:
             # the last line names the try as the catalogue order, which here is the seed's
             problem = str(error).splitlines()[-1].split(": ", 1)[-1].strip()
             joined = _joined(error)
+            if channel:
+                sites = "-"
         seconds = time.monotonic() - start
         breaks = sum(1 for slot in slots if slot.gate is None)
         nets = density(slots)
@@ -77,11 +85,12 @@ def main(argv=None):
     parser.add_argument("--write", action="store_true",
                         help="record the first order and width that routed as layout.order and layout.sites")
     parser.add_argument("--all", action="store_true", help="go on through every try after the first that routed")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="the placer's seeds to try, in order")
     args = parser.parse_args(argv)
 
     cdl = args.netlists / f"{args.cell}.cdl"
     try:
-        rows = search(args.cell, cdl, args.catalog, seeds=SEEDS, every=args.all)
+        rows = search(args.cell, cdl, args.catalog, seeds=args.seeds, every=args.all)
     except (GeneratorError, PlacementError, ValueError, OSError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -26,34 +26,47 @@ foreach row [$block getRows] {
 }
 set rows [lsort -integer -index 0 $rows]
 set groups {{R0 even 0} {R0 odd 1} {MY even 0} {MY odd 1}}
+# sites left free before, between and after the groups of a row
+set gap 10
 set index 1
 foreach cell $::env(ROWTEST_CELLS) {
-    set row [lindex $rows $index 1]
-    if {$row eq ""} {
-        error "rowtest: too few rows for the fixed instances of $cell"
-    }
-    incr index 2
-    set site [[$row getSite] getWidth]
-    lassign [$row getOrigin] row_x row_y
-    set row_sites [$row getSiteCount]
-
-    # groups spread over the row, each starting on an even site
-    set slot [expr {$row_sites / ([llength $groups] + 1) / 2 * 2}]
-    set start $slot
     set placed {}
+    set row ""
     foreach group $groups {
         lassign $group orient parity shift
         set name fixed_${cell}_${orient}_${parity}
         set inst [rowtest_inst $block $name]
         set left [rowtest_inst $block ${name}_left]
         set right [rowtest_inst $block ${name}_right]
-        set at [expr {$start + $shift}]
-        set left_sites [expr {[[$left getMaster] getWidth] / $site}]
-        set sites [expr {[[$inst getMaster] getWidth] / $site}]
-        set right_sites [expr {[[$right getMaster] getWidth] / $site}]
-        if {$at - $left_sites < 0 || $at + $sites + $right_sites > $row_sites
-            || $sites + $left_sites + $right_sites + 1 > $slot} {
-            error "rowtest: the fixed instances of $cell do not fit in one row"
+
+        # the groups go side by side, each starting on an even site, and a group that does not fit
+        # in what is left of its row starts the next row
+        foreach attempt {this next} {
+            if {$row eq "" || $attempt eq "next"} {
+                set row [lindex $rows $index 1]
+                if {$row eq ""} {
+                    error "rowtest: too few rows for the fixed instances of $cell"
+                }
+                incr index 2
+                set site [[$row getSite] getWidth]
+                lassign [$row getOrigin] row_x row_y
+                set row_sites [$row getSiteCount]
+                set start $gap
+                set fresh 1
+            } else {
+                set fresh 0
+            }
+            set left_sites [expr {[[$left getMaster] getWidth] / $site}]
+            set sites [expr {[[$inst getMaster] getWidth] / $site}]
+            set right_sites [expr {[[$right getMaster] getWidth] / $site}]
+            set start [expr {($start + $left_sites + 1) / 2 * 2}]
+            set at [expr {$start + $shift}]
+            if {$at + $sites + $right_sites + $gap <= $row_sites} {
+                break
+            }
+            if {$fresh} {
+                error "rowtest: a fixed group of $cell does not fit in one row"
+            }
         }
         rowtest_place $left $site R0 [expr {$row_x + ($at - $left_sites) * $site}] $row_y
         rowtest_place $inst $site $orient [expr {$row_x + $at * $site}] $row_y
@@ -62,8 +75,8 @@ foreach cell $::env(ROWTEST_CELLS) {
         # the resizer would otherwise be free to size or remove a neighbour
         $left setDoNotTouch 1
         $right setDoNotTouch 1
-        lappend placed "$orient at site $at"
-        incr start $slot
+        lappend placed "$orient at site $at of row [$row getName]"
+        set start [expr {$at + $sites + $right_sites + $gap}]
     }
-    puts "rowtest: $cell fixed in row [$row getName] between kit buffers, [join $placed {, }]"
+    puts "rowtest: $cell fixed between kit buffers, [join $placed {, }]"
 }

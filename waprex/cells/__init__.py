@@ -155,6 +155,11 @@ def _contact_height(column, row):
     return max(column.height[row], CONTACT + 2 * RULES["Cnt.c"])
 
 
+def slot_length(slot):
+    """Gate length of a slot: the longer of its devices'."""
+    return max(placed.device.l for placed in (slot.n, slot.p) if placed)
+
+
 def _gate_reach(column, row, device, length):
     """Least distance from a gate centre to the centre of its neighbour diffusion column."""
     if column.contacted[row]:
@@ -175,7 +180,7 @@ def place_columns(slots, columns, site, sites=0, wider=0):
         if slot.gate is None:
             gaps.append(BREAK)
             continue
-        length = (slot.n or slot.p).device.l
+        length = slot_length(slot)
         reach_left = max(_gate_reach(left, row, placed.device, length)
                          for row, placed in (("n", slot.n), ("p", slot.p)) if placed)
         reach_right = max(_gate_reach(right, row, placed.device, length)
@@ -206,6 +211,9 @@ def place_columns(slots, columns, site, sites=0, wider=0):
 
 # a cell that fails at its least width is drawn up to this many sites wider
 WIDER_SITES = 2
+# "router" searches for Metal1 (and Metal2) paths between columns at the least gaps; "channel"
+# gives every column its own Metal1 and every net Metal2 tracks (waprex/cells/channel.py)
+STYLES = ("router", "channel")
 
 
 def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH, layout=None, wider_sites=WIDER_SITES):
@@ -224,6 +232,12 @@ def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH, layout=None, w
     sites = hint.get("sites", 0)
     if isinstance(sites, bool) or not isinstance(sites, int) or sites < 0:
         raise GeneratorError(f"{name}: layout.sites must be a whole number of sites, not {sites!r}")
+    style = hint.get("style", "router")
+    if style not in STYLES:
+        raise GeneratorError(f"{name}: layout.style must be one of {', '.join(STYLES)}, not {style!r}")
+    if style == "channel":
+        # the channel style draws each order at the width it needs, so no wider tries
+        wider_sites = 0
 
     # the catalogue's order at its width and one site wider at a time, then the placer's orders
     # in the same way, every seed at one width before the next
@@ -249,6 +263,9 @@ def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH, layout=None, w
         except PlacementError as error:
             raise GeneratorError(f"{name}: {error}") from error
         try:
+            if style == "channel":
+                from .channel import draw_channel
+                return draw_channel(name, subckt, entry, template, rows, slots, label, sites)
             return _draw_placement(name, subckt, entry, template, rows, slots, label, wider, sites,
                                    hint.get("metal2", False))
         except RoutingError as error:
@@ -260,15 +277,10 @@ def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH, layout=None, w
     raise error
 
 
-def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, sites=0, metal2=False):
-    site = template["site"]["width"]
-    height = template["site"]["height"]
-    columns = columns_of(slots, subckt)
-    width, gate_x = place_columns(slots, columns, site, sites, wider)
-
-    # device shapes
+def device_shapes(slots, columns, gate_x, rows, rails):
+    """Activ, diffusion contacts, straps by net, gate poly and gate groups of a placement whose
+    columns and gates have their x."""
     activ, contacts, straps, poly = [], [], {}, []
-    rails = template["rails"]
     for index, slot in enumerate(slots):
         if slot.gate is None:
             continue
@@ -305,11 +317,19 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
     for index, slot in enumerate(slots):
         if slot.gate is None:
             continue
-        length = (slot.n or slot.p).device.l
+        length = slot_length(slot)
         low = rows.n_bottom - RULES["Gat.c"] if slot.n else rows.active("p", slot.p.device.w)[0] - RULES["Gat.c"]
         high = rows.p_top + RULES["Gat.c"] if slot.p else rows.active("n", slot.n.device.w)[1] + RULES["Gat.c"]
         gate = (gate_x[index], length, snap(low), snap(high))
-        poly.append((snap(gate[0] - length / 2), gate[2], snap(gate[0] + length / 2), gate[3]))
+        if slot.n and slot.p and abs(slot.n.device.l - slot.p.device.l) > 1e-9:
+            # an NMOS and a PMOS of different lengths on one gate: each its own length over its
+            # row, meeting halfway across the channel
+            middle = snap((rows.active("n", slot.n.device.w)[1] + rows.active("p", slot.p.device.w)[0]) / 2)
+            for placed, y0, y1 in ((slot.n, gate[2], middle), (slot.p, middle, gate[3])):
+                half = placed.device.l / 2
+                poly.append((snap(gate[0] - half), y0, snap(gate[0] + half), y1))
+        else:
+            poly.append((snap(gate[0] - length / 2), gate[2], snap(gate[0] + length / 2), gate[3]))
         previous = groups[-1] if groups else None
         if previous and previous.net == slot.gate and previous.last == index - 1:
             previous.gates.append(gate)
@@ -318,6 +338,18 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
             group = GateGroup(f"g{index}", slot.gate, [gate])
             group.last = index
             groups.append(group)
+
+    return activ, contacts, straps, poly, groups
+
+
+def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, sites=0, metal2=False):
+    site = template["site"]["width"]
+    height = template["site"]["height"]
+    columns = columns_of(slots, subckt)
+    width, gate_x = place_columns(slots, columns, site, sites, wider)
+
+    rails = template["rails"]
+    activ, contacts, straps, poly, groups = device_shapes(slots, columns, gate_x, rows, rails)
 
     # routing grid
     xs = sorted({c.x for c in columns} | set(gate_x.values()))

@@ -9,7 +9,7 @@ from .. import catalog
 from ..cell import write_gds
 from ..lef import write_lef
 from ..template import KIT_LEF, load as load_template, read_lef
-from . import ROOT, GeneratorError, generate
+from . import ROOT, STYLES, GeneratorError, generate
 
 
 def kit_sites(names, site):
@@ -35,6 +35,9 @@ def main(argv=None):
     parser.add_argument("--catalog", type=Path, default=catalog.PATH, help="catalogue of the cells")
     parser.add_argument("--from-hints", action="store_true",
                         help="draw only the catalogue's order at its width, with no wider or placer tries")
+    parser.add_argument("--style", choices=STYLES,
+                        help="draw in this style whatever the catalogue asks; the channel style takes the "
+                             "catalogue's order if it has one and draws it at the width it needs")
     args = parser.parse_args(argv)
 
     template = load_template(ROOT / "template" / "sg13g2_row.json")
@@ -49,6 +52,11 @@ def main(argv=None):
             if args.from_hints and "order" not in entry.get("layout", {}):
                 raise GeneratorError(f"{name}: no layout.order in the catalogue to draw from")
             limits = {"seeds": (), "wider_sites": 0} if args.from_hints else {}
+            if args.style:
+                layout = dict(entry.get("layout", {}), style=args.style)
+                if args.style == "channel":
+                    layout.pop("sites", None)
+                limits["layout"] = layout
             result = generate(name, args.netlists / f"{name}.cdl", catalogue=args.catalog, **limits)
         except (GeneratorError, catalog.CatalogError) as error:
             print(error, file=sys.stderr)

@@ -81,6 +81,8 @@ footprint = "gc_fa"
 library = "gc_cases"
 kit_peers = ["sg13g2_a21oi_1", "sg13g2_a22oi_1", "sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor2_1"]
 function = { S = "A ^ B ^ CI", CO = "(A & B) | (A & CI) | (B & CI)" }
+# the routing style found no routing in an hour; the channel style draws seed 3's order
+layout = { style = "channel", order = ["~MNC2 ~MPC2", "~MNC1 ~MPC1", "MNC5 MPC5", "~MNC3 ~MPS4", "MNC4 MPS5", "~MNS5 ~MPC4", "MNS4 MPC3", "~MNS6 ~MPS6", "~MNS7 ~MPS7", "MNS1 MPS1", "MNS2 MPS2", "MNS3 MPS3", "~MNO2 ~MPO2", "MNO1 MPO1"], sites = 31 }
 
 [gc_fa_1.pins]
 A = { direction = "input", swing = "fs" }

@@ -28,20 +28,21 @@ as is liberty-parser, which reads and writes Liberty. The Verilog models need `i
 
 ## State
 
-wa_rbuf_2, wa_ckbuf_4 and wa_clbuf_8 are drawn by the generator and pass signoff's drc, lvs, pex,
-abutment, lef, original and rebuilt checks. Their Liberty (`lib/`) and Verilog models (`verilog/`)
-come from the project's characteriser and pass the logic, liberty and arcs checks, apart from three
-items of wa_rbuf_2 (A's capacitance, the leakage in state A and the energy of A to X at both
-corners). signoff drives A from an ideal source at `vdd - 0.55`, which the keeper fights, so those
-rows in `signoff/pending` start with `tool:`, and the bench `rbuf2_inuse` compares the three figures
-with A fed through a pass device, as in use. Pins sit on the track grid that every block of ours
-is routed with (`flow/scripts/make_tracks.tcl`), and `doc/cells.rst` describes the generator, the
-pins, the placer and search, the drawn cells and the generator's own test cases
-(`tests/cases/generator`), four of seven of which draw and pass the drawn checks of
-`signoff/generator_cases.toml`. `doc/characterisation.rst` describes the characteriser and its
-figures. The three cells are placed and routed in the small block `rowtest` with the flow
+wa_rbuf_2, wa_ckbuf_4, wa_clbuf_8 and wa_cmp42_1 are drawn by the generator and pass signoff's drc,
+lvs, pex, abutment, lef, original and rebuilt checks; wa_cmp42_1 is drawn in the channel style
+(`waprex/cells/channel.py`) at 71 sites, over its area aim. Their Liberty (`lib/`) and Verilog
+models (`verilog/`) come from the project's characteriser and pass the logic and liberty checks and
+the arcs check, apart from the items of NFS inputs that signoff drives from an ideal source at
+`vdd - 0.55`, which a keeper fights (wa_rbuf_2's A; wa_cmp42_1's P1, P3 and CIN), so those rows in
+`signoff/pending` start with `tool:`, and the bench `rbuf2_inuse` compares wa_rbuf_2's figures with
+A fed through a pass device, as in use. Pins sit on the track grid that every block of ours is
+routed with (`flow/scripts/make_tracks.tcl`), and `doc/cells.rst` describes the generator, its two
+styles, the pins, the placer and search, the drawn cells and the generator's own test cases
+(`tests/cases/generator`): all seven draw and pass the drawn checks of
+`signoff/generator_cases.toml`, and all seven again in the channel style
+(`signoff/generator_cases_channel.toml`). `doc/characterisation.rst` describes the characteriser and
+its figures. The four cells are placed and routed in the small block `rowtest` with the flow
 configuration in `flow/`, which `doc/rowtest.rst` describes, with no Via1 off the tracks, and
-signoff's DRC and LVS of the routed block pass. The schematic of wa_cmp42_1 (`cells/wa_cmp42_1.cdl`)
-and its benches (`cmp42_sum`, `cmp42_static`, `cmp42_level`, `nfs_chain`) are in place and pass on
-the schematic at both corners. Its layout is not drawn yet, because the two-layer router does not
-complete it (`doc/cells.rst`). `signoff/pending` gives every open item and its reason.
+signoff's DRC and LVS of the routed block pass. wa_cmp42_1's benches (`cmp42_sum`, `cmp42_static`,
+`cmp42_level`, `nfs_chain`) run on the extracted cell; its C and COUT levels miss at the slow corner.
+`signoff/pending` gives every open item and its reason.
