@@ -101,6 +101,40 @@ def expression(text, inputs):
     return result, used
 
 
+MODEL_TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[~&|^()]|\S)")
+
+
+def assigns(text):
+    """Output -> expression of every continuous assignment in a model written by write_model."""
+    found = {}
+    for name, body in re.findall(r"^\s*assign\s+(\w+)\s*=\s*([^;]*);", text, re.M):
+        if name in found:
+            raise VerilogError(f"{name} is assigned twice")
+        found[name] = body.strip()
+    if not found:
+        raise VerilogError("the model assigns no output")
+    return found
+
+
+def evaluate(text, values):
+    """0 or 1: a model's expression of ~, &, ^, | and parentheses at the given input values. Python ranks
+    those operators as Verilog does, and write_model never mixes two of them without parentheses."""
+    tokens = MODEL_TOKEN.findall(text)
+    if not tokens or "".join(tokens) != re.sub(r"\s", "", text):
+        raise VerilogError(f"'{text}': can't read the expression")
+    for token in tokens:
+        if re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in values:
+                raise VerilogError(f"'{text}': no value for {token}")
+        elif token not in "~&|^()":
+            raise VerilogError(f"'{text}': unexpected {token}")
+    try:
+        result = eval(" ".join(tokens), {"__builtins__": {}}, {k: int(bool(v)) for k, v in values.items()})
+    except SyntaxError as error:
+        raise VerilogError(f"'{text}': {error.msg}") from error
+    return result & 1
+
+
 def _named(group, kind, name):
     found = [g for g in group.get_groups(kind) if g.args and _text(g.args[0]) == name]
     if len(found) > 1:

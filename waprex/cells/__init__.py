@@ -1030,7 +1030,13 @@ def _draw(context, router, bars, slots, columns):
     by_net = {}
     for rect, net, _ in router.metal.items:
         by_net.setdefault(net, []).append(rect)
-    rails = context["rails"]
+    draw_metal1(drawing, by_net, bars, context["rails"])
+    return drawing
+
+
+def draw_metal1(drawing, by_net, bars, rails):
+    """Each net's Metal1 with its same-net gaps closed and merged, checked, then the pin shapes and labels."""
+    name, width = drawing.name, drawing.width
     for net, rects in by_net.items():
         others = [r for other, items in by_net.items() if other != net for r in items]
         filled = fill_notches(rects, RULES["M1.b"], others)
@@ -1049,7 +1055,6 @@ def _draw(context, router, bars, slots, columns):
         rail_half = rails["width"] / 2
         drawing.rect("Metal1.pin", 0, y - rail_half, width, y + rail_half)
         drawing.label("Metal1.text", net, width / 2, y)
-    return drawing
 
 
 def _check_landings(context, metal):

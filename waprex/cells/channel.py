@@ -16,13 +16,13 @@ with layout.style = "channel".
 
 import math
 
+from ..cell import Drawing, draw_frame
 from ..devices import SUPPLIES
 from ..pins import WINDOW_HALF_X, window as landing_window
-from ..router import HALF, Layer, Router, distance, fill_notches, merge_rects
+from ..router import HALF, Layer, Router, distance
 from ..tech import LANDING_HALF_X, LANDING_HALF_Y, METAL1_TRACK_PITCH, RULES, SITE_PITCH, snap
-from ..cell import Drawing, draw_frame
-from . import (BREAK, CONTACT, EDGE, GeneratorError, Result, RoutingError, _check_landings, _check_metal,
-               _gate_reach, _metal, columns_of, device_shapes, slot_length)
+from . import (BREAK, CONTACT, EDGE, GeneratorError, Result, RoutingError, _check_landings,
+               _gate_reach, _metal, columns_of, device_shapes, draw_metal1, slot_length)
 
 # a landing beside a landing in the next column, at M1.b
 PITCH = snap(2 * LANDING_HALF_X + RULES["M1.b"])
@@ -352,7 +352,6 @@ def search(plan, limit=SEARCH_STEPS):
     windows = {}         # pin -> windows
     heights = {}         # (x, net) -> track heights at the column
     pairs = {}           # net -> pin pair
-    spans = {}           # (x, net) -> (low, high) of the chosen values so far
     by_column = {}       # x -> {net: (low, high)}
     steps = [0]
     for net, x in plan.pins.items():
@@ -502,14 +501,6 @@ def search(plan, limit=SEARCH_STEPS):
 
 def _gap(a, b, space):
     return a[1] + space <= b[0] + 1e-9 or b[1] + space <= a[0] + 1e-9
-
-
-def _touches_strap(plan, net, x, y):
-    """A span may come as near a rail as its own strap does."""
-    for terminal in plan.nets[net].columns.get(x, []):
-        if terminal[0] in ("n", "p") and terminal[1][1] - 1e-9 <= y <= terminal[1][3] + 1e-9:
-            return True
-    return False
 
 
 def pin_columns(nets, pins):
@@ -713,20 +704,7 @@ def _draw(name, template, rows, slots, subckt, plan, chosen, activ, contacts, st
             rail = plan.rails["vss_y"] if group.net == "VSS" else plan.rails["vdd_y"]
             metal[group.net].append((snap(x - HALF), min(rail, cy), snap(x + HALF), max(rail, cy)))
 
-    for net, rects in metal.items():
-        others = [r for other, items in metal.items() if other != net for r in items]
-        for rect in merge_rects(fill_notches(rects, RULES["M1.b"], others)):
-            drawing.rect("Metal1", *rect, net=net)
-    _check_metal(name, drawing)
-
-    for net, rects in bars.items():
-        for rect in rects:
-            drawing.rect("Metal1.pin", *rect)
-        drawing.label("Metal1.text", net, (rects[0][0] + rects[0][2]) / 2, (rects[0][1] + rects[0][3]) / 2)
-    for net, y in (("VSS", plan.rails["vss_y"]), ("VDD", plan.rails["vdd_y"])):
-        rail_half = plan.rails["width"] / 2
-        drawing.rect("Metal1.pin", 0, y - rail_half, width, y + rail_half)
-        drawing.label("Metal1.text", net, width / 2, y)
+    draw_metal1(drawing, metal, bars, plan.rails)
     found = _metal(drawing)
     _check_landings(dict(width=width, height=height, pins=list(plan.pins)), found)
     return Result(drawing, bars, found, slots, subckt, seed, list(subckt.ports))
