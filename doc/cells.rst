@@ -442,6 +442,25 @@ These runs used scripts outside the repository to set the limits and print each 
 not repeat them.
 
 
+wa_boothenc_1
+-------------
+
+``cells/wa_boothenc_1.cdl`` follows Section II of "A Low-Power 16x16-b Parallel Multiplier Utilizing
+Pass-Transistor Logic": a transmission-gate XOR of Y2IM1 and Y2I with its inverse feeds
+transmission-gate AND-NAND stages, of which the cell keeps the NAND halves, for ZERO, PX and MX
+(equations (1) to (3)) and for P2X and M2X of Table I, each restored by an output inverter. Inputs
+drive gates only, through buffered copies where a value passes a channel. 58 transistors, against
+48 for the paper's CMOS encoder and 50 for its pass-transistor one (Table II).
+``benches/encoder_table1.sp`` applies the eight rows of ``tests/cases/encoder_table1.txt`` and
+counts the rows whose five controls differ from the coding; on the schematic (scratch decks,
+2026-12-24) it found 0 at both corners, and 4 with Y2I and Y2IP1 exchanged on every device.
+
+The cell is not drawn. Every order the placer gives puts 7 nets over its busiest column, as many as
+the channel style has tracks, and the search found no track choice on seeds 3, 1 and 2, nor with
+the pins left out and free columns added. A longer anneal with the density weighted 40 reached 6
+on seeds 1 and 6, and neither order drew within the pin search's limits. The XOR and its inverse
+reach all five output stages, so a netlist with fewer nets over the middle is the next lever.
+
 Generator cases
 ---------------
 
