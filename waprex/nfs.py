@@ -62,37 +62,44 @@ def connections(text):
     return ports, placed
 
 
+class _Ends:
+    """Every net of a netlist with the (master, instance, pin) ends on it, and our cells' pins, after
+    each wa_* master and its pins are found in the catalogue."""
+
+    def __init__(self, text, path):
+        self.ports, placed = connections(text)
+        self.cells = {name: entry for name, entry in catalog.read(path).items() if name != "levels"}
+        self.ends = defaultdict(list)
+        for master, name, pins in placed:
+            if master.startswith("wa_") and master not in self.cells:
+                raise NetlistError(f"{name}: {master} is not in the catalogue")
+            for pin, net in pins.items():
+                if master in self.cells and pin not in self.cells[master]["pins"]:
+                    raise NetlistError(f"{name}: {master} has no pin {pin}")
+                if net is not None:
+                    self.ends[net].append((master, name, pin))
+
+    def nfs(self, end, direction):
+        master, _, pin = end
+        info = self.cells[master]["pins"][pin] if master in self.cells else {}
+        return info.get("direction") == direction and info.get("swing") == "nfs"
+
+
 def nfs_violations(text, path=catalog.PATH):
     """Each net on which an NFS output of ours meets anything but NFS-accepting inputs of ours, as a line
     naming the net, the output and what it meets. A kit cell, a port, a full-swing input and a second
     NFS output are all refused."""
-    ports, placed = connections(text)
-    cells = {name: entry for name, entry in catalog.read(path).items() if name != "levels"}
-    ends = defaultdict(list)
-    for master, name, pins in placed:
-        if master.startswith("wa_") and master not in cells:
-            raise NetlistError(f"{name}: {master} is not in the catalogue")
-        for pin, net in pins.items():
-            if master in cells and pin not in cells[master]["pins"]:
-                raise NetlistError(f"{name}: {master} has no pin {pin}")
-            if net is not None:
-                ends[net].append((master, name, pin))
-
-    def nfs(end, direction):
-        master, _, pin = end
-        info = cells[master]["pins"][pin] if master in cells else {}
-        return info.get("direction") == direction and info.get("swing") == "nfs"
-
+    netlist = _Ends(text, path)
     problems = []
-    for net, found in sorted(ends.items()):
-        sources = [end for end in found if nfs(end, "output")]
+    for net, found in sorted(netlist.ends.items()):
+        sources = [end for end in found if netlist.nfs(end, "output")]
         if not sources:
             continue
-        refused = [end for end in found if not nfs(end, "input")]
+        refused = [end for end in found if not netlist.nfs(end, "input")]
         if len(sources) == 1:
             refused.remove(sources[0])
         named = [f"{name}.{pin} ({master})" for master, name, pin in refused]
-        if net.split("[")[0] in ports:
+        if net.split("[")[0] in netlist.ports:
             named.append(f"port {net}")
         if named:
             outputs = ", ".join(f"{name}.{pin}" for _, name, pin in sources)
@@ -102,16 +109,5 @@ def nfs_violations(text, path=catalog.PATH):
 
 def nfs_nets(text, path=catalog.PATH):
     """Nets driven by an NFS output of ours, in name order, which the flow must neither buffer nor resize."""
-    _, placed = connections(text)
-    cells = {name: entry for name, entry in catalog.read(path).items() if name != "levels"}
-    found = set()
-    for master, name, pins in placed:
-        if master.startswith("wa_") and master not in cells:
-            raise NetlistError(f"{name}: {master} is not in the catalogue")
-        for pin, net in pins.items():
-            info = cells.get(master, {}).get("pins", {}).get(pin)
-            if master in cells and info is None:
-                raise NetlistError(f"{name}: {master} has no pin {pin}")
-            if net is not None and info and info.get("direction") == "output" and info.get("swing") == "nfs":
-                found.add(net)
-    return sorted(found)
+    netlist = _Ends(text, path)
+    return sorted(net for net, found in netlist.ends.items() if any(netlist.nfs(end, "output") for end in found))

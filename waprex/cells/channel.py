@@ -1,12 +1,13 @@
 """Channel style: every column of a placement carries the Metal1 of its own terminals, and every
-signal net that reaches more than one column runs on one horizontal Metal2 track, met by a Via1 at
-each of its columns.
+signal net that reaches more than one column runs on horizontal Metal2 tracks, one segment between
+each two of its neighbouring columns, met by a Via1 at both ends.
 
 The columns stand far enough apart for a Via1 landing beside a landing in the next column, so no
 two columns meet on Metal1, and what is left to choose is a track for each net and two landings
-for each pin. That is a channel routing in the sense of the left-edge algorithm: two nets overlap
-on a track only where their spans do not, and a diffusion column that holds one net in the NMOS
-row and another in the PMOS row puts the first net's track below the second's. The landing windows
+for each pin. That is a channel routing in the sense of the left-edge algorithm, with doglegs at a
+net's own columns: two segments share a track only where they do not overlap, and a diffusion
+column that holds one net in the NMOS row and another in the PMOS row puts the first net's tracks
+there below the second's. The landing windows
 of the pins close the tracks that pass them. A search over these choices, with a limit on its
 steps, either finds them all or fails the drawing.
 
@@ -18,7 +19,7 @@ import math
 
 from ..cell import Drawing, draw_frame
 from ..devices import SUPPLIES
-from ..pins import WINDOW_HALF_X, window as landing_window
+from ..pins import PATCH, WINDOW_HALF_X, landing, overlaps, window as landing_window
 from ..router import HALF, Layer, Router, distance
 from ..tech import LANDING_HALF_X, LANDING_HALF_Y, METAL1_TRACK_PITCH, RULES, SITE_PITCH, snap
 from . import (BREAK, CONTACT, EDGE, GeneratorError, Result, RoutingError, _check_landings,
@@ -31,7 +32,8 @@ VIA_HALF = RULES["V1.a"] / 2
 # Metal2 over a Via1: end caps along the track
 M2_HALF_X = snap(VIA_HALF + RULES["M2.c1"])
 M2_HALF_Y = snap(max(VIA_HALF + RULES["M2.c"], RULES["M2.a"] / 2))
-M2_LEAST = snap(math.ceil(RULES["M2.d"] / RULES["M2.a"] / 0.01 - 1e-9) * 0.01)
+# the area rule at the least width, as for the block router's patch at a landing
+M2_LEAST = PATCH
 # a Metal1 wire on a column is at least this long, for the area rule
 M1_LEAST = snap(math.ceil(RULES["M1.d"] / RULES["M1.a"] / 0.01 - 1e-9) * 0.01)
 PAD_HALF_Y = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
@@ -56,21 +58,21 @@ def column_xs(slots, columns, edge, pin_columns=(), free=()):
     free = set(free)
     gate_x = {}
     free_x = []
-    position = {"x": snap(_align(edge, ("d", 0) in pinned))}
-    columns[0].x = position["x"]
+    x = _up_to_site(edge) if ("d", 0) in pinned else edge
+    columns[0].x = x
 
     def step(base, key, before, after):
         """Move from the column before to the column after across the gap key."""
+        nonlocal x
         near = PIN_CLEAR if before in pinned else PITCH
         far = PIN_CLEAR if after in pinned else PITCH
-        x = position["x"]
         if key in free:
             free_x.append(snap(x + near))
             x = x + max(base, near + far)
         else:
             x = x + max(base, PIN_CLEAR if before in pinned or after in pinned else 0.0)
-        position["x"] = snap(_align(x, after in pinned))
-        return position["x"]
+        x = _up_to_site(x) if after in pinned else snap(x)
+        return x
 
     for index, slot in enumerate(slots):
         left, right = columns[index], columns[index + 1]
@@ -83,8 +85,7 @@ def column_xs(slots, columns, edge, pin_columns=(), free=()):
         reach_right = max(_reach(right, row, placed.device, length) for row, placed in rows)
         gate_x[index] = step(reach_left, ("L", index), ("d", index), ("g", index))
         right.x = step(reach_right, ("R", index), ("g", index), ("d", index + 1))
-    width = snap(math.ceil((position["x"] + edge) / SITE_PITCH - 1e-6) * SITE_PITCH)
-    return width, gate_x, free_x
+    return _up_to_site(x + edge), gate_x, free_x
 
 
 def crossings(nets):
@@ -149,9 +150,7 @@ def _reach(column, row, device, length):
     return max(_gate_reach(column, row, device, length), PITCH / 2, math.ceil(beside / 0.005 - 1e-6) * 0.005)
 
 
-def _align(x, pinned):
-    if not pinned:
-        return x
+def _up_to_site(x):
     return snap(math.ceil(x / SITE_PITCH - 1e-6) * SITE_PITCH)
 
 
@@ -319,9 +318,10 @@ class Plan:
         return (snap(low), snap(y - M2_HALF_Y), snap(high), snap(y + M2_HALF_Y))
 
     def bar(self, net, pair):
+        """The pin shape: the two landings of the pair and the Metal1 between them."""
         x = self.pins[net]
-        return (snap(x - LANDING_HALF_X), snap(pair - LANDING_HALF_Y), snap(x + LANDING_HALF_X),
-                snap(pair + PIN_SPAN + LANDING_HALF_Y))
+        low, high = landing(x, pair), landing(x, snap(pair + PIN_SPAN))
+        return (low[0], low[1], high[2], high[3])
 
     def windows(self, net, pair):
         x = self.pins[net]
@@ -337,10 +337,6 @@ class Plan:
         rows = [t[0] for x in (a, b) for t in self.nets[net].columns[x]]
         score = sum({"n": 0.0, "p": 1.0, "g": 0.5}[row] for row in rows) / len(rows) if rows else 0.5
         return score * (len(self.tracks) - 1)
-
-
-def _overlap(a, b):
-    return min(a[2], b[2]) - max(a[0], b[0]) > 1e-9 and min(a[3], b[3]) - max(a[1], b[1]) > 1e-9
 
 
 def search(plan, limit=SEARCH_STEPS):
@@ -397,12 +393,12 @@ def search(plan, limit=SEARCH_STEPS):
                 # one net's segments on one track meet or keep M2.b, like two nets'
                 if gap < RULES["M2.b"] - 1e-9 and (plan.segments[index][0] != net or gap > 1e-9):
                     return None
-            if any(_overlap(rect, w) for ws in windows.values() for w in ws):
+            if any(overlaps(rect, w) for ws in windows.values() for w in ws):
                 return None
         else:
             net = key
             new_windows = plan.windows(key, value[1])
-            if any(_overlap(r, w) for r in rects.values() for w in new_windows):
+            if any(overlaps(r, w) for r in rects.values() for w in new_windows):
                 return None
         found = []
         for (x, name), hs, pair in affected(variable, value):
@@ -677,8 +673,7 @@ def _draw(name, template, rows, slots, subckt, plan, chosen, activ, contacts, st
                 bars[net] = [bar]
                 metal[net].append(bar)
             for y in hs:
-                metal[net].append((snap(x - LANDING_HALF_X), snap(y - LANDING_HALF_Y),
-                                   snap(x + LANDING_HALF_X), snap(y + LANDING_HALF_Y)))
+                metal[net].append(landing(x, y))
                 vias.setdefault((net, y), []).append(x)
     for (net, y), xs in sorted(vias.items()):
         last = None
