@@ -49,7 +49,7 @@ let i_low = -i_low
 let capacitance_fall_ff = abs(q_fell)/abs(a_start - a_fell)*1e15
 let capacitance_rise_ff = abs(charge[last] - q_fell)/abs(v(a)[last] - a_fell)*1e15
 let capacitance_ff = (capacitance_rise_ff + capacitance_fall_ff)/2
-let leakage_pw = i_end*vsup*1e12
+let leakage_pw_1 = i_end*vsup*1e12
 
 * supply energy of each edge less the mean of the static draw before and after it, and on the rise the load's charge
 let fall_fj = (vsup*s_fell - (i_high + i_low)/2*vsup*trise)*1e15
@@ -57,5 +57,5 @@ let rise_fj = (vsup*(supply[last] - s_fell) - (i_low + i_end)/2*vsup*(tend - tri
 let energy_fj = rise_fj + fall_fj
 let a_end = v(a)[last]
 let x_end = v(x)[last]
-print slew_ns load_pf capacitance_rise_ff capacitance_fall_ff capacitance_ff leakage_pw rise_fj fall_fj energy_fj a_end x_end
+print slew_ns load_pf capacitance_rise_ff capacitance_fall_ff capacitance_ff leakage_pw_1 rise_fj fall_fj energy_fj a_end x_end
 .endc

@@ -1,4 +1,4 @@
-rbuf2_static: wa_rbuf_2 supply current 1 us after A rises through a pass device, over its leakage with A at VDD
+rbuf2_static: wa_rbuf_2 supply current 1 us after A rises through a pass device, over its leakage with A at VDD, and how far A stays under the supply
 
 .param tedge=50p tstep=10n tread=1.01u
 .csparam tread={tread}
@@ -27,12 +27,14 @@ let last = length(time) - 1
 let idd_nfs = -i(vnfs)[last]
 let idd_ideal = -i(videal)[last]
 let level = v(a)[last]
+let gap = v(vdd_nfs)[last] - level
 
 * a short run or a leakage that is not positive fails
 if (time[last] ge 0.999*tread)*(idd_ideal gt 0)
   let ratio = idd_nfs/idd_ideal
 else
   let ratio = 1e3
+  let gap = 1e3
 end
-print ratio idd_nfs idd_ideal level
+print ratio idd_nfs idd_ideal level gap
 .endc

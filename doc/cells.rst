@@ -332,7 +332,13 @@ high. It is bounded from both sides by two benches on the extracted cell: ``rbuf
 (the supply current 1 us after A rises through one pass device is at most twice the leakage), and
 ``rbuf2_pulldown`` needs it weak enough that two series 0.74 um pass devices pull A low and X
 falls within 1 ns, a tenth of the 10 ns cycle that the plan's energy sums use. The fault
-``keeper_cut`` ties the keeper's gate to VDD and must fail ``rbuf2_static``.
+``keeper_cut`` ties the keeper's gate to VDD and must fail ``rbuf2_static``. A keeper whose drain
+leaves A (the fault ``keeper_open`` puts it on its own gate node) does not move that ratio, which
+stayed at 0.949, because the leakage that it divides by is the same faulty cell's. The bench
+therefore also prints how far A stays under VDD 1 us after it rises (``gap``), held to 0.05 V by
+the row ``rbuf2_static_level`` as ``cmp42_static_level`` holds the compressor's inputs. On the
+extracted cell it is under 0.2 uV at both corners, and with ``keeper_open`` it is 0.234 V (typical)
+and 0.179 V (slow) (``signoff sim`` of 2026-12-24 on a patched copy).
 
 
 wa_cmp42_1

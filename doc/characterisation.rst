@@ -155,6 +155,55 @@ The leakage on the bench is higher than the Liberty's at the typical corner beca
 also supplies the leakage of the pass device's diffusion on A, about 24 pW, which is of the same
 order as the cell's own 91 pW. The same ratio is the figure of ``rbuf2_static``.
 
+wa_cmp42_1's P1, P3 and CIN have the same keepers, and signoff's ideal drive disagrees with their
+capacitance and with the leakage in states that hold any of them high. The bench ``cmp42_inuse``
+stands in for those items. It feeds each of the three pins through its own 0.74 um pass device on
+the extracted cell at both corners and takes one arc from each pin at the centre of the grid of C
+and COUT (slew 174 ps, load 7 fF): P1 to COUT, P3 to C and CIN to C, all positive unate. Every side
+state that lets the arc through is run (eight for each), the pin falls from VDD and rises again
+10 ns later, and each edge keeps its largest energy and each capacitance its largest value over the
+side states, as the Liberty keeps the slowest state's table. The leakage is taken at the operating
+point of every one of the 28 states with P1, P3 or CIN high, each high pin held at VDD by its keeper
+behind its pass device, so the states that signoff picks are among them. A state in which a high
+pin stays 10 mV under VDD is given an impossible leakage, because the figure would then be the
+restorer's crowbar current. The post script takes the pins' figures by their prefixes
+(``python3 -m waprex.inuse wa_cmp42_1 P1:COUT P3:C CIN:C``) and the leakage states by their bits in
+the order P0, P1, P2, P3, CIN, and the worst state's factor is the leakage row's figure.
+``signoff sim`` of 2026-12-24 on the committed views gave these factors, each held to 1.35:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Typical
+     - Slow
+   * - cmp42_inuse_capacitance_p1
+     - 1.0007
+     - 1.0005
+   * - cmp42_inuse_capacitance_p3
+     - 1.1732
+     - 1.1848
+   * - cmp42_inuse_capacitance_cin
+     - 1.0464
+     - 1.0430
+   * - cmp42_inuse_leakage
+     - 1.1528
+     - 1.0048
+   * - cmp42_inuse_energy_p1
+     - 1.0054
+     - 1.0238
+   * - cmp42_inuse_energy_p3
+     - 1.0631
+     - 1.0669
+   * - cmp42_inuse_energy_cin
+     - 1.0065
+     - 1.0057
+
+P3's capacitance on the bench is larger than the Liberty's because its fall capacitance depends on
+the side state (6.56 fF with CIN low and 5.31 fF with CIN high at the typical corner), and the
+characteriser takes it in the first side state of each arc only.
+The two runs took 47 core-seconds each.
+
 Hand check of a pin capacitance
 -------------------------------
 

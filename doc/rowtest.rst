@@ -173,18 +173,27 @@ Every output that feeds no instance of the cell goes to a capture flip-flop thro
        wa_clbuf_8 for wa_boothenc_1
 
 In the free path of wa_cmp42_1, C and COUT of ``u_wa_cmp42_1_0`` feed P1 and P3 of
-``u_wa_cmp42_1_1`` and S feeds P0, while P2 and CIN come from flip-flops. A cell without a
+``u_wa_cmp42_1_1`` and S feeds P0, while P2 and CIN come from flip-flops. Each NFS output goes to
+the first open input, in catalogue order, that accepts it. A cell without a
 full-swing output is refused, because the kit buffer on the right of a fixed instance can't take an
 NFS output. A cell without a full-swing input has its first input driven by the kit buffer on the
 left, as wa_rbuf_2 has. The added flip-flops and buffers are named after their path, instance or
 fixed group, and pin (``free_wa_cmp42_1_launch_1_P2``, ``chain_wa_cmp42_1_wa_out_R0_even_C``), and
 ``fixed.tcl`` looks up only ``fixed_CELL_ORIENT_SITE`` and its two neighbours.
 
-An NFS output may meet only NFS-accepting inputs of ours, which are the inputs of swing ``nfs`` in
-the catalogue. A kit cell, a full-swing input of ours, a second NFS output or a port on the net is
-an error. The generator checks its own netlist with ``nfs_violations`` in ``waprex/nfs.py``,
-which reads any structural netlist of one module with connections by name and fails on one it
-can't read.
+An NFS output may meet only inputs of ours that accept it. Each input of swing ``nfs`` in the
+catalogue names the outputs it accepts as ``CELL.PIN`` in its ``accepts`` list: P1 and P3 of
+wa_cmp42_1 take C or COUT, CIN takes COUT alone, and A of wa_rbuf_2 takes either, so a C reaches
+the next compressor only on P1 or P3. The catalogue is refused when an NFS-accepting input has no
+such list, when another pin has one, or when it names anything but an NFS output of the catalogue.
+A kit cell, a full-swing input of ours, an NFS-accepting input that does not name the output, a
+second NFS output or a port on the net is an error. A pin tied to a constant (``1'b0``, ``1'h1``,
+with or without spaces, as Yosys writes them) is a tie and no net. A constant other than 0 or 1
+(``1'b2``, ``1'bz``) and an output of ours tied to a constant are refused. The generator checks its
+own netlist with ``nfs_violations`` in ``waprex/nfs.py``, which reads any structural netlist of one
+module with connections by name and fails on one it can't read. ``tests/test_nfs.py`` runs the rule
+on ``tests/cases/nfs_stages.v``, two first-stage compressors and a second stage as a block netlist
+has them, and on changed copies of it.
 
 Result
 ------

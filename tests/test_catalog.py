@@ -48,3 +48,32 @@ def test_garbled_catalogue_fails(tmp_path):
     path.write_text("[wa_x]\nfootprint = 'x'\n[wa_x.pins]\nA = { direction = 'sideways', swing = 'fs' }\n")
     with pytest.raises(catalog.CatalogError):
         catalog.read(path)
+
+
+def accepts_case(tmp_path, old, new):
+    text = open(catalog.PATH).read()
+    assert old in text
+    path = tmp_path / "catalog.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (', accepts = ["wa_cmp42_1.COUT"]', "", "CIN: an NFS-accepting input must name"),
+    ('accepts = ["wa_cmp42_1.COUT"]', 'accepts = ["wa_cmp42_1.S"]', "wa_cmp42_1.S, which no cell"),
+    ('accepts = ["wa_cmp42_1.COUT"]', 'accepts = ["nokit_fa_1.COUT"]', "nokit_fa_1.COUT, which no cell"),
+    ('accepts = ["wa_cmp42_1.COUT"]', 'accepts = []', "must be a list"),
+    ('accepts = ["wa_cmp42_1.COUT"]', 'accepts = "wa_cmp42_1.COUT"', "must be a list"),
+    ('P0 = { direction = "input", swing = "fs" }',
+     'P0 = { direction = "input", swing = "fs", accepts = ["wa_cmp42_1.C"] }', "P0: only an NFS-accepting"),
+])
+def test_wrong_accepts_fail_the_catalogue(tmp_path, old, new, message):
+    with pytest.raises(catalog.CatalogError, match=message):
+        catalog.read(accepts_case(tmp_path, old, new))
+
+
+def test_accepts_of_an_output_that_is_full_swing_fail(tmp_path):
+    path = accepts_case(tmp_path, 'COUT = { direction = "output", swing = "nfs"',
+                        'COUT = { direction = "output", swing = "fs"')
+    with pytest.raises(catalog.CatalogError, match="wa_cmp42_1.COUT, which no cell"):
+        catalog.read(path)

@@ -212,10 +212,10 @@ def test_driver_missing_from_the_catalogue_is_refused():
 
 def test_restorer_must_accept_nfs(tmp_path):
     text = CATALOGUE.read_text()
-    restorer = 'A = { direction = "input", swing = "nfs" }'
+    restorer = 'A = { direction = "input", swing = "nfs", accepts = ["wa_mixed_1.Y", "wa_pass_1.X"] }'
     assert text.index(restorer) < text.index("[wa_clbuf_8]")
     path = tmp_path / "catalog.toml"
-    path.write_text(text.replace(restorer, restorer.replace("nfs", "fs"), 1))
+    path.write_text(text.replace(restorer, 'A = { direction = "input", swing = "fs" }', 1))
     with pytest.raises(RowtestError, match="wa_rbuf_2: its input does not accept NFS"):
         verilog(["wa_mixed_1"], path)
     assert verilog(["wa_enc_1"], path)

@@ -33,7 +33,37 @@ def read(path=PATH):
         for key in ("footprint", "library", "function"):
             if key not in entry:
                 raise CatalogError(f"{name}: no {key}")
+    _check_accepts(data)
     return data
+
+
+def nfs_outputs(data):
+    """Every NFS output of the catalogue, as CELL.PIN."""
+    return {f"{name}.{pin}" for name, entry in data.items() if name != "levels"
+            for pin, info in entry["pins"].items() if info["direction"] == "output" and info["swing"] == "nfs"}
+
+
+def _check_accepts(data):
+    # each NFS-accepting input names the NFS outputs that may drive it, and nothing else carries the key
+    outputs = nfs_outputs(data)
+    for name, entry in data.items():
+        if name == "levels":
+            continue
+        for pin, info in entry["pins"].items():
+            where = f"{name}.{pin}"
+            accepting = info["direction"] == "input" and info["swing"] == "nfs"
+            if "accepts" not in info:
+                if accepting:
+                    raise CatalogError(f"{where}: an NFS-accepting input must name the outputs it accepts")
+                continue
+            if not accepting:
+                raise CatalogError(f"{where}: only an NFS-accepting input takes accepts")
+            accepts = info["accepts"]
+            if not isinstance(accepts, list) or not accepts or not all(isinstance(item, str) for item in accepts):
+                raise CatalogError(f"{where}: accepts must be a list of CELL.PIN names, not {accepts!r}")
+            unknown = [item for item in accepts if item not in outputs]
+            if unknown:
+                raise CatalogError(f"{where}: accepts {', '.join(unknown)}, which no cell has as an NFS output")
 
 
 def max_capacitance(info, where):

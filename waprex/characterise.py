@@ -1,6 +1,5 @@
 """Timing, power and capacitance of a drawn cell from ngspice runs on its extracted netlist."""
 
-import functools
 import itertools
 import os
 import shutil
@@ -11,15 +10,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 from liberty.types import parse_boolean_function, select_cell
 
-from . import catalog
+from . import catalog, libfile
+from .kitlib import THRESHOLDS, CharacteriserError, kit_library, pdk_root
 from .measure import MeasureError, crossing, integral, read_wrdata, transition, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "wa_sg13g2.limits.toml"
-KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 MAX_STEP = 10e-12
@@ -34,14 +32,6 @@ PASS_WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vprobe)", "v(pin)"]
 
 # an NFS input in use is fed through one pass device of this size from a full-swing driver
 PASS_DEVICE = "sg13_lv_nmos w=0.74u l=0.13u"
-
-# delay threshold and slew thresholds of each library, as fractions of VDD at an output and of the
-# input's own swing at an input driven below VDD
-THRESHOLDS = {"wa_sg13g2": (0.5, 0.2, 0.8), "wa_sg13g2_nfs": (0.5, 0.1, 0.5), "kit_reference": (0.5, 0.2, 0.8)}
-
-
-class CharacteriserError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -74,13 +64,6 @@ def corners(path=LIMITS):
     if not found:
         raise CharacteriserError(f"{path}: no [[corner]]")
     return found
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriserError("PDK_ROOT is not set")
-    return Path(root)
 
 
 # logic
@@ -156,15 +139,6 @@ def worst_table(tables):
 
 
 # grids
-
-@functools.lru_cache(maxsize=None)
-def kit_library(corner_name):
-    """The kit's Liberty of a corner, read once, because it takes more than a second to parse."""
-    path = pdk_root() / KIT_LIB.format(corner=corner_name)
-    if not path.is_file():
-        raise CharacteriserError(f"{path}: no kit Liberty for corner {corner_name}")
-    return parse_liberty(path.read_text())
-
 
 def kit_grid(peer, corner):
     cell = select_cell(kit_library(corner.name), peer)
@@ -710,7 +684,6 @@ def main(argv=None):
     import resource
     import sys
 
-    from . import libfile
     from .template import KIT_LEF, read_lef
 
     parser = argparse.ArgumentParser(prog="python3 -m waprex.characterise",

@@ -1,4 +1,4 @@
-"""An NFS input's figures in use, from a bench run, as ratios to the committed Liberty of the same corner."""
+"""NFS inputs' figures in use, from a bench run, as ratios to the committed Liberty of the same corner."""
 
 import argparse
 import math
@@ -14,12 +14,15 @@ from . import catalog
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# figures the bench must print, in the units of its names
-BENCH_FIGURES = ("slew_ns", "load_pf", "capacitance_ff", "capacitance_rise_ff", "capacitance_fall_ff",
-                 "leakage_pw", "energy_fj")
+# figures the bench must print for each arc, in the units of their names
+BENCH_FIGURES = ("slew_ns", "load_pf", "capacitance_ff", "capacitance_rise_ff", "capacitance_fall_ff", "energy_fj")
+COMPARED = ("capacitance_ff", "capacitance_rise_ff", "capacitance_fall_ff", "energy_fj")
 
 # ngspice prints a vector as "name = value", or "plot.name = value" with several plots
 LINE = re.compile(r"^\s*(?:[A-Za-z_]\w*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+# leakage of one input state, its levels as bits in the order of the cell's inputs
+LEAKAGE = re.compile(r"leakage_pw_([01]+)")
 
 
 class InUseError(ValueError):
@@ -27,10 +30,11 @@ class InUseError(ValueError):
 
 
 def read_figures(text, names=BENCH_FIGURES):
+    """The named figures, and every leakage_pw_BITS, that a bench printed."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
-        if not match or match.group(1) not in names:
+        if not match or (match.group(1) not in names and not LEAKAGE.fullmatch(match.group(1))):
             continue
         name, word = match.groups()
         try:
@@ -45,6 +49,14 @@ def read_figures(text, names=BENCH_FIGURES):
     missing = [name for name in names if name not in found]
     if missing:
         raise InUseError(f"the bench printed no {', '.join(missing)}")
+    return found
+
+
+def leakage_states(bench):
+    """Leakage of each state the bench held, by its bits."""
+    found = {LEAKAGE.fullmatch(name).group(1): value for name, value in bench.items() if LEAKAGE.fullmatch(name)}
+    if not found:
+        raise InUseError("the bench printed no leakage_pw_BITS")
     return found
 
 
@@ -65,13 +77,16 @@ def _number(group, name, where):
         raise InUseError(f"{where}: {name} is {value!r}, not a number") from error
 
 
-def liberty_figures(text, cell_name, pin_name, output_name, slew_ns, load_pf, when=None):
-    """Capacitances of the pin, leakage with it high, and rise plus fall energy of its arc at one point."""
+def liberty_cell(text, cell_name):
     try:
-        library = parse_liberty(text)
-        cell = select_cell(library, cell_name)
+        return select_cell(parse_liberty(text), cell_name)
     except Exception as error:
         raise InUseError(f"the Liberty does not give cell {cell_name}: {error}") from error
+
+
+def pin_figures(cell, pin_name, output_name, slew_ns, load_pf):
+    """Capacitances of the pin, and rise plus fall energy of its arc to the output at one point."""
+    cell_name = cell.args[0]
     try:
         pin = select_pin(cell, pin_name)
         output = select_pin(cell, output_name)
@@ -81,12 +96,6 @@ def liberty_figures(text, cell_name, pin_name, output_name, slew_ns, load_pf, wh
     figures = {"capacitance_ff": _number(pin, "capacitance", where) * 1e3,
                "capacitance_rise_ff": _number(pin, "rise_capacitance", where) * 1e3,
                "capacitance_fall_ff": _number(pin, "fall_capacitance", where) * 1e3}
-
-    state = when or pin_name
-    leakages = [group for group in cell.get_groups("leakage_power") if str(group["when"]).strip('"') == state]
-    if len(leakages) != 1:
-        raise InUseError(f"{cell_name} has {len(leakages)} leakage_power groups when {state}, not one")
-    figures["leakage_pw"] = _number(leakages[0], "value", f"{cell_name} leakage when {state}")
 
     powers = [group for group in output.get_groups("internal_power")
               if str(group["related_pin"]).strip('"') == pin_name]
@@ -112,27 +121,64 @@ def liberty_figures(text, cell_name, pin_name, output_name, slew_ns, load_pf, wh
     return figures
 
 
-def ratios(bench, liberty):
-    """Each figure's ratio, bench over Liberty, and its factor, the ratio or its inverse, whichever is larger."""
-    found = {}
-    for name in ("capacitance_ff", "capacitance_rise_ff", "capacitance_fall_ff", "leakage_pw", "energy_fj"):
-        if not liberty[name] > 0 or not bench[name] > 0:
-            raise InUseError(f"{name} is {bench[name]:g} on the bench and {liberty[name]:g} in the Liberty; "
-                             f"a ratio needs both positive")
-        stem = name.rsplit("_", 1)[0]
-        ratio = bench[name] / liberty[name]
-        found[f"{stem}_ratio"] = ratio
-        found[f"{stem}_factor"] = max(ratio, 1 / ratio)
-    return found
+def state_of(cell, bits):
+    """Liberty's when of an input state given as bits in the order of the cell's input pins."""
+    inputs = [str(pin.args[0]) for pin in cell.get_groups("pin") if str(pin["direction"]).strip('"') == "input"]
+    if len(bits) != len(inputs):
+        raise InUseError(f"state {bits} has {len(bits)} levels, but {cell.args[0]} has {len(inputs)} inputs")
+    return "&".join(pin if bit == "1" else f"!{pin}" for pin, bit in zip(inputs, bits))
+
+
+def leakage_of(cell, state):
+    leakages = [group for group in cell.get_groups("leakage_power") if str(group["when"]).strip('"') == state]
+    if len(leakages) != 1:
+        raise InUseError(f"{cell.args[0]} has {len(leakages)} leakage_power groups when {state}, not one")
+    return _number(leakages[0], "value", f"{cell.args[0]} leakage when {state}")
+
+
+def ratio(name, bench, liberty):
+    """Bench over Liberty, and its factor, the ratio or its inverse, whichever is larger."""
+    if not liberty > 0 or not bench > 0:
+        raise InUseError(f"{name} is {bench:g} on the bench and {liberty:g} in the Liberty; a ratio needs both positive")
+    return bench / liberty, max(bench / liberty, liberty / bench)
+
+
+def compare(bench, cell, arcs):
+    """Liberty's figures and the ratios of every arc's pin and of every leakage state, with the worst
+    leakage state's as leakage_ratio and leakage_factor. Several arcs are told apart by their pin's
+    name before each figure."""
+    liberty, found = {}, {}
+    for pin, output in arcs:
+        prefix = f"{pin.lower()}_" if len(arcs) > 1 else ""
+        figures = pin_figures(cell, pin, output, bench[f"{prefix}slew_ns"], bench[f"{prefix}load_pf"])
+        for name in COMPARED:
+            stem = prefix + name.rsplit("_", 1)[0]
+            liberty[prefix + name] = figures[name]
+            found[f"{stem}_ratio"], found[f"{stem}_factor"] = ratio(prefix + name, bench[prefix + name], figures[name])
+
+    worst = None
+    for bits, value in leakage_states(bench).items():
+        liberty[f"leakage_pw_{bits}"] = leakage_of(cell, state_of(cell, bits))
+        pair = ratio(f"leakage_pw_{bits}", value, liberty[f"leakage_pw_{bits}"])
+        found[f"leakage_{bits}_ratio"], found[f"leakage_{bits}_factor"] = pair
+        if worst is None or pair[1] > worst[1]:
+            worst = pair
+    found["leakage_ratio"], found["leakage_factor"] = worst
+    return liberty, found
+
+
+def arc_of(text):
+    pin, _, output = text.partition(":")
+    if not pin or not output:
+        raise argparse.ArgumentTypeError(f"{text!r} is not PIN:OUTPUT")
+    return pin, output
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m waprex.inuse",
-                                     description="compare a bench run of an NFS input in use with the Liberty")
+                                     description="compare a bench run of NFS inputs in use with the Liberty")
     parser.add_argument("cell")
-    parser.add_argument("pin")
-    parser.add_argument("output")
-    parser.add_argument("--when", help="leakage state with the pin high (default: the pin's name)")
+    parser.add_argument("arcs", nargs="+", type=arc_of, metavar="PIN:OUTPUT")
     parser.add_argument("--log", type=Path, help="bench output (default: $SIGNOFF_DIR/run.log)")
     parser.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER)")
     parser.add_argument("--lib", type=Path, help="Liberty (default: the committed one of the cell's library)")
@@ -159,10 +205,9 @@ def main(argv=None):
             bench_text, lib_text = log.read_text(), lib.read_text()
         except OSError as error:
             raise InUseError(f"{error.filename}: {error.strerror}") from error
-        bench = read_figures(bench_text)
-        liberty = liberty_figures(lib_text, args.cell, args.pin, args.output, bench["slew_ns"], bench["load_pf"],
-                                  args.when)
-        found = ratios(bench, liberty)
+        prefixes = [f"{pin.lower()}_" if len(args.arcs) > 1 else "" for pin, _ in args.arcs]
+        bench = read_figures(bench_text, [prefix + name for prefix in prefixes for name in BENCH_FIGURES])
+        liberty, found = compare(bench, liberty_cell(lib_text, args.cell), args.arcs)
     except InUseError as error:
         print(f"waprex.inuse: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from .catalog import CatalogError, max_capacitance
-from .characterise import THRESHOLDS, CharacteriserError, kit_library
+from .kitlib import THRESHOLDS, CharacteriserError, kit_library
 
 GENERATOR = "python3 -m waprex.characterise"
 

@@ -7,7 +7,8 @@ from . import catalog
 
 DECLARATIONS = ("input", "output", "inout", "wire")
 IDENTIFIER = re.compile(r"[A-Za-z_]\w*")
-CONNECTION = re.compile(r"\s*\.(\w+)\s*\(\s*([A-Za-z_]\w*(?:\s*\[\s*\d+\s*\])?)?\s*\)\s*")
+CONNECTION = re.compile(r"\s*\.(\w+)\s*\(\s*([A-Za-z_]\w*(?:\s*\[\s*\d+\s*\])?|\d+\s*'\s*[A-Za-z]\s*\w+)?\s*\)\s*")
+TIE = re.compile(r"1'[bhdoBHDO]([01])")
 
 
 class NetlistError(ValueError):
@@ -55,7 +56,13 @@ def connections(text):
             match = CONNECTION.fullmatch(item)
             if not match or match.group(1) in pins:
                 raise NetlistError(f"{name}: can't read the connection '{item.strip()}'")
-            pins[match.group(1)] = re.sub(r"\s", "", match.group(2)) if match.group(2) else None
+            net = re.sub(r"\s", "", match.group(2)) if match.group(2) else None
+            if net is not None and net[0].isdigit():
+                tie = TIE.fullmatch(net)
+                if not tie:
+                    raise NetlistError(f"{name}: {match.group(1)} is tied to {net}, which is neither 0 nor 1")
+                net = f"1'b{tie.group(1)}"
+            pins[match.group(1)] = net
         placed.append((master, name, pins))
     if not placed:
         raise NetlistError("the netlist has no instance")
@@ -76,28 +83,40 @@ class _Ends:
             for pin, net in pins.items():
                 if master in self.cells and pin not in self.cells[master]["pins"]:
                     raise NetlistError(f"{name}: {master} has no pin {pin}")
-                if net is not None:
-                    self.ends[net].append((master, name, pin))
+                if net is None:
+                    continue
+                if tied(net):
+                    if self.info((master, name, pin)).get("direction") == "output":
+                        raise NetlistError(f"{name}: output {pin} is tied to {net}")
+                    continue
+                self.ends[net].append((master, name, pin))
 
-    def nfs(self, end, direction):
+    def info(self, end):
         master, _, pin = end
-        info = self.cells[master]["pins"][pin] if master in self.cells else {}
-        return info.get("direction") == direction and info.get("swing") == "nfs"
+        return self.cells[master]["pins"][pin] if master in self.cells else {}
+
+    def nfs_output(self, end):
+        info = self.info(end)
+        return info.get("direction") == "output" and info.get("swing") == "nfs"
+
+    def accepts(self, end, source):
+        """Whether an end is an NFS-accepting input that takes the NFS output source."""
+        master, _, pin = source
+        return f"{master}.{pin}" in self.info(end).get("accepts", ())
 
 
 def nfs_violations(text, path=catalog.PATH):
-    """Each net on which an NFS output of ours meets anything but NFS-accepting inputs of ours, as a line
-    naming the net, the output and what it meets. A kit cell, a port, a full-swing input and a second
-    NFS output are all refused."""
+    """Each net on which an NFS output of ours meets anything but inputs of ours that accept it, as a
+    line naming the net, the output and what it meets. A kit cell, a port, a full-swing input, an
+    NFS-accepting input that does not name the output, and a second NFS output are all refused."""
     netlist = _Ends(text, path)
     problems = []
     for net, found in sorted(netlist.ends.items()):
-        sources = [end for end in found if netlist.nfs(end, "output")]
+        sources = [end for end in found if netlist.nfs_output(end)]
         if not sources:
             continue
-        refused = [end for end in found if not netlist.nfs(end, "input")]
-        if len(sources) == 1:
-            refused.remove(sources[0])
+        single = sources[0] if len(sources) == 1 else None
+        refused = [end for end in found if end != single and not (single and netlist.accepts(end, single))]
         named = [f"{name}.{pin} ({master})" for master, name, pin in refused]
         if net.split("[")[0] in netlist.ports:
             named.append(f"port {net}")
@@ -110,4 +129,8 @@ def nfs_violations(text, path=catalog.PATH):
 def nfs_nets(text, path=catalog.PATH):
     """Nets driven by an NFS output of ours, in name order, which the flow must neither buffer nor resize."""
     netlist = _Ends(text, path)
-    return sorted(net for net, found in netlist.ends.items() if any(netlist.nfs(end, "output") for end in found))
+    return sorted(net for net, found in netlist.ends.items() if any(netlist.nfs_output(end) for end in found))
+
+
+def tied(net):
+    return TIE.fullmatch(net) is not None

@@ -28,9 +28,14 @@ class Pins:
     outputs: list
     swing: dict
     driver: str
+    accepts: dict
 
     def nfs(self, pins):
         return [pin for pin in pins if self.swing[pin] == "nfs"]
+
+    def taking(self, output, pins):
+        """Those of pins that accept an NFS output of this cell."""
+        return [pin for pin in pins if f"{self.name}.{output}" in self.accepts.get(pin, ())]
 
     def full_swing(self, pins):
         return [pin for pin in pins if self.swing[pin] == "fs"]
@@ -48,7 +53,8 @@ def pins_of(name, path=catalog.PATH):
     driver = entry.get(DRIVER_KEY, KIT_BUFFER)
     if not isinstance(driver, str):
         raise RowtestError(f"{name}: {DRIVER_KEY} must name a cell, not {driver!r}")
-    return Pins(name, inputs, outputs, swing, driver)
+    accepts = {pin: info.get("accepts", []) for pin, info in entry["pins"].items()}
+    return Pins(name, inputs, outputs, swing, driver, accepts)
 
 
 def buffer_of(name, path, restoring=False):
@@ -67,11 +73,11 @@ def fixed_name(cell, orient, site):
 
 def second_inputs(pins):
     """The output of the first free instance that feeds each input of the second: NFS outputs go to
-    NFS-accepting inputs, then full-swing outputs to the inputs left, each in catalogue order."""
+    inputs that accept them, then full-swing outputs to the inputs left, each in catalogue order."""
     fed = {}
     open_inputs = list(pins.inputs)
     for output in pins.nfs(pins.outputs):
-        accepting = pins.nfs(open_inputs)
+        accepting = pins.taking(output, open_inputs)
         if accepting:
             fed[accepting[0]] = output
             open_inputs.remove(accepting[0])

@@ -12,7 +12,7 @@ library = "cases"
 function = { X = "A" }
 
 [wa_rbuf_2.pins]
-A = { direction = "input", swing = "nfs" }
+A = { direction = "input", swing = "nfs", accepts = ["wa_mixed_1.Y", "wa_pass_1.X"] }
 X = { direction = "output", swing = "fs" }
 
 [wa_clbuf_8]
@@ -31,7 +31,7 @@ library = "cases"
 function = { Y = "A & B", X = "A ^ B", Z = "A" }
 
 [wa_mixed_1.pins]
-B = { direction = "input", swing = "nfs" }
+B = { direction = "input", swing = "nfs", accepts = ["wa_mixed_1.Y", "wa_pass_1.X"] }
 A = { direction = "input", swing = "fs" }
 Y = { direction = "output", swing = "nfs" }
 X = { direction = "output", swing = "fs" }
@@ -61,8 +61,8 @@ library = "cases"
 function = { X = "A & B" }
 
 [wa_restore2_1.pins]
-A = { direction = "input", swing = "nfs" }
-B = { direction = "input", swing = "nfs" }
+A = { direction = "input", swing = "nfs", accepts = ["wa_mixed_1.Y", "wa_pass_1.X"] }
+B = { direction = "input", swing = "nfs", accepts = ["wa_mixed_1.Y", "wa_pass_1.X"] }
 X = { direction = "output", swing = "fs" }
 
 # no full-swing output

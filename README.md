@@ -34,8 +34,8 @@ lvs, pex, abutment, lef, original and rebuilt checks; wa_cmp42_1 is drawn in the
 models (`verilog/`) come from the project's characteriser and pass the logic and liberty checks and
 the arcs check, apart from the items of NFS inputs that signoff drives from an ideal source at
 `vdd - 0.55`, which a keeper fights (wa_rbuf_2's A; wa_cmp42_1's P1, P3 and CIN), so those rows in
-`signoff/pending` start with `tool:`, and the bench `rbuf2_inuse` compares wa_rbuf_2's figures with
-A fed through a pass device, as in use. Pins sit on the track grid that every block of ours is
+`signoff/pending` start with `tool:`, and the benches `rbuf2_inuse` and `cmp42_inuse` compare
+those figures with the pins fed through a pass device, as in use. Pins sit on the track grid that every block of ours is
 routed with (`flow/scripts/make_tracks.tcl`), and `doc/cells.rst` describes the generator, its two
 styles, the pins, the placer and search, the drawn cells and the generator's own test cases
 (`tests/cases/generator`): all seven draw and pass the drawn checks of
@@ -45,4 +45,6 @@ its figures. The four cells are placed and routed in the small block `rowtest` w
 configuration in `flow/`, which `doc/rowtest.rst` describes, with no Via1 off the tracks, and
 signoff's DRC and LVS of the routed block pass. wa_cmp42_1's benches (`cmp42_sum`, `cmp42_static`,
 `cmp42_level`, `nfs_chain`) run on the extracted cell; its C and COUT levels miss at the slow corner.
-`signoff/pending` gives every open item and its reason.
+`waprex.nfs` holds any structural netlist to the NFS rule, with the outputs that each NFS-accepting
+input takes named in `cells/catalog.toml` (`accepts`) and ties read as constants. `signoff/pending`
+gives every open item and its reason.
