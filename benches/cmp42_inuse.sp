@@ -1,7 +1,7 @@
 cmp42_inuse: wa_cmp42_1 with P1, P3 and CIN each fed through one 0.74 um NMOS pass device, their capacitance, leakage and switching energy as in use
 
 * the centre of the Liberty grid of C and COUT; the ramp spans the 10 % to 50 % slew of wa_sg13g2_nfs
-.param slew_ns=0.174 load_pf=0.007
+.param slew_ns=0.3294 load_pf=0.007
 .param ramp={slew_ns*1n/0.4}
 .param tfall=0.1n trise=10n tend=20n never=1
 * start levels of P0, P1, P2, P3 and CIN, the edge time of P1, P3 and CIN, and the loads of C and COUT

@@ -1,7 +1,7 @@
 rbuf2_inuse: wa_rbuf_2 with A fed through one 0.74 um NMOS pass device, its capacitance, leakage and switching energy as in use
 
 * the centre of wa_rbuf_2's Liberty grid; the ramp spans the 10 % to 50 % slew of wa_sg13g2_nfs
-.param slew_ns=0.174 load_pf=0.078
+.param slew_ns=0.3294 load_pf=0.1296
 .param ramp={slew_ns*1n/0.4}
 .param tfall=0.1n trise=10n tend=20n
 .csparam tfall={tfall}

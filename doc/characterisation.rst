@@ -10,18 +10,29 @@ check compares.
 Runs
 ----
 
-Each arc and input edge is one ngspice deck that sweeps the whole table with ``alterparam`` and
-``reset``, because loading the PSP models costs more than a small transient. A deck runs in a
-folder of its own with the kit's ``.spiceinit`` and ``set num_threads=1``, and the decks of a cell
-run in a pool of ``nproc`` workers. The time step is limited to 10 ps. Each point runs 2 ns past
-the end of the input ramp plus 10 ns per pF of load, or twice the kit reference cell's growth in
-output transition per pF where that is larger, so that weak outputs settle within the run (the
-growth of sg13g2_xor2_1 gives 16 ns per pF typical and 25 ns per pF slow). Waveforms are written with
-``wrdata`` and measured in ``waprex.measure``, so that a missing, empty or garbled file stops the run
-with the cell, arc, corner and point named.
+Each arc and input edge is one ngspice deck that sweeps the whole table, because loading the PSP
+models costs more than a small transient. The input ramp and the load of each point are set with
+``alter``, not with ``alterparam`` and ``reset``: a reset reloads the models, which cost about
+0.13 s a point, more than many of the transients. A deck runs in a folder of its own with the kit's
+``.spiceinit`` and ``set num_threads=1``, and the decks of a cell run in a pool of ``nproc``
+workers. The time step is limited to 10 ps.
 
-The index grid is that of the kit reference cell at the same corner, with a midpoint added in the
-first two intervals of each index, where delay and transition bend most. Each table holds, at
+A point ends once it has settled. The run pauses one settling window (0.5 ns) after the input ramp
+and every 0.25 ns after that, and it stops at the first pause at which the output has reached its
+rail (within 10 % of VDD, or an NFS output its floor) and the output, the pin of a pass-device run
+and the supply current have each moved less than 0.1 % of VDD, 0.1 % of VDD and 10 nA over the last
+window. A point that never settles runs to its stop time, 2 ns past the end of the input ramp (6 ns
+where an NFS input or output is involved) plus 10 ns per pF of load, or twice the kit reference
+cell's growth in output transition per pF where that is larger (the growth of sg13g2_xor2_1 gives
+16 ns per pF typical and 25 ns per pF slow), and is then judged as before. The stop is a band on the
+waveforms, never a limit on run time. Waveforms are written with ``wrdata`` and measured in
+``waprex.measure``, so that a missing, empty or garbled file stops the run with the cell, arc,
+corner and point named.
+
+The index grid is that of the kit reference cell at the same corner, no denser. The kit's own
+buffers, characterised as the reference check, get a midpoint in the first two intervals of each
+index as well, because signoff's check of kind models also compares between the points, where the
+tables bend most. Each table holds, at
 every point, the slowest side-input state that sensitises the arc. Side states are first ranked at
 the four corners and the centre of the grid, and only those slowest at one of these points are
 swept. An input edge of a non-unate arc can move the output either way, so side states are ranked
@@ -126,14 +137,13 @@ Those items are listed in ``signoff/pending`` with reasons that start with ``too
 ``rbuf2_inuse`` stands in for them.
 
 The bench feeds A through the same pass device on the extracted cell at both corners, at the
-centre of the Liberty grid (slew 174 ps, load 78 fF). It lets A fall from VDD, which the operating
+centre of the Liberty grid (slew 329.4 ps, load 129.6 fF). It lets A fall from VDD, which the operating
 point gives behind the keeper, and rise again 10 ns later. It prints A's capacitance, the leakage
 20 ns into the run with A held at VDD by the keeper, and the rise plus fall internal energy over
 10 ns windows. ``python3 -m waprex.inuse``, run as the bench's post script, reads the committed
 Liberty of the corner and prints each figure's ratio to it and its factor, the larger of the ratio
 and its inverse. Each factor has a row of at most 1.35, the factor that signoff's arcs check
-allows. In the whole ``signoff run`` of 2026-12-23 on the cells with pins on the track grid the
-factors were:
+allows. ``signoff sim`` of 2026-12-24 on the views of the current characterisation gave:
 
 .. list-table::
    :header-rows: 1
@@ -142,14 +152,14 @@ factors were:
      - Typical
      - Slow
    * - rbuf2_inuse_capacitance
-     - 1.0007
+     - 1.0005
      - 1.0003
    * - rbuf2_inuse_leakage
      - 1.2669
      - 1.0128
    * - rbuf2_inuse_energy
-     - 1.0001
-     - 1.0000
+     - 1.0002
+     - 1.0004
 
 The leakage on the bench is higher than the Liberty's at the typical corner because the keeper
 also supplies the leakage of the pass device's diffusion on A, about 24 pW, which is of the same
@@ -158,8 +168,8 @@ order as the cell's own 91 pW. The same ratio is the figure of ``rbuf2_static``.
 wa_cmp42_1's P1, P3 and CIN have the same keepers, and signoff's ideal drive disagrees with their
 capacitance and with the leakage in states that hold any of them high. The bench ``cmp42_inuse``
 stands in for those items. It feeds each of the three pins through its own 0.74 um pass device on
-the extracted cell at both corners and takes one arc from each pin at the centre of the grid of C
-and COUT (slew 174 ps, load 7 fF): P1 to COUT, P3 to C and CIN to C, all positive unate. Every side
+the extracted cell at both corners and takes one arc from each pin at the centre of the grid of C and
+COUT (slew 329.4 ps, load 7 fF): P1 to COUT, P3 to C and CIN to C, all positive unate. Every side
 state that lets the arc through is run (eight for each), the pin falls from VDD and rises again
 10 ns later, and each edge keeps its largest energy and each capacitance its largest value over the
 side states, as the Liberty keeps the slowest state's table. The leakage is taken at the operating
@@ -169,7 +179,8 @@ pin stays 10 mV under VDD is given an impossible leakage, because the figure wou
 restorer's crowbar current. The post script takes the pins' figures by their prefixes
 (``python3 -m waprex.inuse wa_cmp42_1 P1:COUT P3:C CIN:C``) and the leakage states by their bits in
 the order P0, P1, P2, P3, CIN, and the worst state's factor is the leakage row's figure.
-``signoff sim`` of 2026-12-24 on the committed views gave these factors, each held to 1.35:
+``signoff sim`` of 2026-12-24 on the views that this characterisation wrote gave these factors, each
+held to 1.35:
 
 .. list-table::
    :header-rows: 1
@@ -178,29 +189,29 @@ the order P0, P1, P2, P3, CIN, and the worst state's factor is the leakage row's
      - Typical
      - Slow
    * - cmp42_inuse_capacitance_p1
-     - 1.0007
      - 1.0005
+     - 1.0007
    * - cmp42_inuse_capacitance_p3
-     - 1.1732
-     - 1.1848
+     - 1.1611
+     - 1.1747
    * - cmp42_inuse_capacitance_cin
-     - 1.0464
-     - 1.0430
+     - 1.0568
+     - 1.0447
    * - cmp42_inuse_leakage
      - 1.1528
      - 1.0048
    * - cmp42_inuse_energy_p1
-     - 1.0054
-     - 1.0238
+     - 1.0067
+     - 1.0236
    * - cmp42_inuse_energy_p3
-     - 1.0631
-     - 1.0669
+     - 1.0627
+     - 1.0666
    * - cmp42_inuse_energy_cin
-     - 1.0065
-     - 1.0057
+     - 1.0055
+     - 1.0067
 
 P3's capacitance on the bench is larger than the Liberty's because its fall capacitance depends on
-the side state (6.56 fF with CIN low and 5.31 fF with CIN high at the typical corner), and the
+the side state (7.18 fF with CIN low and 5.93 fF with CIN high at the typical corner), and the
 characteriser takes it in the first side state of each arc only.
 The two runs took 47 core-seconds each.
 
@@ -220,12 +231,15 @@ the keeper. With the oxide figures above the gates give 1.48 + 0.68 = 2.17 fF. T
 on A has 0.104 um2 and 1.39 um of edge in the extracted netlist, and the kit's PMOS junction
 figures at zero bias (0.863 fF/um2 and 0.0319 fF/um) give 0.13 fF. Together that is 2.30 fF, and
 the extracted netlist of the drawing with pins on the track grid (2026-12-23) adds 0.89 fF of wiring
-on A, so the hand figure is 3.19 fF. The bench ``rbuf2_inuse`` and the Liberty give 4.52 fF at the
-typical corner, so the hand figure is 29 % below it and just within 30 % of the bench's figure, and
-only with the wiring counted (taken from the hand figure, the bench is 42 % above it). The gates and
-drain alone are 49 % below it. The rest is the keeper: it gives about 2.3 fC of a rise, where the
-driver supplies 1.48 fC, and takes about 5.5 fC from the driver on a fall, so the mean of 1.24 and
-7.80 fF lies above the node's own capacitance. ``tests/test_views.py`` repeats this sum against the committed Liberty.
+on A, so the hand figure is 3.19 fF. With the capacitance taken at a slew of 174 ps the bench
+``rbuf2_inuse`` and the Liberty gave 4.52 fF at the typical corner, 29 % above the hand figure and
+only with the wiring counted. The gates and drain alone were 49 % below it. The rest is the keeper:
+it gave about 2.3 fC of a rise, where the driver supplied 1.48 fC, and took about 5.5 fC from the
+driver on a fall, so the mean of 1.24 and 7.80 fF lay above the node's own capacitance. At the
+centre of the present grid (329.4 ps) the keeper fights the slower edge for longer and the Liberty
+gives 5.62 fF, 43 % above the hand figure. ``tests/test_views.py`` repeats this sum against the
+committed Liberty with a bound of 30 %, which it now misses, and the miss is listed in
+``signoff/pending`` because the hand model leaves out the keeper's current.
 
 Figures beside the kit
 ----------------------
@@ -354,9 +368,11 @@ The table gives the ratio of rise plus fall internal energy, ours over the kit's
 wa_cmp42_1
 ----------
 
-``make views`` characterised the extracted wa_cmp42_1 (71 sites, channel style) into
-``wa_sg13g2_nfs`` on 2026-12-24 on eight cores: 6,220 transients in 3,377 core-seconds (471 s wall)
-at the typical corner and 5,617 in 3,285 core-seconds (457 s wall) at the slow one, thirteen arcs
+``python3 -m waprex.characterise`` characterised the extracted wa_cmp42_1 (71 sites, channel style)
+into ``wa_sg13g2_nfs`` on 2026-12-24 on eight cores shared with other work: 4,664 transients in
+3,465 core-seconds (461 s wall) at the typical corner and 4,237 in 4,039 core-seconds (546 s wall) at
+the slow one, against 6,220 and 5,617 transients before the runs stopped on settling and the grid
+lost its midpoints (3,849 and 3,718 core-seconds in the CI run of eb1f379). It has thirteen arcs
 from five inputs to three outputs, with every side state that lets an input through ranked and the
 slowest of each output edge swept. C and COUT carry ``max_capacitance`` 10 fF, the schematic's
 figure, because on the extracted cell their levels miss vdd - 0.50 at 2 ns at the slow corner at

@@ -17,7 +17,7 @@ TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
 SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125)
 LEVELS = {"thresholds": (0.5, 0.2, 0.8)}
 
-# sg13g2_xor2_1's loads at typ_1p20V_25C, refined
+# sg13g2_xor2_1's loads at typ_1p20V_25C with a midpoint in each of the first two intervals
 KIT_LOADS = [0.001, 0.0122, 0.0234, 0.0312, 0.039, 0.0648, 0.108, 0.18, 0.3]
 
 
@@ -395,10 +395,70 @@ def test_pass_deck_feeds_the_pin_through_a_probe_and_holds_other_nfs_inputs_at_v
     assert "Vgate gate 0 {vdd}" in deck
     assert "Xdut pin side_p3 side_cin out vdd 0 wa_cmp42_1" in deck
     assert "Vp3 side_p3 0 1.2" in deck
-    assert "{1e-10+ramp} 1.2)" in deck
+    assert "alter @vin[pwl] = [ 0 0 1e-10 0 3.5e-10 1.2 ]" in deck
     assert "v(in) v(out) i(vdd) i(vprobe) v(pin)" in deck
 
     # the ideal drive stays at the NFS level, which signoff repeats
     ideal = arc_deck("wa_cmp42_1", ["P1", "P3", "CIN", "C", "VDD", "VSS"], "cell.spice", TYPICAL, arc, arc.sides[0],
                      True, [(1e-10, 1e-15, 3e-9)], levels, Path("run"))
-    assert "Xpass" not in ideal and "Vp3 side_p3 0 0.65" in ideal and "{1e-10+ramp} 0.65)" in ideal
+    assert "Xpass" not in ideal and "Vp3 side_p3 0 0.65" in ideal and "3.5e-10 0.65 ]" in ideal
+
+
+# runs that end once they have settled
+
+def settle_run(tmp_path, tau, reached="vout[last] gt 1.08", through_pass=False, pin="1.2", supply="1meg"):
+    """An RC step run through the settling loop, returning the time its last point reached."""
+    from waprex.characterise import settle_lines
+    lines = ["* settling", "Vdd vdd 0 pwl(0 1.2 0.1n 1.2 0.2n 1.3)", "Vin in 0 pwl(0 0 0.1n 0 0.2n 1.2)",
+             "R1 in out 1k", f"C1 out 0 {tau * 1e-3:g}", f"Rload vdd load {supply}", "Cload load 0 10p",
+             f"Vpin pin 0 {pin}", ".control",
+             "set wr_singlescale", "set wr_vecnames", "stop when time > 0.8n", "tran 1p 10n 0 10p"]
+    lines += settle_lines(10e-9, reached, through_pass)
+    lines += [f"wrdata {tmp_path}/run.txt v(out)", "quit", ".endc", ".end"]
+    prepare(tmp_path)
+    run_ngspice("\n".join(lines) + "\n", tmp_path, "settling")
+    return float((tmp_path / "run.txt").read_text().split()[-2])
+
+
+def test_settled_run_stops_early(tmp_path):
+    end = settle_run(tmp_path, 0.1e-9)
+    assert 1.2e-9 < end < 2.5e-9
+
+
+def test_supply_current_still_moving_goes_to_its_stop_time(tmp_path):
+    # 0.1 V over 1 kohm into 10 pF decays from 100 uA with a 10 ns time constant
+    assert settle_run(tmp_path, 0.1e-9, supply="1k") == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_run_still_moving_goes_to_its_stop_time(tmp_path):
+    assert settle_run(tmp_path, 20e-9) == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_run_short_of_its_rail_goes_to_its_stop_time(tmp_path):
+    assert settle_run(tmp_path, 0.1e-9, reached="vout[last] gt 1.3") == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_settled_output_with_a_quiet_pin_stops_early(tmp_path):
+    assert settle_run(tmp_path, 0.1e-9, through_pass=True) < 2.5e-9
+
+
+def test_settled_output_with_a_moving_pin_goes_to_its_stop_time(tmp_path):
+    end = settle_run(tmp_path, 0.1e-9, through_pass=True, pin="pwl(0 0 10n 1.2)")
+    assert end == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_deck_checks_the_rail_of_the_output_edge():
+    arc = Arc("A", "X", "negative_unate", [{}])
+    levels = {"thresholds": (0.5, 0.2, 0.8)}
+    deck = arc_deck("wa_inv_1", ["A", "X", "VDD", "VSS"], "cell.spice", TYPICAL, arc, {}, True,
+                    [(1e-10, 1e-15, 3e-9)], levels, Path("run"))
+    assert "vout[last] lt 0.12" in deck and "stop when time > 7.66667e-10" in deck
+    nfs = Arc("P3", "C", "positive_unate", [{}])
+    deck = arc_deck("wa_cmp42_1", ["P3", "C", "VDD", "VSS"], "cell.spice", TYPICAL, nfs, {}, True,
+                    [(1e-10, 1e-15, 3e-9)], {"thresholds": NFS_THRESHOLDS, "floors": {"C": 0.7}}, Path("run"))
+    assert "vout[last] gt 0.7" in deck
+
+
+def test_refined_grid_adds_midpoints_to_the_first_two_intervals():
+    from waprex.characterise import refine
+    assert refine([0.001, 0.0234, 0.039, 0.0648]) == [0.001, 0.0122, 0.0234, 0.0312, 0.039, 0.0648]

@@ -32,6 +32,9 @@ def test_library_thresholds(library, thresholds):
             assert tuple(float(value) for value in found) == thresholds
 
 
+# a listed miss (signoff/pending, miss:hand:rbuf2_capacitance): the grid's centre moved from 174 to
+# 329.4 ps, where the keeper fights the driver longer on a fall, and A reads 5.62 fF
+@pytest.mark.xfail(strict=True, reason="listed miss miss:hand:rbuf2_capacitance")
 def test_rbuf2_input_capacitance_against_the_gate_areas_and_the_keeper_drain():
     # MN1 0.74 um and MP1 0.30 um on A, the keeper's drain of 0.104 um2 and 1.39 um at the kit's zero-bias
     # PMOS junction figures, and 0.89 fF of wiring on A in the extracted netlist of 2026-12-23

@@ -7,7 +7,7 @@ module wa_ckbuf_4 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.2400, 0.2155);
+    (A +=> X) = (0.3603, 0.3147);
   endspecify
 endmodule
 `endcelldefine

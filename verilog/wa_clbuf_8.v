@@ -7,7 +7,7 @@ module wa_clbuf_8 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.2521, 0.2464);
+    (A +=> X) = (0.3769, 0.3568);
   endspecify
 endmodule
 `endcelldefine

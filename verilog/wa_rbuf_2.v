@@ -7,7 +7,7 @@ module wa_rbuf_2 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.5920, 0.2475);
+    (A +=> X) = (0.8169, 0.2759);
   endspecify
 endmodule
 `endcelldefine

@@ -27,6 +27,12 @@ SETTLE_WINDOW = 0.5e-9
 RAIL_BAND = 0.1
 ENERGY_MARGIN = 0.2e-9
 LOAD_TIME = 10e-9            # run length added per pF of load
+# a run stops at the first check, every CHECK_STEP after the input ramp and one window, at which the
+# output has reached its rail (an NFS output its floor) and the output, the pin and the supply
+# current have each moved less than their band over the last SETTLE_WINDOW
+CHECK_STEP = 0.25e-9
+STOP_BAND = 0.001            # of VDD, a fifth of SETTLE
+CURRENT_BAND = 10e-9
 WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vin)"]
 PASS_WAVES = ["v(in)", "v(out)", "i(vdd)", "i(vprobe)", "v(pin)"]
 
@@ -222,11 +228,54 @@ def model_lines(corner):
             f".param vdd={corner.vdd:g}"]
 
 
+def output_rises(arc, side, rising):
+    if arc.sense == "non_unate":
+        return evaluate(arc.expression, {**side, arc.pin: 1 if rising else 0})
+    return rising if arc.sense != "negative_unate" else not rising
+
+
+def settle_lines(stop, reached, through_pass):
+    """Control lines that pause the run at each check and end it once it has settled, or at stop."""
+    band = f"{STOP_BAND:g}*vdd"
+    lines = ["let checking = 1",
+             "while checking",
+             "  let last = length(time) - 1",
+             "  let now = time[last]",
+             f"  if now ge {stop * 0.9999:.6g}",
+             "    let checking = 0",
+             "  else",
+             f"    let back = now - {SETTLE_WINDOW:g}",
+             "    meas tran out_back find v(out) at=$&back",
+             "    meas tran idd_back find i(vdd) at=$&back",
+             "    let vout = v(out)",
+             "    let idd = i(vdd)",
+             f"    let quiet = (abs(vout[last] - out_back) lt {band})*(abs(idd[last] - idd_back) lt {CURRENT_BAND:g})",
+             f"    let quiet = quiet*({reached})"]
+    if through_pass:
+        lines += ["    meas tran pin_back find v(pin) at=$&back",
+                  "    let vpin = v(pin)",
+                  f"    let quiet = quiet*(abs(vpin[last] - pin_back) lt {band})"]
+    lines += ["    if quiet",
+              "      let checking = 0",
+              "    else",
+              f"      let next = now + {CHECK_STEP:g}",
+              "      delete all",
+              "      stop when time > $&next",
+              "      resume",
+              "    end",
+              "  end",
+              "end",
+              "delete all"]
+    return lines
+
+
 def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, folder, through_pass=False):
-    """One deck for one arc and edge, sweeping its points with alterparam and reset.
+    """One deck for one arc and edge, sweeping its points with alter, because a reset reloads the PSP
+    models and cost about 0.13 s a point, more than many of the transients.
 
     With through_pass the input is a full-swing ramp that reaches the pin through one pass device and
-    a zero-volt probe, and the other NFS inputs sit at VDD, as a keeper holds them in use.
+    a zero-volt probe, and the other NFS inputs sit at VDD, as a keeper holds them in use. Each run
+    ends once its output has settled, and at its stop time at the latest.
     """
     high = corner.vdd if through_pass else levels.get(arc.pin, corner.vdd)
     _, low_fraction, high_fraction = levels["thresholds"]
@@ -236,10 +285,8 @@ def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, fo
              + (" through a pass device" if through_pass else "")]
     lines += model_lines(corner)
     lines += [f".include {netlist}",
-              ".param slew=1n load=1f",
-              f".param ramp={{slew/{ramp_share:.6f}}}",
               "Vdd vdd 0 {vdd}",
-              f"Vin in 0 pwl(0 {start:g} {START:g} {start:g} {{{START:g}+ramp}} {end:g})"]
+              f"Vin in 0 pwl(0 {start:g} {START:g} {start:g} {START + points[0][0] / ramp_share:.6g} {end:g})"]
     if through_pass:
         # the pass device's gate has a supply of its own, so its gate charge stays out of the cell's energy
         lines += ["Vgate gate 0 {vdd}", f"Xpass in gate drive 0 {PASS_DEVICE}", "Vprobe drive pin 0"]
@@ -259,12 +306,24 @@ def arc_deck(cell, ports, netlist, corner, arc, side, rising, points, levels, fo
             nets.append(f"side_{port.lower()}")
         else:
             nets.append(f"open_{port.lower()}")
-    lines += [f"Xdut {' '.join(nets)} {cell}", "Cload out 0 {load}", ".control",
+    lines += [f"Xdut {' '.join(nets)} {cell}", f"Cload out 0 {points[0][1]:.6g}", ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+
+    # the output's own rail, or an NFS output's floor, must be reached before a run may stop
+    floor = levels.get("floors", {}).get(arc.output)
+    if output_rises(arc, side, rising):
+        reached = f"vout[last] gt {floor if floor is not None else (1 - RAIL_BAND) * corner.vdd:.6g}"
+    else:
+        reached = f"vout[last] lt {RAIL_BAND * corner.vdd:.6g}"
     for index, (slew, load, stop) in enumerate(points):
-        lines += [f"alterparam slew={slew:.6g}", f"alterparam load={load:.6g}", "reset",
-                  f"tran 1p {stop:.6g} 0 {MAX_STEP:g}",
-                  f"wrdata {folder}/point{index}.txt {' '.join(PASS_WAVES if through_pass else WAVES)}"]
+        first = START + slew / ramp_share + SETTLE_WINDOW
+        ramp_end = START + slew / ramp_share
+        lines += [f"alter @vin[pwl] = [ 0 {start:g} {START:g} {start:g} {ramp_end:.6g} {end:g} ]",
+                  f"alter cload {load:.6g}",
+                  "delete all", f"stop when time > {first:.6g}",
+                  f"tran 1p {stop:.6g} 0 {MAX_STEP:g}"]
+        lines += settle_lines(stop, reached, through_pass)
+        lines.append(f"wrdata {folder}/point{index}.txt {' '.join(PASS_WAVES if through_pass else WAVES)}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -411,9 +470,7 @@ def run_job(job, ports, netlist, levels, thresholds, folder):
 
 def read_points(job, levels, thresholds, folder):
     high_in = levels.get(job.arc.pin, job.corner.vdd)
-    rising_out = job.rising if job.arc.sense != "negative_unate" else not job.rising
-    if job.arc.sense == "non_unate":
-        rising_out = evaluate(job.arc.expression, {**job.side, job.arc.pin: 1 if job.rising else 0})
+    rising_out = output_rises(job.arc, job.side, job.rising)
     floor = levels.get("floors", {}).get(job.arc.output)
     results = []
     for index in range(len(job.points)):
@@ -541,7 +598,9 @@ KIT_REFERENCE = {name: {"library": "kit_reference", "footprint": "buf", "kit_pee
                  for name in ("sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8")}
 
 
-def characterise(name, corner, netlist, work, workers=None, log=print, entry=None):
+def characterise(name, corner, netlist, work, workers=None, log=print, entry=None, refined=False):
+    """Tables of one cell at one corner on the kit peer's grid, with midpoints added where refined,
+    because a check of kind models also compares between the points."""
     started = time.monotonic()
     data = catalog.read()
     entry = entry or data[name]
@@ -557,8 +616,9 @@ def characterise(name, corner, netlist, work, workers=None, log=print, entry=Non
     if not peers:
         raise CharacteriserError(f"{name}: no kit peer to take the index grid from")
     slews, loads, _ = kit_grid(peers[0], corner)
+    if refined:
+        slews, loads = refine(slews), refine(loads)
     per_pf = load_time(select_cell(kit_library(corner.name), peers[0]))
-    slews, loads = refine(slews), refine(loads)
     grids = output_loads(name, entry, loads)
     arcs = arcs_of(entry, inputs)
     if not arcs:
@@ -711,6 +771,7 @@ def main(argv=None):
                 lef = read_lef(lef_path)["macros"][name]
                 before = resource.getrusage(resource.RUSAGE_CHILDREN)
                 tables = characterise(name, corner, netlist, args.work.resolve(), log=lambda text: None,
+                                      refined=args.kit,
                                       entry=data[name])
                 after = resource.getrusage(resource.RUSAGE_CHILDREN)
                 core = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
