@@ -65,10 +65,10 @@ def test_every_other_entry_stays_as_it_was():
 def test_library_catalogue_keeps_its_comments():
     path = Path(__file__).resolve().parents[1] / "cells" / "catalog.toml"
     text = path.read_text()
-    edited = set_layout(text, "wa_rbuf_2", {"order": ["MPK", "MN2A MP2A", "MN2B MP2B", "MN1 MP1"], "sites": 6})
+    edited = set_layout(text, "wa_rbuf_2", {"order": ["MPK", "MN2A MP2A", "MN2B MP2B", "MN1 MP1"], "sites": 7})
     removed, added = changed_lines(text, edited)
     assert len(removed) == len(added) == 1
-    assert added[0].endswith(", sites = 6 }")
+    assert ", sites = 7, route = {" in added[0]
     assert comments(edited) == comments(text)
 
 
@@ -90,3 +90,24 @@ def test_layout_that_is_no_table_fails():
     text = TEXT.replace("layout.sites = 9\nlayout.metal2 = true", "layout = 9")
     with pytest.raises(CatalogError, match="not a table"):
         set_layout(text, "dotted_1", {"sites": 7})
+
+
+def test_route_is_set_as_a_nested_inline_table():
+    route = {"layers": "Metal1", "pins": {"A": 0, "x.1": 2}, "nets": ["A", "x.1", "VDD", "VSS"]}
+    text = set_layout(TEXT, "inline_1", {"order": ORDER, "sites": 7, "route": route})
+    removed, added = changed_lines(TEXT, text)
+    assert len(removed) == len(added) == 1
+    assert 'route = { layers = "Metal1", pins = { A = 0, "x.1" = 2 }, nets = ["A", "x.1", "VDD", "VSS"] }' in added[0]
+    assert tomllib.loads(text)["inline_1"]["layout"]["route"] == route
+    again = set_layout(text, "inline_1", {"route": dict(route, layers="Metal1 and Metal2")})
+    assert tomllib.loads(again)["inline_1"]["layout"]["route"]["layers"] == "Metal1 and Metal2"
+    assert comments(again) == comments(TEXT)
+
+
+def test_route_in_a_layout_table_is_set_in_its_line():
+    route = {"layers": "Metal1", "pins": {"A": 1}, "nets": ["A", "X"]}
+    text = set_layout(TEXT, "table_1", {"route": route})
+    removed, added = changed_lines(TEXT, text)
+    assert removed == []
+    assert added == ['route = { layers = "Metal1", pins = { A = 1 }, nets = ["A", "X"] }']
+    assert tomllib.loads(text)["table_1"]["layout"]["route"] == route

@@ -207,7 +207,16 @@ def toml_value(value):
         return json.dumps(value)
     if isinstance(value, (list, tuple)):
         return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        items = ", ".join(f"{_key(key)} = {toml_value(item)}" for key, item in value.items())
+        return f"{{ {items} }}" if items else "{}"
     raise CatalogError(f"can't write {value!r} into the catalogue")
+
+
+def _key(key):
+    if not isinstance(key, str):
+        raise CatalogError(f"can't write the key {key!r} into the catalogue")
+    return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
 
 
 def _scan(text, start):
