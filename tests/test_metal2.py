@@ -136,8 +136,10 @@ def test_two_layer_rbuf_keeps_every_landing(tmp_path, monkeypatch):
     plain = catalog.cell
 
     def with_metal2(name, path=catalog.PATH):
+        # the recorded route is of the committed layers, so it is left out
         entry = dict(plain(name, path))
-        entry["layout"] = dict(entry.get("layout", {}), metal2=True)
+        layout = {key: value for key, value in entry.get("layout", {}).items() if key != "route"}
+        entry["layout"] = dict(layout, metal2=True)
         return entry
 
     monkeypatch.setattr("waprex.cells.catalog.cell", with_metal2)

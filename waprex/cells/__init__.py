@@ -76,6 +76,7 @@ class Result:
     subckt: object = None
     seed: int = 0
     ports: list = field(default_factory=list)
+    route: dict = None                              # the routing as layout.route records it
 
 
 def rows_from(template):
@@ -238,6 +239,9 @@ def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH, layout=None, w
     if style == "channel":
         # the channel style draws each order at the width it needs, so no wider tries
         wider_sites = 0
+    route = recorded_route(name, hint, style)
+    if route is not None:
+        return _draw_recorded(name, subckt, entry, template, rows, hint, style, sites, route)
 
     # the catalogue's order at its width and one site wider at a time, then the placer's orders
     # in the same way, every seed at one width before the next
@@ -275,6 +279,75 @@ def generate(name, cdl=None, seeds=SEEDS, catalogue=catalog.PATH, layout=None, w
                            + "\n  ".join(problems))
     error.context = failed
     raise error
+
+
+def _draw_recorded(name, subckt, entry, template, rows, hint, style, sites, route):
+    """The catalogue order at its width, routed once as layout.route records it."""
+    try:
+        slots = place_in_order(subckt.devices, hint["order"])
+    except PlacementError as error:
+        raise GeneratorError(f"{name}: {error}") from error
+    try:
+        if style == "channel":
+            from .channel import draw_channel
+            return draw_channel(name, subckt, entry, template, rows, slots, "the catalogue order", sites, route)
+        return _draw_placement(name, subckt, entry, template, rows, slots, "the catalogue order", 0, sites,
+                               hint.get("metal2", False), route)
+    except RoutingError as error:
+        raise GeneratorError(f"{name}: the routing recorded in layout.route did not route in one attempt: "
+                             f"{error}") from error
+
+
+# layout.route: what one routing attempt needs to repeat the routing that the search found
+ROUTE_KEYS = {"router": ("layers", "pins", "nets"), "channel": ("pins", "free", "tracks", "pairs")}
+
+
+def recorded_route(name, hint, style):
+    """layout.route with its form checked against the style, or None where the hints hold none."""
+    if "route" not in hint:
+        return None
+    route = hint["route"]
+    where = f"{name}: layout.route"
+    if not isinstance(route, dict):
+        raise GeneratorError(f"{where} must be a table, not {route!r}")
+    if "order" not in hint:
+        raise GeneratorError(f"{where} holds no routing without the layout.order it was found on")
+    keys = ROUTE_KEYS[style]
+    missing = [key for key in keys if key not in route]
+    if missing:
+        raise GeneratorError(f"{where} has no {', '.join(missing)} for the {style} style")
+    unknown = sorted(set(route) - set(keys))
+    if unknown:
+        raise GeneratorError(f"{where}: {', '.join(unknown)} is not a field of the {style} style")
+
+    def table(key, check, what):
+        value = route[key]
+        if not isinstance(value, dict) or not all(check(item) for item in value.values()):
+            raise GeneratorError(f"{where}.{key} must be a table of {what}, not {value!r}")
+        return dict(value)
+
+    def strings(key, value):
+        if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
+            raise GeneratorError(f"{where}.{key} must be a list of names, not {value!r}")
+        return list(value)
+
+    def whole(value):
+        return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+    if style == "router":
+        if not isinstance(route["layers"], str):
+            raise GeneratorError(f"{where}.layers must be a name, not {route['layers']!r}")
+        nets = strings("nets", route["nets"])
+        if len(set(nets)) != len(nets):
+            raise GeneratorError(f"{where}.nets names a net twice")
+        return {"layers": route["layers"], "pins": table("pins", whole, "whole numbers"), "nets": nets}
+    tracks = table("tracks", lambda value: isinstance(value, list) and all(whole(item) for item in value),
+                   "lists of whole numbers")
+    pairs = table("pairs", lambda value: isinstance(value, (int, float)) and not isinstance(value, bool),
+                  "heights in um")
+    return {"pins": table("pins", lambda value: isinstance(value, str), "column names"),
+            "free": strings("free", route["free"]), "tracks": tracks,
+            "pairs": {pin: float(y) for pin, y in pairs.items()}}
 
 
 def device_shapes(slots, columns, gate_x, rows, rails):
@@ -342,7 +415,7 @@ def device_shapes(slots, columns, gate_x, rows, rails):
     return activ, contacts, straps, poly, groups
 
 
-def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, sites=0, metal2=False):
+def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, sites=0, metal2=False, route=None):
     site = template["site"]["width"]
     height = template["site"]["height"]
     columns = columns_of(slots, subckt)
@@ -380,11 +453,18 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
 
     # two layers in both directions are the last resort of a cell that did not ask for them
     trials.append(("Metal1 and Metal2", (), True))
+    if route is not None:
+        chosen = [trial for trial in trials if trial[0] == route["layers"]]
+        if not chosen:
+            raise RoutingError(f"layers {route['layers']!r} are not tried on this placement "
+                               f"({', '.join(trial[0] for trial in trials)})")
+        trials = chosen
     for label, jumpers, two_layers in trials:
         _add_jumpers(context, jumpers)
         context["metal2_routing"] = two_layers
         try:
-            router, bars = _route(context)
+            router, bars, found = _route(context, route)
+            found = dict(layers=label, **found)
             break
         except RoutingError as error:
             problems.append(f"{label}: {error}")
@@ -401,7 +481,7 @@ def _draw_placement(name, subckt, entry, template, rows, slots, seed, wider=0, s
         raise RoutingError(str(error)) from error
     metal = _metal(drawing)
     _check_landings(context, metal)
-    return Result(drawing, bars, metal, slots, subckt, seed, list(subckt.ports))
+    return Result(drawing, bars, metal, slots, subckt, seed, list(subckt.ports), found)
 
 
 def _crossing_columns(context):
@@ -766,8 +846,10 @@ def _terminals(context, router, net, bars):
     return terminals
 
 
-def _route(context):
-    """Pin bars first, then every net; a net that fails is routed earlier next time."""
+def _route(context, route=None):
+    """Pin bars first, then every net; a net that fails is routed earlier next time. A recorded
+    route gives the pin bar choices and the net order of one attempt, and nothing else is tried.
+    Returns the router, the pin bars and the choices and order that routed."""
     nets = sorted({g.net for g in context["groups"]} | set(context["straps"]) | set(context["pins"]))
     order = sorted(nets, key=lambda n: (n in SUPPLIES, n))
     spans = _net_spans(context)
@@ -788,6 +870,11 @@ def _route(context):
     for pin in pins:
         choices.append(range(min(PIN_CHOICES, len(_spread(ranked[pin], PIN_CHOICES)))))
     picks = _Picks(choices, guided=context.get("metal2_routing", False))
+    order_tries = ORDER_TRIES
+    if route is not None:
+        picks = [_recorded_pick(route["pins"], pins, choices)]
+        order = _recorded_order(route["nets"], nets)
+        order_tries = 1
     attempts = 0
 
     # a pick whose pin shapes do not fit together is refused before any net is routed, so it
@@ -796,7 +883,7 @@ def _route(context):
         if number >= PICKS:
             break
         bars = {}
-        for _ in range(ORDER_TRIES):
+        for _ in range(order_tries):
             router = _new_router(context)
             bars = {}
             taken = []
@@ -824,7 +911,7 @@ def _route(context):
                 if router.metal2 is not None:
                     _grow_small_metal2(router)
                     _grow_small_metal1(router)
-                return router, bars
+                return router, bars, {"pins": dict(zip(pins, pick)), "nets": list(order)}
             except RoutingError as error:
                 context["failed"] = (router, dict(bars))
                 signal = [net for net in nets if net not in SUPPLIES]
@@ -832,6 +919,8 @@ def _route(context):
                 context["joined"] = max(context.get("joined", 0), joined)
                 context["signal_nets"] = len(signal)
                 problems.append(str(error))
+                if route is not None:
+                    break
                 picks.blame(pick, _blamed(pins, bars, spans, error.net))
                 if error.net not in order or error.net == order[0]:
                     break
@@ -840,6 +929,23 @@ def _route(context):
                 if error.net in pins:
                     break
     raise RoutingError("; ".join(problems[-3:]) or "nothing to route")
+
+
+def _recorded_pick(recorded, pins, choices):
+    """The recorded pin bar choices in the order in which the pins choose."""
+    if set(recorded) != set(pins):
+        raise RoutingError(f"the recorded pins {', '.join(sorted(recorded))} are not the cell's "
+                           f"({', '.join(sorted(pins))})")
+    for pin, offered in zip(pins, choices):
+        if recorded[pin] not in offered:
+            raise RoutingError(f"{pin}: pin bar choice {recorded[pin]} is not offered ({len(offered)} are)", pin)
+    return tuple(recorded[pin] for pin in pins)
+
+
+def _recorded_order(recorded, nets):
+    if sorted(recorded) != sorted(nets):
+        raise RoutingError(f"the recorded nets {', '.join(recorded)} are not the cell's ({', '.join(nets)})")
+    return list(recorded)
 
 
 def _route_nets(context, router, order, bars):

@@ -34,10 +34,11 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=ROOT / "cells", help="folder of the CDL files")
     parser.add_argument("--catalog", type=Path, default=catalog.PATH, help="catalogue of the cells")
     parser.add_argument("--from-hints", action="store_true",
-                        help="draw only the catalogue's order at its width, with no wider or placer tries")
+                        help="draw only the catalogue's order at its width, routed once as layout.route records")
     parser.add_argument("--style", choices=STYLES,
                         help="draw in this style whatever the catalogue asks; the channel style takes the "
-                             "catalogue's order if it has one and draws it at the width it needs")
+                             "catalogue's order if it has one and draws it at the width it needs, and a "
+                             "layout.route of the other style is left out")
     args = parser.parse_args(argv)
 
     template = load_template(ROOT / "template" / "sg13g2_row.json")
@@ -49,14 +50,20 @@ def main(argv=None):
         try:
             entry = catalog.cell(name, args.catalog)
             peers = kit_sites(entry.get("kit_peers", []), site)
-            if args.from_hints and "order" not in entry.get("layout", {}):
+            layout = entry.get("layout", {})
+            if args.from_hints and "order" not in layout:
                 raise GeneratorError(f"{name}: no layout.order in the catalogue to draw from")
             limits = {"seeds": (), "wider_sites": 0} if args.from_hints else {}
             if args.style:
-                layout = dict(entry.get("layout", {}), style=args.style)
+                if layout.get("style", "router") != args.style:
+                    layout = {key: value for key, value in layout.items() if key != "route"}
+                layout = dict(layout, style=args.style)
                 if args.style == "channel":
                     layout.pop("sites", None)
                 limits["layout"] = layout
+            # hints without a recorded route would search the routing again
+            if args.from_hints and "route" not in layout:
+                raise GeneratorError(f"{name}: no layout.route in the catalogue to draw from")
             result = generate(name, args.netlists / f"{name}.cdl", catalogue=args.catalog, **limits)
         except (GeneratorError, catalog.CatalogError) as error:
             print(error, file=sys.stderr)

@@ -339,10 +339,15 @@ class Plan:
         return score * (len(self.tracks) - 1)
 
 
-def search(plan, limit=SEARCH_STEPS):
+def search(plan, limit=SEARCH_STEPS, given=None):
     """A track for every segment and a landing pair for every pin, or a ChannelError. The
-    variable with fewest values left goes first, and at most limit steps are taken."""
+    variable with fewest values left goes first, and at most limit steps are taken. given holds
+    one value for every variable, as ("s", track) or ("p", pair), and then nothing else is tried."""
     variables = [("s", i) for i in range(len(plan.segments))] + [("p", net) for net in sorted(plan.pins)]
+    if given is not None:
+        missing = [variable for variable in variables if variable not in given]
+        if missing:
+            raise ChannelError(f"no value given for {len(missing)} of {len(variables)} choices", None)
     chosen = {}
     rects = {}           # segment index -> Metal2 rect
     windows = {}         # pin -> windows
@@ -362,6 +367,8 @@ def search(plan, limit=SEARCH_STEPS):
 
     def values(variable):
         kind, key = variable
+        if given is not None:
+            return [given[variable]]
         if kind == "s":
             order = sorted(range(len(plan.tracks)), key=lambda t: (abs(t - plan.preferred(plan.segments[key])), t))
             return [("s", t) for t in order]
@@ -583,11 +590,27 @@ PIN_BUILDS = 60
 PIN_STEPS = 5000
 
 
-def draw_channel(name, subckt, entry, template, rows, slots, seed, sites=0):
+def draw_channel(name, subckt, entry, template, rows, slots, seed, sites=0, route=None):
     """The pins are put on their columns one at a time, those with fewest columns first, and each
     choice is kept where the search still finds tracks with the pins so far; at most PIN_BUILDS
-    plans are tried."""
+    plans are tried. A recorded route gives the pin columns, the free columns and every track and
+    pin pair, which are drawn as they are or refused."""
     layout = Layout(subckt, entry, template, rows, slots, sites)
+    crossing = list(layout.free)
+    if route is not None:
+        keys = {pin: _column(layout, pin, text) for pin, text in route["pins"].items()}
+        if set(keys) != set(layout.pins):
+            raise ChannelError(f"the recorded pins {', '.join(sorted(keys))} are not the cell's "
+                               f"({', '.join(sorted(layout.pins))})")
+        free = [_free_gap(layout, text) for text in route["free"]]
+        plan, shapes = layout.plan(keys, free)
+        given = _given(plan, route)
+        try:
+            chosen = search(plan, given=given)
+        except ChannelError as error:
+            raise ChannelError(f"the recorded tracks and pin landings do not fit these columns ({error})") from error
+        return _draw(name, template, rows, slots, subckt, plan, chosen, *shapes, seed,
+                     _record(plan, keys, free, chosen))
     order = sorted(layout.pins, key=lambda pin: (len(layout.candidates[pin]), pin))
     builds = [0]
     problems = []
@@ -607,7 +630,7 @@ def draw_channel(name, subckt, entry, template, rows, slots, seed, sites=0):
     def extend(index, keys):
         if index == len(order):
             plan, shapes = layout.plan(keys)
-            return plan, shapes, search(plan)
+            return plan, shapes, search(plan), keys
         pin = order[index]
         # each column as it is, then with a free column on either side where the nets that pass
         # under the pin's windows can change track
@@ -629,11 +652,76 @@ def draw_channel(name, subckt, entry, template, rows, slots, seed, sites=0):
     found = extend(0, {})
     if found is None:
         raise ChannelError("no choice of pin columns leaves tracks for every net: " + "; ".join(problems[-3:]))
-    plan, shapes, chosen = found
-    return _draw(name, template, rows, slots, subckt, plan, chosen, *shapes, seed)
+    plan, shapes, chosen, keys = found
+    added = [gap for gap in layout.free if gap not in crossing]
+    return _draw(name, template, rows, slots, subckt, plan, chosen, *shapes, seed,
+                 _record(plan, keys, added, chosen))
 
 
-def _draw(name, template, rows, slots, subckt, plan, chosen, activ, contacts, straps, poly, groups, seed):
+def _column(layout, pin, text):
+    """A pin column named as in layout.route, "d" and a diffusion column's index or "g" and a gate slot's."""
+    kind, index = text[:1], text[1:]
+    if kind not in ("d", "g") or not index.isdigit():
+        raise ChannelError(f"{pin}: {text!r} names no column (d or g and an index)", pin)
+    index = int(index)
+    if kind == "d" and index > len(layout.slots) or \
+            kind == "g" and (index >= len(layout.slots) or layout.slots[index].gate is None):
+        raise ChannelError(f"{pin}: the placement has no column {text}", pin)
+    return (kind, index)
+
+
+def _free_gap(layout, text):
+    """A free column's gap named as in layout.route: L or R of a gate slot, or B of a break."""
+    kind, index = text[:1], text[1:]
+    if kind not in ("L", "R", "B") or not index.isdigit():
+        raise ChannelError(f"{text!r} names no gap (L, R or B and a slot)")
+    index = int(index)
+    if index >= len(layout.slots) or (kind == "B") != (layout.slots[index].gate is None):
+        raise ChannelError(f"the placement has no gap {text}")
+    return (kind, index)
+
+
+def _given(plan, route):
+    """The recorded tracks of every net's segments and pair of every pin, as values of the search."""
+    given = {}
+    by_net = {}
+    for index, (net, _, _) in enumerate(plan.segments):
+        by_net.setdefault(net, []).append(index)
+    if set(route["tracks"]) != set(by_net):
+        raise ChannelError(f"the recorded tracks are for {', '.join(sorted(route['tracks']))}, and the nets on "
+                           f"Metal2 are {', '.join(sorted(by_net))}")
+    for net, indices in by_net.items():
+        recorded = route["tracks"][net]
+        if len(recorded) != len(indices):
+            raise ChannelError(f"{net}: {len(recorded)} tracks recorded for {len(indices)} segments", net)
+        for index, track in zip(indices, recorded):
+            if track >= len(plan.tracks):
+                raise ChannelError(f"{net}: track {track} is not one of the {len(plan.tracks)}", net)
+            given[("s", index)] = ("s", track)
+    if set(route["pairs"]) != set(plan.pins):
+        raise ChannelError(f"the recorded pin pairs are for {', '.join(sorted(route['pairs']))}, not "
+                           f"{', '.join(sorted(plan.pins))}")
+    for pin, y in route["pairs"].items():
+        found = [pair for pair in plan.pairs if abs(pair - y) < 1e-6]
+        if not found:
+            raise ChannelError(f"{pin}: no landing pair starts at {y} um", pin)
+        given[("p", pin)] = ("p", found[0])
+    return given
+
+
+def _record(plan, keys, free, chosen):
+    """The choices of a drawing as layout.route holds them."""
+    tracks = {}
+    for index, (net, _, _) in enumerate(plan.segments):
+        tracks.setdefault(net, []).append(chosen["segments"][index])
+    return {"pins": {pin: f"{kind}{index}" for pin, (kind, index) in sorted(keys.items())},
+            "free": [f"{kind}{index}" for kind, index in free],
+            "tracks": tracks,
+            "pairs": {pin: chosen["pairs"][pin] for pin in sorted(chosen["pairs"])}}
+
+
+def _draw(name, template, rows, slots, subckt, plan, chosen, activ, contacts, straps, poly, groups, seed,
+          record=None):
     width, height = plan.width, plan.height
     drawing = Drawing(name, width, height)
     draw_frame(drawing, template)
@@ -650,7 +738,9 @@ def _draw(name, template, rows, slots, subckt, plan, chosen, activ, contacts, st
     probe = Router([0.0], [0.0], Layer(RULES["M1.b"]), Layer(RULES["Gat.b"]), activ, contacts)
     bars = {}
     heights = {}
-    for index, track in chosen["segments"].items():
+    # segments in their own order, whatever order the search decided them in, so that a drawing
+    # from a recorded route writes the same GDS as the search's
+    for index, track in sorted(chosen["segments"].items()):
         net, a, b = plan.segments[index]
         for x in (a, b):
             heights.setdefault((x, net), set()).add(plan.tracks[track])
@@ -702,4 +792,4 @@ def _draw(name, template, rows, slots, subckt, plan, chosen, activ, contacts, st
     draw_metal1(drawing, metal, bars, plan.rails)
     found = _metal(drawing)
     _check_landings(dict(width=width, height=height, pins=list(plan.pins)), found)
-    return Result(drawing, bars, found, slots, subckt, seed, list(subckt.ports))
+    return Result(drawing, bars, found, slots, subckt, seed, list(subckt.ports), record)
