@@ -1,5 +1,6 @@
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import waprex.search
 from waprex.cells import WIDER_SITES, GeneratorError
@@ -15,6 +16,9 @@ def quick_place(devices, seed):
     return place(devices, seed=seed, steps=300)
 
 
+ROUTE = {"layers": "Metal1", "pins": {"A": 0, "X": 1}, "nets": ["A", "X", "VDD", "VSS"]}
+
+
 def routing_from(sites_needed):
     """A stand-in for generate that routes a seed's order from the given width in sites."""
     calls = []
@@ -22,8 +26,10 @@ def routing_from(sites_needed):
     def draw(name, cdl, seeds, catalogue, layout, wider_sites):
         calls.append((layout["order"], layout["sites"]))
         assert seeds == () and wider_sites == 0
+        assert "route" not in layout
         if layout["sites"] < sites_needed:
             raise GeneratorError(f"{name}: no placement routed\n  the catalogue order, 0 sites wider: refused")
+        return SimpleNamespace(route=ROUTE)
     return draw, calls
 
 
@@ -39,7 +45,7 @@ def test_search_writes_the_first_order_and_width_that_routed(tmp_path, monkeypat
     assert table[0].split()[2:5] == ["breaks", "density", "sites"]
     assert [line.split()[5:7] for line in table[1:4]] == [["7", "no"], ["7", "no"], ["8", "yes"]]
     layout = tomllib.loads(path.read_text())["wa_rbuf_2"]["layout"]
-    assert layout == {"order": calls[2][0], "sites": 8}
+    assert layout == {"order": calls[2][0], "sites": 8, "route": ROUTE}
     assert calls[2][0] == calls[0][0]
 
 
@@ -50,7 +56,7 @@ def test_search_prints_breaks_and_density_of_each_order(monkeypatch):
     rows = waprex.search.search("wa_rbuf_2", ROOT / "cells" / "wa_rbuf_2.cdl", CATALOGUE, seeds=(2, 1),
                                 wider_sites=0, every=True)
     devices = read_cdl(ROOT / "cells" / "wa_rbuf_2.cdl", "wa_rbuf_2").devices
-    for (seed, order, breaks, nets, _, _, _, _), (drawn, _) in zip(rows, calls):
+    for (seed, order, breaks, nets, _, _, _, _, _), (drawn, _) in zip(rows, calls):
         slots = place_in_order(devices, order)
         assert drawn == order
         assert breaks == sum(1 for slot in slots if slot.gate is None)
@@ -125,4 +131,5 @@ def test_channel_search_writes_the_width_it_drew(tmp_path, capsys):
     assert main(["gc_nor2_1", "--catalog", str(path), "--netlists", str(cases), "--seeds", "3", "--write"]) == 0
     layout = tomllib.loads(path.read_text())["gc_nor2_1"]["layout"]
     assert layout["style"] == "channel" and layout["sites"] == 6
+    assert set(layout["route"]) == {"pins", "free", "tracks", "pairs"}
     assert "seed 3 routed at 6 sites" in capsys.readouterr().out
