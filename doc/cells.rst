@@ -123,13 +123,15 @@ one site wider at a time, in the generator's sequence, and prints one row per tr
      - run time of the try
 
 The search stops at the first try that routes, or goes through every try with ``--all``. With
-``--write`` it records that try in the cell's catalogue entry as ``layout.order`` and
-``layout.sites``, and CI then draws the cell once from its committed hints. Each try is drawn from
-the order as it will be written, with every turned device marked by ``~``, and the hints give
-exactly the drawing that routed. The entry is edited in the text of the catalogue, which keeps its
-comments and the other entries as they were, and the edited text is read back and must differ from
-the old one in those two keys alone. ``--catalog`` and ``--netlists`` name another catalogue and
-CDL folder.
+``--write`` it records that try in the cell's catalogue entry as ``layout.order``,
+``layout.sites`` and ``layout.route`` (see Recorded routing), and CI then draws the cell once from
+its committed hints. Each try is drawn from the order as it will be written, with every turned
+device marked by ``~``, and the hints give exactly the drawing that routed. The entry is edited in
+the text of the catalogue, which keeps its comments and the other entries as they were, and the
+edited text is read back and must differ from the old one in those three keys alone.
+``--from-hints`` tries the catalogue's own order from its width in place of the placer's orders,
+which records the routing of hints that were committed without one. ``--catalog`` and
+``--netlists`` name another catalogue and CDL folder.
 
 On wa_rbuf_2 every seed routed at 6, 7 and 8 sites (``--all``), in 6.8 to 7.1 s a try at 6 sites
 and 11.4 to 14.9 s wider. The order of seed 3 draws the same LEF as the committed catalogue order:
@@ -137,6 +139,123 @@ and 11.4 to 14.9 s wider. The order of seed 3 draws the same LEF as the committe
 .. code-block:: toml
 
    layout = { order = ["MPK", "~MN2B ~MP2B", "MN2A MP2A", "~MN1 ~MP1"], sites = 6 }
+
+Recorded routing
+----------------
+
+The routing of a cell is searched as well as its order. The router style tries up to 100 attempts
+on each of its layer choices, each attempt a choice of pin shapes and a net order, and the channel
+style builds up to 60 plans for its pin columns and searches the tracks of each. ``layout.route``
+holds what the winning attempt chose, so that a drawing from the hints repeats it in one attempt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Style
+     - Field
+     - Content
+   * - router
+     - ``layers``
+     - the layer choice that routed: ``"Metal1"``, ``"Metal2 on NET"`` (a jumper on one crossing
+       net) or ``"Metal1 and Metal2"``
+   * - router
+     - ``pins``
+     - each pin's choice of pin shape, by its rank among those offered (at most 6)
+   * - router
+     - ``nets``
+     - every net, supplies included, in the order in which the attempt routed them
+   * - channel
+     - ``pins``
+     - each pin's column, ``d`` and a diffusion column's index or ``g`` and a gate slot's, from 0 at
+       the left
+   * - channel
+     - ``free``
+     - the free columns that the pin search added beside the crossings' own, ``L`` or ``R`` of a
+       gate slot or ``B`` of a break
+   * - channel
+     - ``tracks``
+     - for each net on Metal2, the track of each of its segments from left to right, 0 the lowest
+   * - channel
+     - ``pairs``
+     - each pin's lower landing height in um
+
+A cell whose hints hold a route is drawn from its ``layout.order`` at its ``layout.sites`` alone, in
+the router style with that layer choice, pick and net order once, and in the channel style with
+every track and pair given to the track search, which checks them in one pass. No other width,
+order, seed, pick or pass is tried, and a route that does not route fails the drawing with the
+generator's message. A route of the wrong form (a missing or unknown field, a value of the wrong
+type, a pin or net that the cell does not have, a column or gap that the placement does not have)
+fails the drawing in the same way, and a route without ``layout.order`` is refused. A cell without
+a route is searched as before, which is how a new cell gets one. ``python3 -m waprex.cells
+--from-hints`` refuses an entry without ``layout.route``, so CI never searches. ``--style`` leaves
+out a route of the other style.
+
+The routes of every generator case and of wa_rbuf_2, wa_ckbuf_4, wa_clbuf_8 and wa_cmp42_1 were
+recorded on 2026-12-24 by ``python3 -m waprex.search NAME --from-hints --write`` from their
+committed orders. wa_rbuf_2, wa_ckbuf_4 and wa_clbuf_8 had no ``layout.sites``, and the search wrote
+their least widths (6, 8 and 12 sites), at which they were drawn before. Drawn again with
+``python3 -m waprex.cells``, those three wrote GDS files with the same MD5 sums as before, and
+wa_cmp42_1 and gc_fa_1 the same polygons on every layer and the same LEF, with the Metal2 polygons
+in another order in the file. The channel style now draws its segments in their own order and not
+in the order that the track search decided them, so a drawing from a route and the search's write
+the same file. The other six cases drew the same GDS and LEF as before.
+
+The draw times from hints below were printed by ``python3 -m waprex.cases --out build/cases
+--jobs 3`` and ``python3 -m waprex.cases --channel --jobs 3``, the commands of ``make cases
+cases-channel`` with three cases at a time, on 2026-12-24 on this machine while other work shared
+it, before and after the routes were recorded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before
+     - After
+     - Channel style, before
+     - Channel style, after
+   * - gc_inv_4
+     - 0.9 s
+     - 0.9 s
+     - 0.7 s
+     - 0.5 s
+   * - gc_nand2_1
+     - 19.4 s
+     - 1.4 s
+     - 0.7 s
+     - 0.6 s
+   * - gc_nor2_1
+     - 0.5 s
+     - 0.7 s
+     - 0.7 s
+     - 0.5 s
+   * - gc_a21oi_1
+     - 419.7 s
+     - 4.0 s
+     - 0.8 s
+     - 0.7 s
+   * - gc_xor2_1
+     - 782.3 s
+     - 17.4 s
+     - 0.9 s
+     - 0.8 s
+   * - gc_mux2_1
+     - 392.6 s
+     - 12.6 s
+     - 2.2 s
+     - 1.4 s
+   * - gc_fa_1
+     - 31.7 s
+     - 1.0 s
+     - 31.5 s
+     - 1.1 s
+
+In the channel column only gc_fa_1 is drawn from a route, because the other cases' routes are of the
+router style and ``--style channel`` leaves them out. The whole stage, both commands and then
+``signoff run signoff/generator_cases.toml --only drc,lvs,abutment,lef,original`` and the same for
+``signoff/generator_cases_channel.toml``, each timed by ``/usr/bin/time``, took 1,780 core-seconds
+(857 s wall) before and 200 core-seconds (64 s wall) after, of which the two signoff runs took 109
+and 150 core-seconds. Both signoff runs ended in SIGNOFF PARTIAL with drc, lvs, abutment, lef and
+original passing on all seven cases, before and after.
 
 Routing
 -------
@@ -197,6 +316,7 @@ where they keep M2.b; on a column, the wires of two nets keep M1.b (a diffusion 
 in the NMOS row and another in the PMOS row thus puts the first net's tracks below the second's);
 and no Metal2 enters a pin's landing windows. The choice with fewest values left goes first, and
 the search either finds all or fails after 200,000 steps; an undecided search fails the drawing.
+A cell whose hints hold a route is given every choice, and the search checks them in one pass.
 
 Two nets that swap rows between two columns (one under the other at the first, over it at the
 second) can't be served by single tracks, so the placement gets a free column between such pairs,
@@ -275,6 +395,10 @@ The generator reads these keys of a cell's entry in ``cells/catalog.toml``:
    * - ``layout.style``
      - ``"router"`` (the default) or ``"channel"`` (see Channel style). A channel cell is drawn
        at the width that its order needs, and ``layout.sites`` then only widens it.
+   * - ``layout.route``
+     - The routing that the search found on ``layout.order`` at ``layout.sites``, an inline table
+       whose fields depend on the style (see Recorded routing). A cell with a route is routed once
+       as recorded.
 
 The catalogue reader also requires ``footprint``, ``library``, ``function`` and each pin's
 ``swing``, and checks an output's ``max_capacitance`` where one is given. The generator does not
@@ -473,10 +597,10 @@ Generator cases
 The generator is also judged on small netlists that the library does not use. They are kept in
 ``tests/cases/generator`` with a catalogue of their own, written as the library's cells are, and
 every name starts with ``gc_`` so that none is a kit cell's. ``make cases`` draws each one in its own
-process into ``build/cases/gds`` and ``build/cases/lef`` from the order and width that
+process into ``build/cases/gds`` and ``build/cases/lef`` from the order, width and routing that
 ``python3 -m waprex.search`` found and the catalogue holds (``--from-hints``), and prints the
-generator's line with the width of each kit reference. A case with no such hints is not drawn in
-CI. A case that does not draw is printed with the generator's message, and the
+generator's line with the width of each kit reference. A case without ``layout.order`` and
+``layout.route`` is not drawn in CI. A case that does not draw is printed with the generator's message, and the
 target fails only when that case has no row ``unbuilt:case:NAME`` in ``signoff/pending``. The case
 names are those of the catalogue, and ``signoff/generator_cases.toml`` must list the same ones in
 the same order.
@@ -583,5 +707,6 @@ with ``signoff/generator_cases_channel.toml``, so the style is judged on netlist
 library's on every run. A case that does not draw there needs a row ``unbuilt:channel-case:NAME``.
 
 ``make cases`` draws four cases at a time (``--jobs``), each in its own generator process, and
-reports them in catalogue order. With gc_a21oi_1, gc_mux2_1 and gc_xor2_1 drawn from hints the
-stage takes more than the 400 core-seconds of its budget row, and ``signoff/pending`` lists that.
+reports them in catalogue order. Before the routes were recorded, gc_a21oi_1, gc_mux2_1 and
+gc_xor2_1 searched their routing again on every drawing from hints and took the stage over its
+budget row. The figures with the routes are under Recorded routing.

@@ -205,8 +205,8 @@ plan.
    * - 24
      - The generator's search over orders and widths was missing from the CI budget.
      - medium
-     - The search is a command of its own, run when a CDL changes, and its order and width are
-       committed in the catalogue, so CI draws each cell once.
+     - The search is a command of its own, run when a CDL changes, and its order, width and
+       routing are committed in the catalogue, so CI draws each cell once in one routing attempt.
      - ``python3 -m waprex.search`` and ``tests/test_search.py``; ``make cases`` draws with
        ``--from-hints``; ``.ci/run`` stage table.
      - in CI

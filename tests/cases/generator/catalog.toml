@@ -1,4 +1,5 @@
 # netlists that the generator is judged on beside the library's, drawn by make cases
+# each layout.route was recorded from its order and width (python3 -m waprex.search NAME --from-hints --write)
 # kit_peers name the kit cell of the same function. The kit has no full adder, so gc_fa_1 lists the
 # cells of Yosys 0.69 synth and abc on the kit's typical Liberty: sg13g2_nor2_1 twice, and
 # sg13g2_a21oi_1, sg13g2_a22oi_1, sg13g2_inv_1 and sg13g2_nand3_1 once each, 27 sites (48.95 um2)
