@@ -137,14 +137,6 @@ ROUTER_FAULTS = [
 ]
 
 
-@pytest.mark.parametrize("fault, message", ROUTER_FAULTS)
-def test_garbled_router_route_fails(tmp_path, no_placer, fault, message):
-    layout = committed("gc_nor2_1")
-    path = with_layout(tmp_path, "gc_nor2_1", dict(layout, route=fault(layout["route"])))
-    with pytest.raises(GeneratorError, match=message):
-        generate("gc_nor2_1", CASES / "gc_nor2_1.cdl", catalogue=path)
-
-
 CHANNEL_FAULTS = [
     (lambda route: {key: value for key, value in route.items() if key != "pairs"}, "has no pairs"),
     (lambda route: dict(route, pins={pin: "x3" for pin in route["pins"]}), "names no column"),
@@ -160,12 +152,13 @@ CHANNEL_FAULTS = [
 ]
 
 
-@pytest.mark.parametrize("fault, message", CHANNEL_FAULTS)
-def test_garbled_channel_route_fails(tmp_path, no_placer, fault, message):
-    layout = committed("gc_fa_1")
-    path = with_layout(tmp_path, "gc_fa_1", dict(layout, route=fault(layout["route"])))
+@pytest.mark.parametrize("name, fault, message", [("gc_nor2_1", *case) for case in ROUTER_FAULTS]
+                         + [("gc_fa_1", *case) for case in CHANNEL_FAULTS])
+def test_garbled_route_fails(tmp_path, no_placer, name, fault, message):
+    layout = committed(name)
+    path = with_layout(tmp_path, name, dict(layout, route=fault(layout["route"])))
     with pytest.raises(GeneratorError, match=message):
-        generate("gc_fa_1", CASES / "gc_fa_1.cdl", catalogue=path)
+        generate(name, CASES / f"{name}.cdl", catalogue=path)
 
 
 def test_route_without_its_order_fails(tmp_path):
