@@ -222,3 +222,18 @@ def test_search_from_hints_needs_an_order(tmp_path, capsys):
     path = with_layout(tmp_path, "gc_nor2_1", {"sites": 5})
     assert search(["gc_nor2_1", "--catalog", str(path), "--netlists", str(CASES), "--from-hints"]) == 1
     assert "no layout.order" in capsys.readouterr().err
+
+
+def test_search_option_leaves_out_the_recorded_route(monkeypatch, tmp_path):
+    import waprex.cells.__main__ as command
+    seen = {}
+
+    def stand_in(name, cdl, catalogue, **limits):
+        seen.update(limits)
+        raise command.GeneratorError("stopped after the call")
+
+    monkeypatch.setattr(command, "generate", stand_in)
+    assert command.main(["wa_rbuf_2", "--search", "--out", str(tmp_path)]) == 1
+    assert "route" not in seen["layout"] and seen["layout"]["order"]
+    with pytest.raises(SystemExit):
+        command.main(["wa_rbuf_2", "--search", "--from-hints", "--out", str(tmp_path)])

@@ -39,7 +39,12 @@ def main(argv=None):
                         help="draw in this style whatever the catalogue asks; the channel style takes the "
                              "catalogue's order if it has one and draws it at the width it needs, and a "
                              "layout.route of the other style is left out")
+    parser.add_argument("--search", action="store_true",
+                        help="leave out a recorded layout.route and search the routing again, as a changed "
+                             "netlist needs")
     args = parser.parse_args(argv)
+    if args.search and args.from_hints:
+        parser.error("--search and --from-hints exclude each other")
 
     template = load_template(ROOT / "template" / "sg13g2_row.json")
     site = template["site"]["width"]
@@ -60,6 +65,9 @@ def main(argv=None):
                 layout = dict(layout, style=args.style)
                 if args.style == "channel":
                     layout.pop("sites", None)
+                limits["layout"] = layout
+            if args.search:
+                layout = {key: value for key, value in layout.items() if key != "route"}
                 limits["layout"] = layout
             # hints without a recorded route would search the routing again
             if args.from_hints and "route" not in layout:
