@@ -59,15 +59,14 @@ def main(argv=None):
             if args.from_hints and "order" not in layout:
                 raise GeneratorError(f"{name}: no layout.order in the catalogue to draw from")
             limits = {"seeds": (), "wider_sites": 0} if args.from_hints else {}
+            # a route of another style, or one that --search sets aside, is left out
+            if args.search or (args.style and layout.get("style", "router") != args.style):
+                layout = {key: value for key, value in layout.items() if key != "route"}
+                limits["layout"] = layout
             if args.style:
-                if layout.get("style", "router") != args.style:
-                    layout = {key: value for key, value in layout.items() if key != "route"}
                 layout = dict(layout, style=args.style)
                 if args.style == "channel":
                     layout.pop("sites", None)
-                limits["layout"] = layout
-            if args.search:
-                layout = {key: value for key, value in layout.items() if key != "route"}
                 limits["layout"] = layout
             # hints without a recorded route would search the routing again
             if args.from_hints and "route" not in layout:
