@@ -541,7 +541,9 @@ The first stage of wa_ckbuf_4 and wa_clbuf_8 is two fingers either side of the i
 so that the whole cell is one unbroken row with VDD and VSS at both ends. In wa_clbuf_8 those
 fingers are 0.55 um (NMOS) and 0.84 um (PMOS), a choice made under the earlier pin rule, when
 full-height fingers left ``ab`` no way out of its rows past a 0.99 um pin bar for A. The first stage of wa_ckbuf_4 has 0.37 um NMOS and
-0.70 um PMOS fingers, which set its rise and fall delays equal within 5 % (bench ``ckbuf4_skew``).
+0.70 um PMOS fingers, which set its rise and fall delays equal within 5 % when an ideal 80 ps edge
+drives four sg13g2_dfrbpq_1 clock pins at the typical corner (bench ``ckbuf4_skew``). Driven from a
+kit buffer, or at the Liberty's centre point (360 and 315 ps), they differ by more.
 
 wa_rbuf_2's keeper (W = 0.15 um) holds A at VDD once the input inverter has tripped on an NFS
 high. It is bounded from both sides by two benches on the extracted cell: ``rbuf2_static`` needs it

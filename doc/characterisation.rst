@@ -2,10 +2,13 @@ Characterisation
 ================
 
 ``make views`` extracts the drawn cells with ``signoff extract`` into ``build/extracted``, runs
-``python3 -m waprex.characterise`` on those netlists at both corners of the limits file, and writes
-the Verilog models from the typical Liberty with ``python3 -m waprex.verilog``. The committed
-``lib/CORNER/*.lib`` and ``verilog/*.v`` are copies of the built files, which signoff's ``rebuilt``
-check compares.
+``python3 -m waprex.characterise`` on those netlists at both corners of the limits file, typical
+(tt, 1.2 V, 25 C) and slow (ss, 1.08 V, 125 C), and writes the Verilog models from the typical
+Liberty with ``python3 -m waprex.verilog``. The committed ``lib/CORNER/*.lib`` and ``verilog/*.v``
+are copies of the built files, which signoff's ``rebuilt`` check compares.
+
+The views and figures hold at 25 C and 125 C. Below 25 C an NFS high stands lower and the restorers
+behind it switch later, so the slow Liberty does not bound NFS timing toward the kit's -40 C.
 
 Runs
 ----
@@ -145,9 +148,9 @@ counted. Leakage in a state with the input high is taken with the input at VDD.
    * - capacitance
      - the mean of the two
 
-For wa_rbuf_2 this gives 1.24 fF on a rise and 7.80 fF on a fall at the typical corner (1.23 and
-6.14 fF slow), and every entry of its energy tables is positive (9.6 to 21.2 fJ typical, 7.6 to
-14.3 fJ slow). signoff's arcs check drives A only from an ideal source at ``vdd - 0.55``, which the
+For wa_rbuf_2 this gives 1.196 fF on a rise and 10.035 fF on a fall at the typical corner (1.224
+and 7.548 fF slow), and every entry of its energy tables is positive (9.6 to 56.4 fJ typical, 7.5
+to 30.7 fJ slow). signoff's arcs check drives A only from an ideal source at ``vdd - 0.55``, which the
 keeper fights, so it disagrees on A's capacitance, the leakage in state A and the energy of A to X.
 Those items are listed in ``signoff/pending`` with reasons that start with ``tool:``, and the bench
 ``rbuf2_inuse`` stands in for them.
@@ -260,9 +263,9 @@ committed Liberty with a bound of 30 %, which it now misses, and the miss is lis
 Figures beside the kit
 ----------------------
 
-The values below were read from the committed Liberty and the kit's Liberty at the centre point of
-the kit reference cell's table (input slew 329.4 ps), after ``make views`` on 2026-12-23 with the
-cells drawn with pins on the track grid. Energy is rise plus fall internal energy.
+The values below were read from the committed Liberty, as characterised in 5d03f83 (2026-12-24) on
+the cells drawn with pins on the track grid, and from the kit's Liberty, at the centre point of the
+kit reference cell's table (input slew 329.4 ps). Energy is rise plus fall internal energy.
 
 .. list-table::
    :header-rows: 1
@@ -279,14 +282,14 @@ cells drawn with pins on the track grid. Energy is rise plus fall internal energ
      - 129.6 fF
      - 817 / 276 ps (344 / 317)
      - 201 / 176 ps (273 / 207)
-     - 4.52 fF (2.62)
+     - 5.62 fF (2.62)
      - 31.2 fJ (20.2)
    * - typical
      - wa_ckbuf_4 (sg13g2_buf_4)
      - 259.2 fF
      - 360 / 315 ps (385 / 325)
      - 269 / 205 ps (274 / 210)
-     - 3.91 fF (3.70)
+     - 3.90 fF (3.70)
      - 32.9 fJ (37.9)
    * - typical
      - wa_clbuf_8 (sg13g2_buf_8)
@@ -300,7 +303,7 @@ cells drawn with pins on the track grid. Energy is rise plus fall internal energ
      - 129.6 fF
      - 1995 / 468 ps (508 / 477)
      - 652 / 283 ps (419 / 339)
-     - 3.68 fF (2.45)
+     - 4.39 fF (2.45)
      - 22.0 fJ (16.0)
    * - slow
      - wa_ckbuf_4 (sg13g2_buf_4)
